@@ -15,6 +15,10 @@ def main(argv=None):
     netlist.add_argument("--design", default=design.DEFAULT)
     netlist.add_argument("--out", default="build/netlist")
 
+    spiral = commands.add_parser("spiral", help="write the spiral model")
+    spiral.add_argument("--design", default=design.DEFAULT)
+    spiral.add_argument("--out", default="build/models/spiral.lib")
+
     layout = commands.add_parser("layout", help="draw lna_core and lna into GDS")
     layout.add_argument("--design", default=design.DEFAULT)
     layout.add_argument("--out", default="build/gds")
@@ -23,6 +27,9 @@ def main(argv=None):
     try:
         if args.command == "netlist":
             from . import netlist as module
+            module.main(args)
+        elif args.command == "spiral":
+            from . import spiral as module
             module.main(args)
         elif args.command == "layout":
             from . import layout as module

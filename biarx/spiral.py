@@ -1,0 +1,87 @@
+# ============================================================================
+# spiral.py  Inductance and capacitance of the tank spiral
+# ============================================================================
+import math
+from pathlib import Path
+
+import jinja2
+
+from . import ROOT, design, kit
+
+MU0 = 4e-7 * math.pi
+GRID_UM = 0.01
+
+# current-sheet coefficients of an octagon
+C1, C2, C3, C4 = 1.07, 2.29, 0.00, 0.19
+
+# Magic's extraction rules for ihp-sg13g2, aF/um2 and aF/um
+TOPMETAL2 = {"layer": (134, 0), "area": 3.233, "fringe": 31.175}
+TOPMETAL1 = {"layer": (126, 0), "area": 5.649, "fringe": 37.383}
+TM1_TO_TM2 = 12.965
+
+
+def outer_diameter(w, s, d, nr):
+    """um, across flats; the PCell widens each turn by 2 (w + s) plus one grid step."""
+    return d + 2 * nr * w + 2 * (nr - 1) * (s + GRID_UM)
+
+
+def inductance(w, s, d, nr):
+    """Henry, from the current-sheet expression, for dimensions in um."""
+    if min(w, s, d, nr) <= 0:
+        raise ValueError("spiral dimensions must be positive")
+    outer = outer_diameter(w, s, d, nr)
+    mean, fill = (outer + d) / 2, (outer - d) / (outer + d)
+    return MU0 * nr ** 2 * mean * 1e-6 * C1 / 2 * (math.log(C2 / fill) + C3 * fill + C4 * fill ** 2)
+
+
+def drawn(w, s, d, nr):
+    """Area (um2) and perimeter (um) of the spiral's metal as the PCell draws it, per layer, and their overlap."""
+    import klayout.db as db
+
+    library = kit.pcells()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    params = {"w": f"{w:g}u", "s": f"{s:g}u", "d": f"{d:g}u", "nr_r": int(nr)}
+    cell = layout.create_cell("inductor2", "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError("the inductor2 PCell did not draw")
+    found = {}
+    regions = {}
+    for name, rule in (("tm2", TOPMETAL2), ("tm1", TOPMETAL1)):
+        region = db.Region(cell.begin_shapes_rec(layout.layer(*rule["layer"]))).merged()
+        regions[name] = region
+        found[name] = (region.area() * 1e-6, region.perimeter() * 1e-3)
+    found["overlap"] = (regions["tm1"] & regions["tm2"]).area() * 1e-6
+    if found["tm2"][0] <= 0:
+        raise RuntimeError("the inductor2 PCell drew no TopMetal2")
+    return found
+
+
+def capacitance(metal):
+    """(to substrate, between the turns) in farads, from the drawn metal."""
+    to_substrate = sum(metal[name][0] * rule["area"] + metal[name][1] * rule["fringe"]
+                       for name, rule in (("tm2", TOPMETAL2), ("tm1", TOPMETAL1)))
+    return to_substrate * 1e-18, metal["overlap"] * TM1_TO_TM2 * 1e-18
+
+
+def model(data):
+    spiral = data["l1"]
+    args = (spiral["w"], spiral["s"], spiral["d"], spiral["nr"])
+    metal = drawn(*args)
+    to_substrate, between = capacitance(metal)
+    return {"spiral": spiral, "inductance": inductance(*args), "to_substrate": to_substrate, "between": between,
+            "outer": outer_diameter(*args), "metal": metal}
+
+
+def write(data, path):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "models"), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(environment.get_template("spiral.lib.j2").render(m=model(data)))
+    return path
+
+
+def main(args):
+    return write(design.load(args.design), args.out)
