@@ -1,0 +1,201 @@
+# ============================================================================
+# devices.py  Wired device macros built on the SG13_dev PCells
+# ============================================================================
+import klayout.db as db
+
+from .draw import Box, Canvas, dbu, snap, snap_up, um
+
+TAP_WIDTH = 1.0                 # ptap and ntap strips, and rings
+MIM_BORDER = 0.6                # Metal5 beyond MIM in the cmim PCell
+MIM_PITCH_GAP = 2 * MIM_BORDER  # units of one bank abut on Metal5
+BAND_GAP = 0.6                  # between the two Metal2 bands of a MOS
+
+
+def microns(value):
+    return f"{value:g}u"
+
+
+# ----------------------------------------------------------------------------
+# Macro
+# ----------------------------------------------------------------------------
+class Macro:
+    """A sub-cell with named terminals, each a metal and a box in its own frame."""
+
+    def __init__(self, layout, name):
+        self.canvas = Canvas(layout, name)
+        self.terminals = {}
+
+    def terminal(self, name, metal, box):
+        self.terminals[name] = (metal, box)
+
+    def extent(self):
+        return Box.from_db(self.canvas.cell.bbox())
+
+    def place(self, parent, x, y, rotation=0, mirror=False):
+        """Place with the lower left corner of its extent at (x, y)."""
+        turn = db.Trans(rotation, mirror, 0, 0)
+        box = self.canvas.cell.bbox().transformed(turn)
+        trans = db.Trans(rotation, mirror, dbu(x) - box.left, dbu(y) - box.bottom)
+        parent.cell.insert(db.CellInstArray(self.canvas.cell.cell_index(), trans))
+        return Instance(self, trans)
+
+
+class Instance:
+    def __init__(self, macro, trans):
+        self.macro = macro
+        self.trans = trans
+
+    def __getitem__(self, name):
+        metal, box = self.macro.terminals[name]
+        return metal, Box.from_db(box.to_db().transformed(self.trans))
+
+    def box(self, name):
+        return self[name][1]
+
+    def extent(self):
+        return Box.from_db(self.macro.canvas.cell.bbox().transformed(self.trans))
+
+
+# ----------------------------------------------------------------------------
+# Rings and strips of taps
+# ----------------------------------------------------------------------------
+def tap_strip(canvas, box, implant="pSD"):
+    """Activ, implant, contacts and Metal1 over box."""
+    canvas.rect("Activ", box)
+    canvas.rect(implant, box.grown(0.1))
+    canvas.contacts(box.grown(-0.07))
+    canvas.rect("Metal1", box)
+
+
+def ptap_ring(canvas, outer, width=TAP_WIDTH):
+    """Closed ptap ring whose outer edge is outer; returns the four Metal1 sides."""
+    sides = [
+        Box(outer.left, outer.bottom, outer.right, outer.bottom + width),
+        Box(outer.left, outer.top - width, outer.right, outer.top),
+        Box(outer.left, outer.bottom + width, outer.left + width, outer.top - width),
+        Box(outer.right - width, outer.bottom + width, outer.right, outer.top - width),
+    ]
+    inner = outer.grown(-width)
+    ring = db.Region(outer.to_db()) - db.Region(inner.to_db())
+    implant = db.Region(outer.grown(0.1).to_db()) - db.Region(inner.grown(-0.1).to_db())
+    canvas.cell.shapes(canvas.layer("Activ")).insert(ring)
+    canvas.cell.shapes(canvas.layer("Metal1")).insert(ring)
+    canvas.cell.shapes(canvas.layer("pSD")).insert(implant)
+    # the corners belong to the horizontal sides, so the side arrays keep their space
+    for index, side in enumerate(sides):
+        room = side.grown(-0.07) if index < 2 else side.grown(-0.07, -0.27)
+        canvas.contacts(room)
+    return sides
+
+
+# ----------------------------------------------------------------------------
+# MOS
+# ----------------------------------------------------------------------------
+def mos(layout, name, kind, w, l, ng, lower="s"):
+    """Multi-finger MOS, gate strap on top, two Metal2 bands over the fingers.
+
+    The band away from the gate strap collects the strips named by lower
+    ("s": even strips, "d": odd strips); the band next to the strap the others.
+    An nmos gets a ptap guard ring, a pmos an ntap on each side in one NWell.
+    """
+    macro = Macro(layout, name)
+    canvas = macro.canvas
+    device = canvas.device(kind, {"model": f"sg13_lv_{kind}", "w": microns(w), "l": microns(l), "ng": str(ng)})
+    active = device.extent("Activ")
+    finger = active.height
+    strips = [box for box in device.boxes("Metal1") if box.bottom < finger]
+    fingers = device.boxes("GatPoly")
+    if len(strips) != ng + 1 or len(fingers) != ng:
+        raise RuntimeError(f"{name}: the {kind} PCell drew {len(fingers)} fingers for ng = {ng}")
+
+    # gate strap
+    left, right = fingers[0].left, fingers[-1].right
+    poly = canvas.rect("GatPoly", Box(left, finger + 0.18, right, finger + 0.66))
+    canvas.contacts(Box(left, finger + 0.34, right, finger + 0.50).grown(-0.02, 0))
+    gate = Box(left - 0.05, finger + 0.26, right + 0.05, finger + 0.58)
+    canvas.via("Metal1", "Metal2", gate)
+    macro.terminal("g", "Metal2", gate)
+
+    # source and drain bands
+    if finger < 2 * 0.29 + BAND_GAP:
+        raise ValueError(f"{name}: fingers of {finger:g} um are too short for two bands")
+    split = snap(finger / 2 - BAND_GAP / 2)
+    bands = {"lower": Box(strips[0].left, 0, strips[-1].right, split),
+             "upper": Box(strips[0].left, split + BAND_GAP, strips[-1].right, finger)}
+    for index, strip in enumerate(strips):
+        centre = (strip.left + strip.right) / 2
+        wide = Box(centre - 0.13, 0, centre + 0.13, finger)
+        canvas.rect("Metal1", wide)
+        band = bands["lower"] if (index % 2 == 0) == (lower == "s") else bands["upper"]
+        canvas.cuts("Via1", 0.19, 0.22, Box(wide.left, band.bottom + 0.05, wide.right, band.top - 0.05))
+    for band in bands.values():
+        canvas.rect("Metal2", band)
+    other = "d" if lower == "s" else "s"
+    macro.terminal(lower, "Metal2", bands["lower"])
+    macro.terminal(other, "Metal2", bands["upper"])
+
+    # bulk
+    core = active.joined(poly).joined(gate)
+    if kind == "nmos":
+        outer = core.grown(1.0 + TAP_WIDTH)
+        sides = ptap_ring(canvas, outer)
+        macro.terminal("ring", "Metal1", outer)
+        macro.terminal("ring_bottom", "Metal1", sides[0])
+        macro.terminal("ring_top", "Metal1", sides[1])
+        macro.terminal("ring_left", "Metal1", sides[2])
+        macro.terminal("ring_right", "Metal1", sides[3])
+    else:
+        space = 1.0
+        taps = []
+        for x in (active.left - space - TAP_WIDTH, active.right + space):
+            tap = canvas.device("ntap1", {"w": microns(TAP_WIDTH), "l": microns(finger)}, x, 0)
+            taps.append(tap.extent("Activ"))
+        well = taps[0].joined(taps[1]).joined(core).grown(0.4)
+        canvas.rect("NWell", well)
+        macro.terminal("tap_left", "Metal1", taps[0])
+        macro.terminal("tap_right", "Metal1", taps[1])
+    return macro
+
+
+# ----------------------------------------------------------------------------
+# MIM bank
+# ----------------------------------------------------------------------------
+def mim_bank(layout, name, w, l, count, columns):
+    """count cap_cmim units of w x l on one Metal5 plate, their TopMetal1 joined."""
+    macro = Macro(layout, name)
+    canvas = macro.canvas
+    plates = []
+    for index in range(count):
+        column, row = index % columns, index // columns
+        unit = canvas.device("cmim", {"w": microns(w), "l": microns(l)},
+                             column * (w + MIM_PITCH_GAP), row * (l + MIM_PITCH_GAP))
+        plates.append(unit.extent("TopMetal1"))
+    top = plates[0]
+    for plate in plates[1:]:
+        top = top.joined(plate)
+    canvas.rect("TopMetal1", top)
+    rows = (count + columns - 1) // columns
+    columns = min(columns, count)
+    bottom = Box(-MIM_BORDER, -MIM_BORDER, columns * (w + MIM_PITCH_GAP) - MIM_BORDER,
+                 rows * (l + MIM_PITCH_GAP) - MIM_BORDER)
+    canvas.rect("Metal5", bottom)
+    macro.terminal("top", "TopMetal1", top)
+    macro.terminal("bottom", "Metal5", bottom)
+    macro.terminal("mim", "MIM", bottom.grown(-MIM_BORDER))
+    return macro
+
+
+# ----------------------------------------------------------------------------
+# Resistors
+# ----------------------------------------------------------------------------
+def resistor(layout, name, kind, w, l):
+    """Straight rppd or rhigh; heads a (bottom) and b (top) on Metal1."""
+    macro = Macro(layout, name)
+    canvas = macro.canvas
+    device = canvas.device(kind, {"w": microns(w), "l": microns(l), "b": "0"})
+    heads = sorted(device.boxes("Metal1"), key=lambda box: box.bottom)
+    if len(heads) != 2:
+        raise RuntimeError(f"{name}: the {kind} PCell drew {len(heads)} heads")
+    macro.terminal("a", "Metal1", heads[0])
+    macro.terminal("b", "Metal1", heads[1])
+    return macro
