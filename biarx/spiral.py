@@ -19,6 +19,12 @@ TOPMETAL2 = {"layer": (134, 0), "area": 3.233, "fringe": 31.175}
 TOPMETAL1 = {"layer": (126, 0), "area": 5.649, "fringe": 37.383}
 TM1_TO_TM2 = 12.965
 
+# sheet resistance (ohm/sq) and thickness (m) at 27 C, from the kit's typical ITF
+SHEETS = {"tm2": (0.011, 3.0e-6), "tm1": (0.018, 2.0e-6)}
+
+# bulk aluminium, per kelvin; the kit gives no coefficient for its top metals
+ALUMINIUM_TC1 = 3.9e-3
+
 
 def outer_diameter(w, s, d, nr):
     """um, across flats; the PCell widens each turn by 2 (w + s) plus one grid step."""
@@ -65,13 +71,42 @@ def capacitance(metal):
     return to_substrate * 1e-18, metal["overlap"] * TM1_TO_TM2 * 1e-18
 
 
+def tracks(metal, w):
+    """Track length (m) per layer, the drawn area over the width."""
+    return {name: metal[name][0] / w * 1e-6 for name in SHEETS}
+
+
+def resistance(metal, w, frequency, temperature):
+    """Series resistance (ohm) of the drawn track with skin effect, at frequency and temperature.
+
+    Current crowds into one skin depth on one face of the track, as in the
+    spiral model of Yue and Wong ("Physical modeling of spiral inductors on
+    silicon", Section II), so the effective thickness is delta (1 - exp(-t/delta)).
+    """
+    if frequency <= 0 or w <= 0:
+        raise ValueError("frequency and width must be positive")
+    total = 0.0
+    for name, length in tracks(metal, w).items():
+        sheet, thickness = SHEETS[name]
+        rho = sheet * thickness * (1 + ALUMINIUM_TC1 * (temperature - 27))
+        depth = math.sqrt(rho / (math.pi * frequency * MU0))
+        total += rho * length / (w * 1e-6 * depth * (1 - math.exp(-thickness / depth)))
+    return total
+
+
+def series(metal, w, inductance_h, frequency, temperature):
+    """The model's series resistance, the larger of the drawn track's and Q = 8."""
+    return max(2 * math.pi * frequency * inductance_h / 8, resistance(metal, w, frequency, temperature))
+
+
 def model(data):
     spiral = data["l1"]
     args = (spiral["w"], spiral["s"], spiral["d"], spiral["nr"])
     metal = drawn(*args)
     to_substrate, between = capacitance(metal)
     return {"spiral": spiral, "inductance": inductance(*args), "to_substrate": to_substrate, "between": between,
-            "outer": outer_diameter(*args), "metal": metal}
+            "outer": outer_diameter(*args), "metal": metal, "tracks": tracks(metal, spiral["w"]),
+            "sheets": SHEETS, "tc1": ALUMINIUM_TC1, "mu0": MU0}
 
 
 def write(data, path):

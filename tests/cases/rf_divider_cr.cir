@@ -1,0 +1,8 @@
+* rf_divider_cr.cir  Known answer for gain: a series capacitor into a resistor, gain rising with frequency
+.subckt lna_core in out tank tune1 tune2 lg vdd vss
+cseries in out 1p
+rbottom out vss 100
+.ends lna_core
+.subckt lna_spiral plus minus
+rbias plus minus 1meg
+.ends lna_spiral
