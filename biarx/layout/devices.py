@@ -91,12 +91,14 @@ def ptap_ring(canvas, outer, width=TAP_WIDTH):
 # ----------------------------------------------------------------------------
 # MOS
 # ----------------------------------------------------------------------------
-def mos(layout, name, kind, w, l, ng, lower="s"):
+def mos(layout, name, kind, w, l, ng, lower="s", tie=None):
     """Multi-finger MOS, gate strap on top, two Metal2 bands over the fingers.
 
     The band away from the gate strap collects the strips named by lower
     ("s": even strips, "d": odd strips); the band next to the strap the others.
     An nmos gets a ptap guard ring, a pmos an ntap on each side in one NWell.
+    tie ("left" or "right") runs the source band of an nmos out over that side
+    of its ring and joins the two.
     """
     macro = Macro(layout, name)
     canvas = macro.canvas
@@ -111,7 +113,7 @@ def mos(layout, name, kind, w, l, ng, lower="s"):
     # gate strap
     left, right = fingers[0].left, fingers[-1].right
     poly = canvas.rect("GatPoly", Box(left, finger + 0.18, right, finger + 0.66))
-    canvas.contacts(Box(left, finger + 0.34, right, finger + 0.50).grown(-0.02, 0))
+    canvas.contacts(Box(left, finger + 0.34, right, finger + 0.50).grown(-0.07, 0))
     gate = Box(left - 0.05, finger + 0.26, right + 0.05, finger + 0.58)
     canvas.via("Metal1", "Metal2", gate)
     macro.terminal("g", "Metal2", gate)
@@ -120,8 +122,11 @@ def mos(layout, name, kind, w, l, ng, lower="s"):
     if finger < 2 * 0.29 + BAND_GAP:
         raise ValueError(f"{name}: fingers of {finger:g} um are too short for two bands")
     split = snap(finger / 2 - BAND_GAP / 2)
-    bands = {"lower": Box(strips[0].left, 0, strips[-1].right, split),
-             "upper": Box(strips[0].left, split + BAND_GAP, strips[-1].right, finger)}
+    # the bands overhang the outer strips, so the vias there keep their endcap
+    outer_left = (strips[0].left + strips[0].right) / 2 - 0.18
+    outer_right = (strips[-1].left + strips[-1].right) / 2 + 0.18
+    bands = {"lower": Box(outer_left, 0, outer_right, split),
+             "upper": Box(outer_left, split + BAND_GAP, outer_right, finger)}
     for index, strip in enumerate(strips):
         centre = (strip.left + strip.right) / 2
         wide = Box(centre - 0.13, 0, centre + 0.13, finger)
@@ -144,6 +149,12 @@ def mos(layout, name, kind, w, l, ng, lower="s"):
         macro.terminal("ring_top", "Metal1", sides[1])
         macro.terminal("ring_left", "Metal1", sides[2])
         macro.terminal("ring_right", "Metal1", sides[3])
+        if tie:
+            side = sides[2] if tie == "left" else sides[3]
+            band = macro.terminals["s"][1]
+            reach = band.joined(side)
+            canvas.rect("Metal2", Box(reach.left, band.bottom, reach.right, band.top))
+            canvas.cuts("Via1", 0.19, 0.22, Box(side.left, band.bottom, side.right, band.top).grown(-0.05))
     else:
         space = 1.0
         taps = []

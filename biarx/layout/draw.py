@@ -184,7 +184,7 @@ class Canvas:
     def cuts(self, cut, size, space, box):
         """Fill box with a centred array of square cuts; at least one must fit."""
         pitch = size + space
-        room = box.grown(-0.005)
+        room = box
         if room.width + 1e-6 < size or room.height + 1e-6 < size:
             raise ValueError(f"no {cut} fits in {box}")
         columns = int((room.width - size) / pitch + 1e-6) + 1

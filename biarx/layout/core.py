@@ -1,0 +1,369 @@
+# ============================================================================
+# core.py  Layout generator of lna_core
+# ============================================================================
+from .devices import mim_bank, mos, ptap_ring, resistor
+from .draw import Box, Canvas
+
+# gaps, um
+PLATE_GAP = 2.0                 # Metal5 plates of two nets
+CHANNEL = 4.2                   # between the MIM banks and mcg
+ROW_GAP = 3.0                   # cin bank to the row of small capacitors
+CELL_GAP = 2.0                  # between devices of the row
+RING_GAP = 1.0                  # contents to the substrate ring
+RING_WIDTH = 1.0
+STACK = 2.0                     # side of a via stack up to TopMetal1
+PAD = 5.0                       # TopMetal2 landing pads of tank and vdd
+
+
+def mim_units(layout, name, entry, columns=None):
+    count = int(entry["count"])
+    return mim_bank(layout, name, entry["w"], entry["l"], count, columns or count)
+
+
+def transistor(layout, name, kind, entry, lower, tie=None):
+    return mos(layout, name, kind, entry["w"], entry["l"], int(entry["ng"]), lower, tie)
+
+
+class Core:
+    """lna_core drawn into one layout; every position follows the sizing."""
+
+    def __init__(self, layout, data):
+        self.layout = layout
+        self.data = data
+        self.canvas = Canvas(layout, "lna_core")
+
+    # ------------------------------------------------------------------------
+    # Small drawing steps
+    # ------------------------------------------------------------------------
+    def rect(self, metal, box):
+        return self.canvas.rect(metal, box)
+
+    def stack(self, bottom, top, box):
+        self.canvas.stack(bottom, top, box)
+        return box
+
+    def head(self, box):
+        """Via1 on a resistor head; returns the Metal2 over it."""
+        self.canvas.cuts("Via1", 0.19, 0.22, box)
+        return self.rect("Metal2", box)
+
+    # ------------------------------------------------------------------------
+    # Placement
+    # ------------------------------------------------------------------------
+    def build(self):
+        data, layout = self.data, self.layout
+
+        # large banks at the lower left
+        cf2 = mim_units(layout, "lna_core_cf2", data["cf2"])
+        cin = mim_units(layout, "lna_core_cin", data["cin"])
+        self.cf2 = cf2.place(self.canvas, 0, 0)
+        self.cin = cin.place(self.canvas, 0, self.cf2.extent().top + PLATE_GAP)
+        bank_right = max(self.cf2.extent().right, self.cin.extent().right)
+        self.bank_right = bank_right
+        cin_top = self.cin.extent().top
+        self.cin_top = cin_top
+
+        # mcg beside the cin bank, its top level with the bank
+        mcg = transistor(layout, "lna_core_mcg", "nmos", data["mcg"], "s")
+        height = mcg.extent().height
+        self.mcg = mcg.place(self.canvas, bank_right + CHANNEL, cin_top - height)
+
+        # rb under mcg
+        rb = resistor(layout, "lna_core_rb", "rppd", data["rb"]["w"], data["rb"]["l"])
+        mcg_box = self.mcg.extent()
+        rb_width = rb.extent().width
+        self.rb = rb.place(self.canvas, mcg_box.center[0] - rb_width / 2, mcg_box.bottom - 1.5 - rb.extent().height)
+
+        # rg in the channel, under the gate hub
+        self.hub = Box(bank_right + 1.2, cin_top - 3.4, bank_right + 1.2 + STACK, cin_top - 1.2)
+        rg = resistor(layout, "lna_core_rg", "rhigh", data["rg"]["w"], data["rg"]["l"])
+        self.rg = rg.place(self.canvas, self.hub.center[0] - rg.extent().width / 2,
+                           self.hub.bottom - 1.0 - rg.extent().height)
+
+        self.row()
+        self.ring()
+        return self.canvas
+
+    def row(self):
+        """Small capacitors with their switches and resistors, above the banks."""
+        data, layout = self.data, self.layout
+        y = self.cin_top + ROW_GAP
+        self.row_bottom = y
+
+        def cap(name):
+            return mim_units(layout, f"lna_core_{name}", data[name])
+
+        def switch(name, kind="nmos", lower="d", tie=None):
+            return transistor(layout, f"lna_core_{name}", kind, data[name], lower, tie)
+
+        def rhigh(name):
+            return resistor(layout, f"lna_core_{name}", "rhigh", data[name]["w"], data[name]["l"])
+
+        macros = {
+            "c2": cap("c2"), "c1": cap("c1"), "ct2": cap("ct2"), "ct1": cap("ct1"), "ct0": cap("ct0"),
+            "cf1": cap("cf1"),
+            "mlg": switch("mlg", tie="left"), "mt2": switch("mt2", tie="left"), "mt1": switch("mt1", tie="left"),
+            "mhg": switch("mhg", "pmos"),
+            "rlg": rhigh("rlg"), "rout": rhigh("rout"), "rt2": rhigh("rt2"), "rt1": rhigh("rt1"),
+        }
+        tallest = max(macros[name].extent().height for name in ("c2", "c1", "ct2", "ct1", "ct0", "cf1",
+                                                                 "rlg", "rout", "rt2", "rt1"))
+        tallest = max(tallest, macros["c1"].extent().height + 3.0 + macros["mhg"].extent().height,
+                      macros["mt2"].extent().height + 2.0)
+        top = y + tallest
+        self.row_top = top
+        placed = {}
+        x = 0.0
+
+        def put(name, at_top=False, gap=CELL_GAP):
+            nonlocal x
+            extent = macros[name].extent()
+            placed[name] = macros[name].place(self.canvas, x, top - extent.height if at_top else y)
+            x += extent.width + gap
+            return placed[name]
+
+        # gain step: mlg, rlg, c2, then c1 under mhg, then rout
+        put("mlg", at_top=True)
+        put("rlg")
+        put("c2")
+        column = max(macros["c1"].extent().width + 3.6, macros["mhg"].extent().width)
+        start = x
+        x = start + column - macros["c1"].extent().width
+        put("c1", gap=0)
+        mhg = macros["mhg"]
+        placed["mhg"] = mhg.place(self.canvas, start + column - mhg.extent().width, top - mhg.extent().height)
+        x = start + column + CELL_GAP
+        self.column_left = start
+        put("rout")
+
+        # tank bank: ct2 mt2 rt2, ct1 mt1 rt1, ct0, cf1
+        put("ct2")
+        put("mt2", at_top=True)
+        put("rt2")
+        put("ct1")
+        put("mt1", at_top=True)
+        put("rt1")
+        put("ct0")
+        put("cf1", gap=0)
+        self.row_right = max(x, self.mcg.extent().right)
+        self.placed = placed
+
+
+    # ------------------------------------------------------------------------
+    # Wiring
+    # ------------------------------------------------------------------------
+    def wire(self):
+        self.ring()
+        self.input_stage()
+        self.gate_net()
+        self.tank()
+        self.gain_step()
+        self.switches()
+        self.supply()
+        _cf1_to_gate(self, self.placed["cf1"], self.hub)
+        self.pins()
+
+    def ring(self):
+        """Substrate ring around the whole cell, on vss."""
+        inner = Box(0, 0, self.row_right, self.row_top).grown(RING_GAP)
+        self.outer = inner.grown(RING_WIDTH)
+        self.sides = ptap_ring(self.canvas, self.outer, RING_WIDTH)
+
+    def input_stage(self):
+        mcg, cin, cf2 = self.mcg, self.cin, self.cf2
+
+        # src: mcg source band up to Metal5, across the channel onto the cin plate
+        source = self.stack("Metal2", "Metal5", mcg.box("s"))
+        self.rect("Metal5", Box(self.bank_right - 1.0, source.bottom, source.right, source.top))
+
+        # rb between the source band and the substrate ring
+        top, bottom = self.rb.box("b"), self.rb.box("a")
+        self.head(top.grown(-0.04, 0))
+        self.rect("Metal2", Box(top.left + 0.04, top.bottom, top.right - 0.04, source.bottom + 0.5))
+        self.rect("Metal1", Box(bottom.right - 0.5, bottom.bottom, self.sides[3].right, bottom.top))
+
+        # mcg ring to the substrate ring
+        ring = mcg.box("ring_right")
+        self.rect("Metal1", Box(ring.left, ring.center[1] - 1.0, self.sides[3].right, ring.center[1] + 1.0))
+
+        # cf2 bottom plate to the substrate ring
+        plate = cf2.box("bottom")
+        for left in (plate.left + 5.0, plate.right - 15.0):
+            tab = Box(left, self.sides[0].bottom, left + 10.0, plate.bottom + 0.5)
+            self.rect("Metal5", tab)
+            self.stack("Metal1", "Metal5", Box(tab.left, self.sides[0].bottom, tab.right, self.sides[0].top))
+
+    def gate_net(self):
+        """Gate hub beside mcg: strap, rg, cf2 top plate."""
+        mcg, hub = self.mcg, self.hub
+        self.stack("Metal2", "TopMetal1", hub)
+        strap = mcg.box("g")
+        self.rect("Metal2", Box(hub.left, strap.bottom, strap.right, strap.top))
+
+        # TopMetal1 down the channel to the cf2 top plate
+        plate = self.cf2.box("top")
+        self.rect("TopMetal1", Box(hub.left, plate.center[1] - 3.0, hub.right, hub.top))
+        self.rect("TopMetal1", Box(plate.right - 2.0, plate.center[1] - 3.0, hub.right, plate.center[1] + 3.0))
+
+        # rg: gate at the top head, vdd riser in Metal3 at the bottom head
+        top, bottom = self.rg.box("b"), self.rg.box("a")
+        self.head(top)
+        self.rect("Metal2", Box(top.left, top.bottom, top.right, hub.bottom + 0.5))
+        self.head(bottom)
+        riser = Box(self.bank_right + 0.3, bottom.bottom, self.bank_right + 0.8, self.cin_top + 2.2)
+        self.rect("Metal2", Box(riser.left, bottom.bottom, bottom.right, bottom.top))
+        self.canvas.via("Metal2", "Metal3", Box(riser.left, bottom.bottom - 0.12, riser.right, bottom.top + 0.12))
+        self.rect("Metal3", riser)
+
+    def tank(self):
+        """TopMetal1 bus along the row, fed by the mcg drain and carried up to the pad."""
+        placed = self.placed
+        left = placed["c1"].box("mim").left
+        self.bus = Box(left, self.cin_top + 0.8, self.row_right, self.row_bottom + 2.0)
+        self.rect("TopMetal1", self.bus)
+
+        # mcg drain straight up into the bus
+        drain = self.stack("Metal2", "TopMetal1", self.mcg.box("d"))
+        self.rect("TopMetal1", Box(drain.left, drain.bottom, drain.right, self.bus.top))
+
+        # cf1 top plate up to the tank pad
+        plate = placed["cf1"].box("top")
+        pad = Box(self.row_right - PAD, self.row_top - PAD, self.row_right, self.row_top)
+        self.rect("TopMetal1", Box(plate.left, plate.bottom, self.row_right, self.row_top))
+        self.canvas.via("TopMetal1", "TopMetal2", pad)
+        self.tank_pad = pad
+
+    def gain_step(self):
+        """c1, c2, mhg, mlg, rout and rlg."""
+        placed = self.placed
+        c1, c2, mhg = placed["c1"], placed["c2"], placed["mhg"]
+
+        # c2 top (out) down to c1 bottom (out) through a stack between them
+        gap_left = c2.box("bottom").right + 0.6
+        hop = Box(gap_left, self.row_bottom + 4.0, gap_left + STACK, self.row_bottom + 6.0)
+        self.stack("Metal5", "TopMetal1", hop)
+        self.rect("TopMetal1", Box(c2.box("top").right - 1.0, hop.bottom, hop.right, hop.top))
+        self.rect("Metal5", Box(hop.left, hop.bottom, c1.box("bottom").left + 0.5, hop.top))
+
+        # mhg: drain (out) down to the c1 bottom plate, source (tank) to its top plate
+        drain = self.stack("Metal2", "Metal5", mhg.box("d"))
+        self.rect("Metal5", Box(drain.left, c1.box("bottom").top - 0.5, drain.right, drain.top))
+        source = self.stack("Metal2", "TopMetal1", mhg.box("s"))
+        plate = c1.box("top")
+        self.rect("TopMetal1", Box(max(source.left, plate.left), plate.top - 1.0, min(source.right, plate.right),
+                                   source.top))
+
+        # rout from the mhg drain band
+        self.resistor_to_band(placed["rout"], mhg.box("d"))
+
+        # mlg drain (swg) to the c2 bottom plate, rlg from the same band
+        mlg = placed["mlg"]
+        drain = self.stack("Metal2", "Metal5", mlg.box("d"))
+        plate = c2.box("bottom")
+        self.rect("Metal5", Box(drain.left, drain.bottom, plate.left + 0.5, drain.top))
+        self.resistor_to_band(placed["rlg"], mlg.box("d"))
+
+    def switches(self):
+        """mt1 and mt2 with their capacitors and resistors; ct0 to vss."""
+        placed = self.placed
+        for switch, cap, bias in (("mt2", "ct2", "rt2"), ("mt1", "ct1", "rt1")):
+            drain = self.stack("Metal2", "Metal5", placed[switch].box("d"))
+            plate = placed[cap].box("bottom")
+            self.rect("Metal5", Box(plate.right - 2.0, min(drain.bottom, plate.top - 1.0), drain.right, drain.top))
+            self.resistor_to_band(placed[bias], placed[switch].box("d"))
+
+        # ct0 bottom plate onto the ring of mt1, under the band that feeds rt1
+        side = placed["mt1"].box("ring_bottom")
+        plate = placed["ct0"].box("bottom")
+        landing = Box(side.right - 1.0, side.bottom, side.right, side.top)
+        self.stack("Metal1", "Metal5", landing)
+        self.rect("Metal5", Box(landing.left, landing.bottom, plate.left + 1.0, landing.top))
+        self.rect("Metal5", Box(plate.left, plate.top - 1.0, plate.left + 1.0, landing.top))
+
+        # rings of the switches to the substrate ring
+        for name in ("mlg", "mt2", "mt1"):
+            top = placed[name].box("ring_top")
+            self.rect("Metal1", Box(top.left, top.bottom, top.right, self.sides[1].top))
+        left = placed["mlg"].box("ring_left")
+        self.rect("Metal1", Box(self.sides[2].left, left.bottom, left.right, left.top))
+
+        # lg: Metal3 along the top edge to the straps of mlg and mhg
+        level = Box(0, self.row_top + 0.25, 0, self.row_top + 0.75)
+        ends = []
+        for name in ("mlg", "mhg"):
+            strap = placed[name].box("g")
+            landing = Box(strap.left + 0.3, strap.bottom, strap.left + 0.8, strap.top)
+            self.canvas.cuts("Via2", 0.19, 0.22, landing)
+            self.rect("Metal3", Box(landing.left, landing.bottom, landing.right, level.top))
+            ends.append(landing)
+        self.rect("Metal3", Box(ends[0].left, level.bottom, ends[1].right, level.top))
+
+    def supply(self):
+        """vdd bus in Metal3 under the row, the resistors, mhg's tap and the pad."""
+        placed = self.placed
+        self.vdd = Box(0.5, self.cin_top + 0.8, self.row_right - 0.5, self.cin_top + 2.2)
+        self.rect("Metal3", self.vdd)
+        for name in ("rlg", "rout", "rt2", "rt1"):
+            head = placed[name].box("a")
+            self.head(head)
+            link = Box(head.left, self.vdd.bottom, head.right, head.top)
+            self.rect("Metal2", link)
+            self.canvas.cuts("Via2", 0.19, 0.22, Box(link.left, self.vdd.bottom, link.right, self.vdd.top).grown(0, -0.05))
+
+        # mhg ntap on the right, upper half, down to the bus
+        tap = placed["mhg"].box("tap_right")
+        landing = Box(tap.left, tap.top - 2.0, tap.right, tap.top)
+        self.stack("Metal1", "Metal3", landing)
+        self.rect("Metal3", Box(tap.left, self.vdd.bottom, tap.right, landing.top))
+
+        # pad, over ct0, reached by a Metal3 riser
+        pad = Box(self.tank_pad.left - 8.0 - PAD, self.tank_pad.bottom, self.tank_pad.left - 8.0, self.tank_pad.top)
+        self.stack("Metal3", "TopMetal2", pad)
+        self.rect("Metal3", Box(pad.left, self.vdd.bottom, pad.left + 1.0, pad.top))
+        self.vdd_pad = pad
+
+    def resistor_to_band(self, bias, band):
+        """Top head of a bias resistor to a switch band, running the band out sideways."""
+        head = bias.box("b")
+        self.head(head)
+        reach = Box(min(band.left, head.left), band.bottom, max(band.right, head.right), band.top)
+        self.rect("Metal2", reach)
+        self.rect("Metal2", Box(head.left, band.bottom, head.right, head.top))
+
+    def pins(self):
+        placed, pins = self.placed, {}
+
+        def pin(name, metal, box):
+            pins[name] = (metal, self.canvas.pin(metal, name, box))
+
+        plate = self.cin.box("top")
+        pin("in", "TopMetal1", Box(plate.left, plate.top - 4.0, plate.left + 4.0, plate.top))
+        plate = placed["c2"].box("top")
+        pin("out", "TopMetal1", Box(plate.left, plate.top - 4.0, plate.left + 4.0, plate.top))
+        pin("tank", "TopMetal2", self.tank_pad)
+        pin("vdd", "TopMetal2", self.vdd_pad)
+        pin("tune1", "Metal2", placed["mt1"].box("g"))
+        pin("tune2", "Metal2", placed["mt2"].box("g"))
+        pin("lg", "Metal2", placed["mlg"].box("g"))
+        side = self.sides[0]
+        pin("vss", "Metal1", Box(side.left + 2.0, side.bottom, side.left + 6.0, side.top))
+        self.pins = pins
+
+
+# ----------------------------------------------------------------------------
+# Feedback wire
+# ----------------------------------------------------------------------------
+def _cf1_to_gate(core, cf1, hub):
+    """Metal5 from the cf1 bottom plate to the gate hub; the only path between them."""
+    plate = cf1.box("bottom")
+    level = Box(hub.left, core.cin_top + 0.6, plate.left + 1.0, core.cin_top + 1.6)
+    core.rect("Metal5", level)
+    core.rect("Metal5", Box(plate.left, level.bottom, plate.left + 1.0, plate.bottom + 0.5))
+    core.rect("Metal5", Box(hub.left, hub.bottom, hub.right, level.top))
+
+
+def draw(layout, data):
+    core = Core(layout, data)
+    core.build()
+    core.wire()
+    return core
