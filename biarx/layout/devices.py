@@ -210,3 +210,29 @@ def resistor(layout, name, kind, w, l):
     macro.terminal("a", "Metal1", heads[0])
     macro.terminal("b", "Metal1", heads[1])
     return macro
+
+
+def split_ring(canvas, outer, width, gap):
+    """ptap ring whose outer edge is outer, cut open at gap (a box across the bottom side).
+
+    Returns the pieces of Metal1: bottom left and right of the gap, top, left, right.
+    """
+    bottom = Box(outer.left, outer.bottom, outer.right, outer.bottom + width)
+    pieces = [
+        Box(bottom.left, bottom.bottom, gap.left, bottom.top),
+        Box(gap.right, bottom.bottom, bottom.right, bottom.top),
+        Box(outer.left, outer.top - width, outer.right, outer.top),
+        Box(outer.left, outer.bottom + width, outer.left + width, outer.top - width),
+        Box(outer.right - width, outer.bottom + width, outer.right, outer.top - width),
+    ]
+    ring = db.Region(outer.to_db()) - db.Region(outer.grown(-width).to_db()) - db.Region(gap.to_db())
+    implant = (db.Region(outer.grown(0.1).to_db()) - db.Region(outer.grown(-width - 0.1).to_db())
+               - db.Region(gap.grown(-0.1, 1.0).to_db()))
+    canvas.cell.shapes(canvas.layer("Activ")).insert(ring)
+    canvas.cell.shapes(canvas.layer("Metal1")).insert(ring)
+    canvas.cell.shapes(canvas.layer("pSD")).insert(implant)
+    # horizontal pieces own the corners, so the arrays of two sides keep their space
+    for index, piece in enumerate(pieces):
+        room = piece.grown(-0.07) if index < 3 else piece.grown(-0.07, -0.27)
+        canvas.contacts(room)
+    return pieces

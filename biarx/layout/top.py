@@ -1,9 +1,87 @@
 # ============================================================================
 # top.py  Layout generator of lna, the core beside its spiral
 # ============================================================================
-from .draw import Canvas
+import klayout.db as db
+
+from .devices import split_ring
+from .draw import Box, Canvas
+
+GUARD_SPACE = 10.0              # spiral metal to the inner edge of its ring
+GUARD_CLEAR = 1.0               # the PCell's PWell block to the ring
+GUARD_WIDTH = 2.0
+GUARD_GAP = 4.0                 # the one cut through the ring
+CORE_SPACE = 2.0                # lna_core to the spiral ring
+FEED = 6.0                      # TopMetal1 tail under each spiral terminal
+
+
+def spiral_params(entry):
+    return {"w": f"{entry['w']:g}u", "s": f"{entry['s']:g}u", "d": f"{entry['d']:g}u", "nr_r": int(entry["nr"])}
+
+
+class Top:
+    """lna: lna_core, the inductor2 spiral above it and the spiral's guard ring."""
+
+    def __init__(self, layout, data, inner):
+        self.layout = layout
+        self.data = data
+        self.inner = inner
+        self.canvas = Canvas(layout, "lna")
+
+    def build(self):
+        canvas, inner = self.canvas, self.inner
+        canvas.cell.insert(db.CellInstArray(inner.canvas.cell.cell_index(), db.Trans()))
+        core_box = Box.from_db(inner.canvas.cell.bbox())
+        vdd_pad, tank_pad = inner.vdd_pad, inner.tank_pad
+
+        # spiral centred over the two pads, its ring clear of lna_core
+        spiral = canvas.device("inductor2", spiral_params(self.data["l1"]))
+        x = (vdd_pad.center[0] + tank_pad.center[0]) / 2
+        y = core_box.top + CORE_SPACE - self.clearance(spiral).bottom
+        canvas.cell.clear_insts()
+        canvas.cell.insert(db.CellInstArray(inner.canvas.cell.cell_index(), db.Trans()))
+        self.spiral = canvas.device("inductor2", spiral_params(self.data["l1"]), x, y)
+
+        # feeds: left terminal (LA) to vdd, right terminal (LB) to tank
+        terminals = self.spiral.boxes("TopMetal1", 2)
+        if len(terminals) != 2:
+            raise RuntimeError(f"the inductor2 PCell drew {len(terminals)} terminals")
+        for terminal, pad in zip(terminals, (vdd_pad, tank_pad)):
+            self.feed(terminal, pad, y)
+
+        # guard ring, open under the spiral's axis, tied to the core ring beside the gap
+        outer = self.clearance(self.spiral)
+        gap = Box(x - GUARD_GAP / 2, outer.bottom, x + GUARD_GAP / 2, outer.bottom + GUARD_WIDTH)
+        self.ring = split_ring(canvas, outer, GUARD_WIDTH, gap)
+        core_ring = inner.sides[1]
+        canvas.rect("Metal1", Box(gap.left - 4.0, core_ring.bottom, gap.left - 1.0, outer.bottom + GUARD_WIDTH))
+        self.gap = gap
+
+        self.pins()
+        return canvas
+
+    @staticmethod
+    def clearance(spiral):
+        """Outer edge of the guard ring: GUARD_SPACE from the metal, clear of the PWell block."""
+        metal = spiral.extent("TopMetal2").joined(spiral.extent("TopMetal1"))
+        inner = metal.grown(GUARD_SPACE).joined(spiral.extent().grown(GUARD_CLEAR))
+        return inner.grown(GUARD_WIDTH)
+
+    def feed(self, terminal, pad, edge):
+        """TopMetal1 tail below a terminal, TopVia2, then TopMetal2 down onto the pad."""
+        canvas = self.canvas
+        tail = Box(terminal.left, terminal.bottom - FEED, terminal.right, terminal.bottom + 0.5)
+        canvas.rect("TopMetal1", tail)
+        canvas.cuts("TopVia2", 0.9, 1.06, Box(tail.left, tail.bottom, tail.right, terminal.bottom).grown(-0.5))
+        canvas.rect("TopMetal2", Box(terminal.left, pad.bottom, terminal.right, edge))
+        canvas.rect("TopMetal2", Box(min(terminal.left, pad.left), pad.bottom, max(terminal.right, pad.right), pad.top))
+
+    def pins(self):
+        for name in ("in", "out", "tune1", "tune2", "lg", "vdd", "vss"):
+            metal, box = self.inner.pins[name]
+            self.canvas.pin(metal, name, box)
 
 
 def draw(layout, data, inner):
-    canvas = Canvas(layout, "lna")
-    return canvas
+    top = Top(layout, data, inner)
+    top.build()
+    return top
