@@ -176,10 +176,24 @@ class Core:
         source = self.stack("Metal2", "Metal5", mcg.box("s"))
         self.rect("Metal5", Box(self.bank_right - 1.0, source.bottom, source.right, source.top))
 
-        # rb between the source band and the substrate ring
+        # vss plate in Metal5 under rb, joined to the cf2 bottom plate; kept under 30 um wide (Slt.c)
+        plate = cf2.box("bottom")
+        right = min(self.sides[3].left - 1.0, self.bank_right + 28.0)
+        floor = self.rb.extent().bottom - 0.5
+        self.rect("Metal5", Box(plate.right - 1.0, plate.bottom, right, plate.top))
+        self.rect("Metal5", Box(self.bank_right + 1.6, plate.bottom, right, floor))
+        for bottom in (plate.bottom + 5.0, plate.center[1], floor - 7.0):
+            strap = Box(right - 2.0, bottom, self.sides[3].right, bottom + 2.0)
+            self.rect("Metal1", strap)
+            self.stack("Metal1", "Metal5", Box(right - 2.0, strap.bottom, right, strap.top))
+
+        # rb between the source band and the vss plate
         top, bottom = self.rb.box("b"), self.rb.box("a")
         self.head(top.grown(-0.04, 0))
         self.rect("Metal2", Box(top.left + 0.04, top.bottom, top.right - 0.04, source.bottom + 0.5))
+        tie = Box(bottom.left, floor - 2.0, bottom.right, bottom.top)
+        self.rect("Metal1", tie)
+        self.stack("Metal1", "Metal5", Box(tie.left, tie.bottom, tie.right, floor - 0.2))
         self.rect("Metal1", Box(bottom.right - 0.5, bottom.bottom, self.sides[3].right, bottom.top))
 
         # mcg ring to the substrate ring
