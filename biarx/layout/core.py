@@ -13,6 +13,7 @@ RING_GAP = 1.0                  # contents to the substrate ring
 RING_WIDTH = 1.0
 STACK = 2.0                     # side of a via stack up to TopMetal1
 PAD = 5.0                       # TopMetal2 landing pads of tank and vdd
+PAD_GAP = 8.0                   # between the two pads
 
 
 def mim_units(layout, name, entry, columns=None):
@@ -81,7 +82,6 @@ class Core:
                            self.hub.bottom - 1.0 - rg.extent().height)
 
         self.row()
-        self.ring()
         return self.canvas
 
     def row(self):
@@ -143,11 +143,14 @@ class Core:
         put("ct1")
         put("mt1", at_top=True)
         put("rt1")
+
+        # ct0 and cf1 under the two pads; cf1 moves right when they are too small to hold them
+        room = placed["rt1"].extent().right + 0.5 + 2 * PAD + PAD_GAP
         put("ct0")
+        x = max(x, room - macros["cf1"].extent().width)
         put("cf1", gap=0)
         self.row_right = max(x, self.mcg.extent().right)
         self.placed = placed
-
 
     # ------------------------------------------------------------------------
     # Wiring
@@ -240,10 +243,11 @@ class Core:
         drain = self.stack("Metal2", "TopMetal1", self.mcg.box("d"))
         self.rect("TopMetal1", Box(drain.left, drain.bottom, drain.right, self.bus.top))
 
-        # cf1 top plate up to the tank pad
+        # cf1 top plate up to the tank pad, clear of the vdd pad beside it
         plate = placed["cf1"].box("top")
         pad = Box(self.row_right - PAD, self.row_top - PAD, self.row_right, self.row_top)
-        self.rect("TopMetal1", Box(plate.left, plate.bottom, self.row_right, self.row_top))
+        left = max(plate.left, pad.left - PAD_GAP + 2.0)
+        self.rect("TopMetal1", Box(left, plate.bottom, self.row_right, self.row_top))
         self.canvas.via("TopMetal1", "TopMetal2", pad)
         self.tank_pad = pad
 
@@ -254,10 +258,11 @@ class Core:
 
         # c2 top (out) down to c1 bottom (out) through a stack between them
         gap_left = c2.box("bottom").right + 0.6
-        hop = Box(gap_left, self.row_bottom + 4.0, gap_left + STACK, self.row_bottom + 6.0)
+        hop = Box(gap_left, self.bus.top + 1.7, gap_left + STACK, self.bus.top + 1.7 + STACK)
         self.stack("Metal5", "TopMetal1", hop)
-        self.rect("TopMetal1", Box(c2.box("top").right - 1.0, hop.bottom, hop.right, hop.top))
-        self.rect("Metal5", Box(hop.left, hop.bottom, c1.box("bottom").left + 0.5, hop.top))
+        top, bottom = c2.box("top"), c1.box("bottom")
+        self.rect("TopMetal1", Box(top.right - 1.0, min(hop.bottom, top.top - 1.7), hop.right, hop.top))
+        self.rect("Metal5", Box(hop.left, min(hop.bottom, bottom.top - 1.0), bottom.left + 0.5, hop.top))
 
         # mhg: drain (out) down to the c1 bottom plate, source (tank) to its top plate
         drain = self.stack("Metal2", "Metal5", mhg.box("d"))
@@ -274,7 +279,7 @@ class Core:
         mlg = placed["mlg"]
         drain = self.stack("Metal2", "Metal5", mlg.box("d"))
         plate = c2.box("bottom")
-        self.rect("Metal5", Box(drain.left, drain.bottom, plate.left + 0.5, drain.top))
+        self.rect("Metal5", Box(drain.left, min(drain.bottom, plate.top - 1.0), plate.left + 1.0, drain.top))
         self.resistor_to_band(placed["rlg"], mlg.box("d"))
 
     def switches(self):
@@ -331,7 +336,7 @@ class Core:
         self.rect("Metal3", Box(tap.left, self.vdd.bottom, tap.right, landing.top))
 
         # pad, over ct0, reached by a Metal3 riser
-        pad = Box(self.tank_pad.left - 8.0 - PAD, self.tank_pad.bottom, self.tank_pad.left - 8.0, self.tank_pad.top)
+        pad = Box(self.tank_pad.left - PAD_GAP - PAD, self.tank_pad.bottom, self.tank_pad.left - PAD_GAP, self.tank_pad.top)
         self.stack("Metal3", "TopMetal2", pad)
         self.rect("Metal3", Box(pad.left, self.vdd.bottom, pad.left + 1.0, pad.top))
         self.vdd_pad = pad

@@ -60,9 +60,10 @@ class Instance:
 # Rings and strips of taps
 # ----------------------------------------------------------------------------
 def tap_strip(canvas, box, implant="pSD"):
-    """Activ, implant, contacts and Metal1 over box."""
+    """Activ, implant, contacts and Metal1 over box; an ntap (implant None) takes no implant layer."""
     canvas.rect("Activ", box)
-    canvas.rect(implant, box.grown(0.1))
+    if implant:
+        canvas.rect(implant, box.grown(0.1))
     canvas.contacts(box.grown(-0.07))
     canvas.rect("Metal1", box)
 
@@ -156,11 +157,13 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None):
             canvas.rect("Metal2", Box(reach.left, band.bottom, reach.right, band.top))
             canvas.cuts("Via1", 0.19, 0.22, Box(side.left, band.bottom, side.right, band.top).grown(-0.05))
     else:
+        # drawn taps rather than ntap1, which the kit's deck extracts as a device of its own
         space = 1.0
         taps = []
         for x in (active.left - space - TAP_WIDTH, active.right + space):
-            tap = canvas.device("ntap1", {"w": microns(TAP_WIDTH), "l": microns(finger)}, x, 0)
-            taps.append(tap.extent("Activ"))
+            tap = Box(x, 0, x + TAP_WIDTH, finger)
+            tap_strip(canvas, tap, None)
+            taps.append(tap)
         well = taps[0].joined(taps[1]).joined(core).grown(0.4)
         canvas.rect("NWell", well)
         macro.terminal("tap_left", "Metal1", taps[0])
