@@ -9,6 +9,7 @@ PLATE_GAP = 2.0                 # Metal5 plates of two nets
 CHANNEL = 4.2                   # between the MIM banks and mcg
 ROW_GAP = 3.0                   # cin bank to the row of small capacitors
 CELL_GAP = 2.0                  # between devices of the row
+RES_GAP = 1.0                   # either side of a bias resistor in the row
 RING_GAP = 1.0                  # contents to the substrate ring
 RING_WIDTH = 1.0
 STACK = 2.0                     # side of a via stack up to TopMetal1
@@ -123,8 +124,8 @@ class Core:
             return placed[name]
 
         # gain step: mlg, rlg, c2, then c1 under mhg, then rout
-        put("mlg", at_top=True)
-        put("rlg")
+        put("mlg", at_top=True, gap=RES_GAP)
+        put("rlg", gap=RES_GAP)
         put("c2")
         column = max(macros["c1"].extent().width + 3.6, macros["mhg"].extent().width)
         start = x
@@ -132,17 +133,16 @@ class Core:
         put("c1", gap=0)
         mhg = macros["mhg"]
         placed["mhg"] = mhg.place(self.canvas, start + column - mhg.extent().width, top - mhg.extent().height)
-        x = start + column + CELL_GAP
-        self.column_left = start
-        put("rout")
+        x = start + column + RES_GAP
+        put("rout", gap=RES_GAP)
 
         # tank bank: ct2 mt2 rt2, ct1 mt1 rt1, ct0, cf1
         put("ct2")
-        put("mt2", at_top=True)
-        put("rt2")
+        put("mt2", at_top=True, gap=RES_GAP)
+        put("rt2", gap=RES_GAP)
         put("ct1")
-        put("mt1", at_top=True)
-        put("rt1")
+        put("mt1", at_top=True, gap=RES_GAP)
+        put("rt1", gap=RES_GAP)
 
         # ct0 and cf1 under the two pads; cf1 moves right when they are too small to hold them
         room = placed["rt1"].extent().right + 0.5 + 2 * PAD + PAD_GAP
