@@ -3,7 +3,7 @@
 # ============================================================================
 import klayout.db as db
 
-from .draw import Box, Canvas, dbu, snap, snap_up, um
+from .draw import Box, Canvas, dbu, snap
 
 TAP_WIDTH = 1.0                 # ptap and ntap strips, and rings
 MIM_BORDER = 0.6                # Metal5 beyond MIM in the cmim PCell

@@ -4,7 +4,7 @@
 import klayout.db as db
 
 from .devices import split_ring
-from .draw import Box, Canvas
+from .draw import Box, Canvas, Placed
 
 GUARD_SPACE = 10.0              # spiral metal to the inner edge of its ring
 GUARD_CLEAR = 1.0               # the PCell's PWell block to the ring
@@ -34,12 +34,11 @@ class Top:
         vdd_pad, tank_pad = inner.vdd_pad, inner.tank_pad
 
         # spiral centred over the two pads, its ring clear of lna_core
-        spiral = canvas.device("inductor2", spiral_params(self.data["l1"]))
+        params = spiral_params(self.data["l1"])
+        variant = self.layout.create_cell("inductor2", "SG13_dev", params)
         x = (vdd_pad.center[0] + tank_pad.center[0]) / 2
-        y = core_box.top + CORE_SPACE - self.clearance(spiral).bottom
-        canvas.cell.clear_insts()
-        canvas.cell.insert(db.CellInstArray(inner.canvas.cell.cell_index(), db.Trans()))
-        self.spiral = canvas.device("inductor2", spiral_params(self.data["l1"]), x, y)
+        y = core_box.top + CORE_SPACE - self.clearance(Placed(canvas, variant, db.Trans())).bottom
+        self.spiral = canvas.device("inductor2", params, x, y)
 
         # feeds: left terminal (LA) to vdd, right terminal (LB) to tank
         terminals = self.spiral.boxes("TopMetal1", 2)
