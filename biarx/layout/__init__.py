@@ -24,4 +24,9 @@ def write(data, folder):
 
 
 def main(args):
-    return write(design.load(args.design), args.out)
+    data = design.load(args.design)
+    try:
+        return write(data, args.out)
+    except (ValueError, RuntimeError) as error:
+        # a sizing that the generators cannot draw is reported like a bad sizing file
+        raise design.DesignError(f"{args.design}: cannot draw it: {error}") from None

@@ -173,7 +173,7 @@ class Core:
         self.sides = ptap_ring(self.canvas, self.outer, RING_WIDTH)
 
     def input_stage(self):
-        mcg, cin, cf2 = self.mcg, self.cin, self.cf2
+        mcg, cf2 = self.mcg, self.cf2
 
         # src: mcg source band up to Metal5, across the channel onto the cin plate
         source = self.stack("Metal2", "Metal5", mcg.box("s"))
