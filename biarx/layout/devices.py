@@ -3,7 +3,7 @@
 # ============================================================================
 import klayout.db as db
 
-from .draw import Box, Canvas, dbu, snap, snap_up, um
+from .draw import Box, Canvas, dbu, snap
 
 TAP_WIDTH = 1.0                 # ptap and ntap strips, and rings
 MIM_BORDER = 0.6                # Metal5 beyond MIM in the cmim PCell
@@ -60,9 +60,10 @@ class Instance:
 # Rings and strips of taps
 # ----------------------------------------------------------------------------
 def tap_strip(canvas, box, implant="pSD"):
-    """Activ, implant, contacts and Metal1 over box."""
+    """Activ, implant, contacts and Metal1 over box; an ntap (implant None) takes no implant layer."""
     canvas.rect("Activ", box)
-    canvas.rect(implant, box.grown(0.1))
+    if implant:
+        canvas.rect(implant, box.grown(0.1))
     canvas.contacts(box.grown(-0.07))
     canvas.rect("Metal1", box)
 
@@ -91,12 +92,14 @@ def ptap_ring(canvas, outer, width=TAP_WIDTH):
 # ----------------------------------------------------------------------------
 # MOS
 # ----------------------------------------------------------------------------
-def mos(layout, name, kind, w, l, ng, lower="s"):
+def mos(layout, name, kind, w, l, ng, lower="s", tie=None):
     """Multi-finger MOS, gate strap on top, two Metal2 bands over the fingers.
 
     The band away from the gate strap collects the strips named by lower
     ("s": even strips, "d": odd strips); the band next to the strap the others.
     An nmos gets a ptap guard ring, a pmos an ntap on each side in one NWell.
+    tie ("left" or "right") runs the source band of an nmos out over that side
+    of its ring and joins the two.
     """
     macro = Macro(layout, name)
     canvas = macro.canvas
@@ -111,7 +114,7 @@ def mos(layout, name, kind, w, l, ng, lower="s"):
     # gate strap
     left, right = fingers[0].left, fingers[-1].right
     poly = canvas.rect("GatPoly", Box(left, finger + 0.18, right, finger + 0.66))
-    canvas.contacts(Box(left, finger + 0.34, right, finger + 0.50).grown(-0.02, 0))
+    canvas.contacts(Box(left, finger + 0.34, right, finger + 0.50).grown(-0.07, 0))
     gate = Box(left - 0.05, finger + 0.26, right + 0.05, finger + 0.58)
     canvas.via("Metal1", "Metal2", gate)
     macro.terminal("g", "Metal2", gate)
@@ -120,8 +123,11 @@ def mos(layout, name, kind, w, l, ng, lower="s"):
     if finger < 2 * 0.29 + BAND_GAP:
         raise ValueError(f"{name}: fingers of {finger:g} um are too short for two bands")
     split = snap(finger / 2 - BAND_GAP / 2)
-    bands = {"lower": Box(strips[0].left, 0, strips[-1].right, split),
-             "upper": Box(strips[0].left, split + BAND_GAP, strips[-1].right, finger)}
+    # the bands overhang the outer strips, so the vias there keep their endcap
+    outer_left = (strips[0].left + strips[0].right) / 2 - 0.18
+    outer_right = (strips[-1].left + strips[-1].right) / 2 + 0.18
+    bands = {"lower": Box(outer_left, 0, outer_right, split),
+             "upper": Box(outer_left, split + BAND_GAP, outer_right, finger)}
     for index, strip in enumerate(strips):
         centre = (strip.left + strip.right) / 2
         wide = Box(centre - 0.13, 0, centre + 0.13, finger)
@@ -144,12 +150,20 @@ def mos(layout, name, kind, w, l, ng, lower="s"):
         macro.terminal("ring_top", "Metal1", sides[1])
         macro.terminal("ring_left", "Metal1", sides[2])
         macro.terminal("ring_right", "Metal1", sides[3])
+        if tie:
+            side = sides[2] if tie == "left" else sides[3]
+            band = macro.terminals["s"][1]
+            reach = band.joined(side)
+            canvas.rect("Metal2", Box(reach.left, band.bottom, reach.right, band.top))
+            canvas.cuts("Via1", 0.19, 0.22, Box(side.left, band.bottom, side.right, band.top).grown(-0.05))
     else:
+        # drawn taps rather than ntap1, which the kit's deck extracts as a device of its own
         space = 1.0
         taps = []
         for x in (active.left - space - TAP_WIDTH, active.right + space):
-            tap = canvas.device("ntap1", {"w": microns(TAP_WIDTH), "l": microns(finger)}, x, 0)
-            taps.append(tap.extent("Activ"))
+            tap = Box(x, 0, x + TAP_WIDTH, finger)
+            tap_strip(canvas, tap, None)
+            taps.append(tap)
         well = taps[0].joined(taps[1]).joined(core).grown(0.4)
         canvas.rect("NWell", well)
         macro.terminal("tap_left", "Metal1", taps[0])
@@ -199,3 +213,29 @@ def resistor(layout, name, kind, w, l):
     macro.terminal("a", "Metal1", heads[0])
     macro.terminal("b", "Metal1", heads[1])
     return macro
+
+
+def split_ring(canvas, outer, width, gap):
+    """ptap ring whose outer edge is outer, cut open at gap (a box across the bottom side).
+
+    Returns the pieces of Metal1: bottom left and right of the gap, top, left, right.
+    """
+    bottom = Box(outer.left, outer.bottom, outer.right, outer.bottom + width)
+    pieces = [
+        Box(bottom.left, bottom.bottom, gap.left, bottom.top),
+        Box(gap.right, bottom.bottom, bottom.right, bottom.top),
+        Box(outer.left, outer.top - width, outer.right, outer.top),
+        Box(outer.left, outer.bottom + width, outer.left + width, outer.top - width),
+        Box(outer.right - width, outer.bottom + width, outer.right, outer.top - width),
+    ]
+    ring = db.Region(outer.to_db()) - db.Region(outer.grown(-width).to_db()) - db.Region(gap.to_db())
+    implant = (db.Region(outer.grown(0.1).to_db()) - db.Region(outer.grown(-width - 0.1).to_db())
+               - db.Region(gap.grown(-0.1, 1.0).to_db()))
+    canvas.cell.shapes(canvas.layer("Activ")).insert(ring)
+    canvas.cell.shapes(canvas.layer("Metal1")).insert(ring)
+    canvas.cell.shapes(canvas.layer("pSD")).insert(implant)
+    # horizontal pieces own the corners, so the arrays of two sides keep their space
+    for index, piece in enumerate(pieces):
+        room = piece.grown(-0.07) if index < 3 else piece.grown(-0.07, -0.27)
+        canvas.contacts(room)
+    return pieces
