@@ -5,6 +5,7 @@ import argparse
 import sys
 
 from . import design
+from .pex import ExtractionError
 
 
 def main(argv=None):
@@ -23,6 +24,11 @@ def main(argv=None):
     layout.add_argument("--design", default=design.DEFAULT)
     layout.add_argument("--out", default="build/gds")
 
+    pex = commands.add_parser("pex", help="compose lna's extracted netlist from lna_core's")
+    pex.add_argument("--design", default=design.DEFAULT)
+    pex.add_argument("--extracted", default="build/extracted/lna_core.spice")
+    pex.add_argument("--out", default="build/pex/lna.spice")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "netlist":
@@ -34,7 +40,10 @@ def main(argv=None):
         elif args.command == "layout":
             from . import layout as module
             module.main(args)
-    except design.DesignError as error:
+        elif args.command == "pex":
+            from . import pex as module
+            module.main(args)
+    except (design.DesignError, ExtractionError) as error:
         print(f"biarx: {error}", file=sys.stderr)
         return 1
     return 0

@@ -20,15 +20,16 @@
 .param spiral_csub={{ '%.6e' % m.to_substrate }}
 .param spiral_cturn={{ '%.6e' % m.between }}
 
-* the inductor2 device of lna's netlist, a model of this drawn spiral only
-.subckt inductor2 plus minus w={{ '%g' % m.spiral.w }}u s={{ '%g' % m.spiral.s }}u d={{ '%g' % m.spiral.d }}u nr_r={{ m.spiral.nr }}
+* the inductor2 device of lna's netlist, a model of this drawn spiral only; its
+* substrate pin carries no element, the capacitance stands beside the device
+.subckt inductor2 plus minus sub w={{ '%g' % m.spiral.w }}u s={{ '%g' % m.spiral.s }}u d={{ '%g' % m.spiral.d }}u nr_r={{ m.spiral.nr }}
 lspiral plus mid {spiral_l}
 rspiral mid minus r={max(2 * 3.141592653589793 * fband * spiral_l / 8, {{ track('tm2') }} + {{ track('tm1') }})}
 .ends inductor2
 
 * the spiral as every bench places it, between vdd and tank
 .subckt lna_spiral plus minus
-xl plus minus inductor2 w={{ '%g' % m.spiral.w }}u s={{ '%g' % m.spiral.s }}u d={{ '%g' % m.spiral.d }}u nr_r={{ m.spiral.nr }}
+xl plus minus 0 inductor2 w={{ '%g' % m.spiral.w }}u s={{ '%g' % m.spiral.s }}u d={{ '%g' % m.spiral.d }}u nr_r={{ m.spiral.nr }}
 cplus plus 0 {spiral_csub / 2}
 cminus minus 0 {spiral_csub / 2}
 cturn plus minus {spiral_cturn}

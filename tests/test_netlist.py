@@ -38,5 +38,5 @@ def test_top_cell_holds_the_spiral():
     data = design.load()
     text = netlist.render("lna", data)
     line = next(words for words in instances(text) if words[0] == "xl1")
-    assert line[1:4] == ["vdd", "tank", "inductor2"]
+    assert line[1:5] == ["vdd", "tank", "vss", "inductor2"]
     assert f"nr_r={data['l1']['nr']}" in line

@@ -61,7 +61,7 @@ def test_model_resistance_in_ngspice_equals_python(tmp_path):
     model = spiral.model(data)
     expected = spiral.series(model["metal"], data["l1"]["w"], model["inductance"], 1.8e9, 85.0)
     deck = "\n".join(["* spiral series resistance", ".param fband=1.8e9", ".temp 85", f".include {path}",
-                      "xl plus 0 inductor2", "vplus plus 0 1", ".control", "op", "let r = -1 / i(vplus)",
+                      "xl plus 0 0 inductor2", "vplus plus 0 1", ".control", "op", "let r = -1 / i(vplus)",
                       "print r", ".endc", ".end", ""])
     status, output, figures = run_ngspice(deck, tmp_path)
     assert status == 0, output

@@ -177,7 +177,7 @@ class Core:
 
         # src: mcg source band up to Metal5, across the channel onto the cin plate
         source = self.stack("Metal2", "Metal5", mcg.box("s"))
-        self.rect("Metal5", Box(self.bank_right - 1.0, source.bottom, source.right, source.top))
+        self.rect("Metal5", Box(self.cin.box("bottom").right - 1.0, source.bottom, source.right, source.top))
 
         # vss plate in Metal5 under rb, joined to the cf2 bottom plate; kept under 30 um wide (Slt.c)
         plate = cf2.box("bottom")

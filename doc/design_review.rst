@@ -1,0 +1,96 @@
+.. ===========================================================================
+.. design_review.rst  Review findings and their covering tests
+.. ===========================================================================
+
+Design review
+=============
+
+1. Findings of the plan review
+------------------------------
+
+The plan review raised nine findings, DR1 to DR9. Each row below gives the case that fails without the fix, its severity, the fix as built and the test or run that covers it. A row whose covering test does not exist yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+   * - DR1
+     - rb adds about (T/T0) Rs ID / Vs to F, an NF floor near 3 dB at ss_hot before any other source.
+     - High
+     - The nf rows that miss are listed in signoff/pending with their figures. The floor study per bias variant is not built yet.
+     - None yet. The floor report of the equation model is not built.
+   * - DR2
+     - The noise equation held at T0 and without the (1 + Rs/rb)^2 loading reads up to 0.6 dB low.
+     - High
+     - Not built yet. The equation model comes with the proof bench.
+     - None yet.
+   * - DR3
+     - The 50 ohm source follows the corner temperature, so NF reads 0.5 dB high at ss_hot and 0.45 dB low at ff_cold.
+     - High
+     - benches/rf_bench.inc sets the source resistor's dtemp to 16.85 - temper after every reset and drives .noise from a plain source. The absolute NF error printer comes with the proof bench.
+     - tests/test_rf_bench.py, matched attenuator at 27, 85 and -40 C within 0.05 dB. The error printer in both signs has no test yet.
+   * - DR4
+     - With the benches on lna's own netlist, a layout fault ends as an error, which is no catch.
+     - High
+     - Every bench instantiates lna_core, which signoff extracts itself, and lna_spiral from build/models/spiral.lib.
+     - The feedback_open faults of signoff/lna.toml.
+   * - DR5
+     - A fault build that rebuilds part of the views, or re-runs sizing, simulates the clean design.
+     - Medium
+     - Every fault build runs make, which re-runs the generators and never the sizing.
+     - None yet. The reach test per fault patch is not written.
+   * - DR6
+     - The spiral's capacitance and the MIM corners detune the tank after extraction.
+     - High
+     - lna_spiral holds the spiral's capacitance from the drawn metal. The trim on the extracted netlist is done by hand for the first cut.
+     - None yet. The trim log on the extracted netlist is not built.
+   * - DR7
+     - The fixed parasitics can exceed the 2.4 GHz tank capacitance, so ct0 would go negative.
+     - High
+     - Not built yet. The tank model comes with the optimiser.
+     - None yet.
+   * - DR8
+     - gds Zload supplies most of the match, so opening cf1 or halving mcg can leave S11 inside its limit.
+     - Medium
+     - The design is kept as sized, and a fault that does not catch is listed as a lna:faults row with its figures.
+     - The faults check of signoff/lna.toml. The predictions beside the sizing are not built.
+   * - DR9
+     - With nothing feasible, design/lna.toml has no defined content.
+     - Medium
+     - Not built yet. The optimiser writes the least-violating point.
+     - None yet.
+
+2. Cases of the second review
+-----------------------------
+
+The second review of the plan raised four cases. Each was run or checked as the table below states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Finding
+     - Result
+     - Covering test
+   * - SR1
+     - R = 2 pi fband L / 8 ignores the drawn track, so a narrow, lossy spiral passes every row.
+     - Held. The drawn spiral reads 12.4 ohm at 1.8 GHz and 85 C against 7.8 ohm for Q = 8. lna_spiral now takes the larger of the two, from the drawn TopMetal2 and TopMetal1 track with skin effect and temperature.
+     - tests/test_spiral.py, the resistance against the sheet figure, in both orders of the larger pick, and in ngspice against Python.
+   * - SR2
+     - lna's netlist for lvs is composed, not extracted, so an open or swapped wire between lna_core and the spiral can pass.
+     - See section 3.
+     - See section 3.
+   * - SR3
+     - A closed guard ring is a shorted turn around the spiral and lowers its Q.
+     - Held for the plan. The ring around the spiral is drawn with one gap through metal and diffusion and tied to vss at one point.
+     - None yet. The own spiral check that requires exactly one gap is not built.
+   * - SR4
+     - The highest supply current, fast devices at 85 C and 1.26 V with best-case passives, is never simulated.
+     - The mechanism holds, the figure does not fail on this design. The schematic read 5.01 mA there against 4.71 mA at ff_cold.
+     - The own row idd_hot in signoff/lna.toml, IDD at 85 C in every corner.
