@@ -84,8 +84,8 @@ The second review of the plan raised four cases. Each was run or checked as the 
      - tests/test_spiral.py, the resistance against the sheet figure, in both orders of the larger pick, and in ngspice against Python.
    * - SR2
      - lna's netlist for lvs is composed, not extracted, so an open or swapped wire between lna_core and the spiral can pass.
-     - See section 3.
-     - See section 3.
+     - Wrong for the built flow. signoff extracts lna from the drawn GDS with the kit's KLayout deck, which knows inductor2, and compares that with the schematic. The composed build/pex/lna.spice serves only the pex item. With the spiral's tank feed left out of a scratch copy of the generator, lna's lvs failed with the tank net split in two.
+     - The lvs item of signoff for lna. No planted fault covers the spiral feeds yet.
    * - SR3
      - A closed guard ring is a shorted turn around the spiral and lowers its Q.
      - Held for the plan. The ring around the spiral is drawn with one gap through metal and diffusion and tied to vss at one point.

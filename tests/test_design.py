@@ -1,6 +1,8 @@
 # ============================================================================
 # test_design.py  Sizing file reader
 # ============================================================================
+import re
+
 import pytest
 
 from biarx import design
@@ -44,10 +46,10 @@ def test_bad_values(tmp_path, old, new):
 def test_mim_unit_just_past_its_side(tmp_path):
     text = design.DEFAULT.read_text()
     path = tmp_path / "lna.toml"
-    path.write_text(text.replace("[cf2]                     # feedback, gate to vss\nw     = 50.0",
-                                 "[cf2]                     # feedback, gate to vss\nw     = 70.005"))
-    with pytest.raises(design.DesignError, match="at most 70"):
-        design.load(path)
-    path.write_text(text.replace("[cf2]                     # feedback, gate to vss\nw     = 50.0",
-                                 "[cf2]                     # feedback, gate to vss\nw     = 70.0"))
-    assert design.load(path)["cf2"]["w"] == 70.0
+    for side, good in (("70.005", False), ("70.0", True)):
+        path.write_text(re.sub(r"(\[cf2\][^\n]*\nw\s*=\s*)[\d.]+", lambda match: match.group(1) + side, text))
+        if good:
+            assert design.load(path)["cf2"]["w"] == 70.0
+        else:
+            with pytest.raises(design.DesignError, match="at most 70"):
+                design.load(path)
