@@ -22,8 +22,8 @@ def mim_units(layout, name, entry, columns=None):
     return mim_bank(layout, name, entry["w"], entry["l"], count, columns or count)
 
 
-def transistor(layout, name, kind, entry, lower, tie=None):
-    return mos(layout, name, kind, entry["w"], entry["l"], int(entry["ng"]), lower, tie)
+def transistor(layout, name, kind, entry, lower, tie=None, apart=False):
+    return mos(layout, name, kind, entry["w"], entry["l"], int(entry["ng"]), lower, tie, apart)
 
 
 class Core:
@@ -66,7 +66,7 @@ class Core:
         self.cin_top = cin_top
 
         # mcg beside the cin bank, its top level with the bank
-        mcg = transistor(layout, "lna_core_mcg", "nmos", data["mcg"], "s")
+        mcg = transistor(layout, "lna_core_mcg", "nmos", data["mcg"], "s", apart=True)
         height = mcg.extent().height
         self.mcg = mcg.place(self.canvas, bank_right + CHANNEL, cin_top - height)
 

@@ -3,12 +3,14 @@
 # ============================================================================
 import klayout.db as db
 
-from .draw import Box, Canvas, dbu, snap
+from .draw import PIN, Box, Canvas, dbu, snap
 
 TAP_WIDTH = 1.0                 # ptap and ntap strips, and rings
 MIM_BORDER = 0.6                # Metal5 beyond MIM in the cmim PCell
 MIM_PITCH_GAP = 2 * MIM_BORDER  # units of one bank abut on Metal5
 BAND_GAP = 0.6                  # between the two Metal2 bands of a MOS
+APART_BAND = 2.0                # height of each band of a MOS drawn apart
+APART_GAP = 0.4                 # active area to the band below it
 
 
 def microns(value):
@@ -92,7 +94,7 @@ def ptap_ring(canvas, outer, width=TAP_WIDTH):
 # ----------------------------------------------------------------------------
 # MOS
 # ----------------------------------------------------------------------------
-def mos(layout, name, kind, w, l, ng, lower="s", tie=None):
+def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False):
     """Multi-finger MOS, gate strap on top, two Metal2 bands over the fingers.
 
     The band away from the gate strap collects the strips named by lower
@@ -100,6 +102,9 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None):
     An nmos gets a ptap guard ring, a pmos an ntap on each side in one NWell.
     tie ("left" or "right") runs the source band of an nmos out over that side
     of its ring and joins the two.
+    apart moves the lower band off the fingers, below the active area, and
+    narrows the upper one to the top of the fingers. Each strip then keeps its
+    contacts and Metal1 only on the half of the finger next to its own band.
     """
     macro = Macro(layout, name)
     canvas = macro.canvas
@@ -110,6 +115,9 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None):
     fingers = device.boxes("GatPoly")
     if len(strips) != ng + 1 or len(fingers) != ng:
         raise RuntimeError(f"{name}: the {kind} PCell drew {len(fingers)} fingers for ng = {ng}")
+
+    if apart:
+        halve_strips(canvas, strips, finger, lower)
 
     # gate strap
     left, right = fingers[0].left, fingers[-1].right
@@ -122,17 +130,26 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None):
     # source and drain bands
     if finger < 2 * 0.29 + BAND_GAP:
         raise ValueError(f"{name}: fingers of {finger:g} um are too short for two bands")
-    split = snap(finger / 2 - BAND_GAP / 2)
     # the bands overhang the outer strips, so the vias there keep their endcap
     outer_left = (strips[0].left + strips[0].right) / 2 - 0.18
     outer_right = (strips[-1].left + strips[-1].right) / 2 + 0.18
-    bands = {"lower": Box(outer_left, 0, outer_right, split),
-             "upper": Box(outer_left, split + BAND_GAP, outer_right, finger)}
+    if apart:
+        height = snap(min(APART_BAND, finger / 2))
+        bands = {"lower": Box(outer_left, -APART_GAP - height, outer_right, -APART_GAP),
+                 "upper": Box(outer_left, finger - height, outer_right, finger)}
+    else:
+        split = snap(finger / 2 - BAND_GAP / 2)
+        bands = {"lower": Box(outer_left, 0, outer_right, split),
+                 "upper": Box(outer_left, split + BAND_GAP, outer_right, finger)}
     for index, strip in enumerate(strips):
         centre = (strip.left + strip.right) / 2
-        wide = Box(centre - 0.13, 0, centre + 0.13, finger)
-        canvas.rect("Metal1", wide)
         band = bands["lower"] if (index % 2 == 0) == (lower == "s") else bands["upper"]
+        if apart:
+            # widened only over its own band, the PCell's narrow strip elsewhere
+            wide = Box(centre - 0.13, band.bottom, centre + 0.13, max(band.top, 0.0))
+        else:
+            wide = Box(centre - 0.13, 0, centre + 0.13, finger)
+        canvas.rect("Metal1", wide)
         canvas.cuts("Via1", 0.19, 0.22, Box(wide.left, band.bottom + 0.05, wide.right, band.top - 0.05))
     for band in bands.values():
         canvas.rect("Metal2", band)
@@ -141,7 +158,7 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None):
     macro.terminal(other, "Metal2", bands["upper"])
 
     # bulk
-    core = active.joined(poly).joined(gate)
+    core = active.joined(poly).joined(gate).joined(bands["lower"])
     if kind == "nmos":
         outer = core.grown(1.0 + TAP_WIDTH)
         sides = ptap_ring(canvas, outer)
@@ -169,6 +186,45 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None):
         macro.terminal("tap_left", "Metal1", taps[0])
         macro.terminal("tap_right", "Metal1", taps[1])
     return macro
+
+
+def halve_strips(canvas, strips, finger, lower):
+    """Cut each source and drain strip of a flattened PCell back to one half of its finger.
+
+    Adjacent strips of the two nets then no longer run side by side along the
+    whole finger, which removes most of their Metal1 coupling at the cost of a
+    few ohms of diffusion.
+    """
+    canvas.cell.flatten(True)
+    cuts = canvas.cell.shapes(canvas.layer("Cont"))
+    metal = canvas.cell.shapes(canvas.layer("Metal1"))
+    contacts = db.Region(cuts)
+    kept_cuts, kept_metal = db.Region(), db.Region()
+    middle = finger / 2
+    for index, strip in enumerate(strips):
+        low = (index % 2 == 0) == (lower == "s")
+        column = db.Region(strip.grown(0, 0.01).to_db())
+        window = Box(strip.left, 0, strip.right, middle - 0.1) if low else Box(strip.left, middle + 0.1,
+                                                                                 strip.right, finger)
+        inside = contacts.inside(db.Region(window.to_db())) & column
+        if inside.is_empty():
+            raise ValueError(f"fingers of {finger:g} um leave a strip without contacts")
+        span = Box.from_db(inside.bbox())
+        kept_cuts += inside
+        kept_metal.insert((Box(strip.left, 0, strip.right, span.top + 0.07) if low
+                           else Box(strip.left, span.bottom - 0.07, strip.right, finger)).to_db())
+    strip_region = db.Region()
+    for strip in strips:
+        strip_region.insert(strip.to_db())
+    others = db.Region(metal) - strip_region
+    cuts.clear()
+    cuts.insert(kept_cuts + (contacts - db.Region([box.to_db() for box in strips])))
+    metal.clear()
+    metal.insert(others + kept_metal)
+    pins = canvas.cell.shapes(canvas.layer("Metal1", PIN))
+    clipped = db.Region(pins) & (others + kept_metal)
+    pins.clear()
+    pins.insert(clipped)
 
 
 # ----------------------------------------------------------------------------
