@@ -82,16 +82,18 @@ def test_spiral_has_the_design_parameters(built):
 
 
 def test_sizes_follow_the_design(tmp_path):
-    text = design.DEFAULT.read_text().replace("[ct2]                     # tank, switched by tune2\nw     = 15.7\nl     = 15.7",
-                                              "[ct2]                     # tank, switched by tune2\nw     = 22.2\nl     = 22.2")
-    assert "22.2" in text
+    text = design.DEFAULT.read_text()
+    side = design.load()["ct2"]["w"]
+    block = re.search(r"^\[ct2\][^\[]*", text, re.M)[0]
+    assert side != 22.2
+    text = text.replace(block, re.sub(r"^(w|l)(\s*=\s*).*$", r"\g<1>\g<2>22.2", block, flags=re.M))
     sizing = tmp_path / "lna.toml"
     sizing.write_text(text)
     assert cli.main(["layout", "--design", str(sizing), "--out", str(tmp_path)]) == 0
     layout = read(tmp_path / "lna_core.gds")
     mim = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(36, 0)))
     sides = sorted({(box.width(), box.height()) for box in (polygon.bbox() for polygon in mim.each())})
-    assert (22200, 22200) in sides and (15700, 15700) not in sides
+    assert (22200, 22200) in sides and (round(side * 1000), round(side * 1000)) not in sides
 
 
 # ----------------------------------------------------------------------------
