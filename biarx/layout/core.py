@@ -15,6 +15,8 @@ RING_WIDTH = 1.0
 STACK = 2.0                     # side of a via stack up to TopMetal1
 PAD = 5.0                       # TopMetal2 landing pads of tank and vdd
 PAD_GAP = 8.0                   # between the two pads
+BUS = 1.8                       # height of the TopMetal1 tank bus
+RISER = 4.0                     # TopMetal1 from the mcg drain to the bus
 
 
 def mim_units(layout, name, entry, columns=None):
@@ -104,7 +106,7 @@ class Core:
             "c2": cap("c2"), "c1": cap("c1"), "ct2": cap("ct2"), "ct1": cap("ct1"), "ct0": cap("ct0"),
             "cf1": cap("cf1"),
             "mlg": switch("mlg", tie="left"), "mt2": switch("mt2", tie="left"), "mt1": switch("mt1", tie="left"),
-            "mhg": switch("mhg", "pmos"),
+            "mhg": transistor(layout, "lna_core_mhg", "pmos", data["mhg"], "d", apart=True),
             "rlg": rhigh("rlg"), "rout": rhigh("rout"), "rt2": rhigh("rt2"), "rt1": rhigh("rt1"),
         }
         tallest = max(macros[name].extent().height for name in ("c2", "c1", "ct2", "ct1", "ct0", "cf1",
@@ -236,12 +238,14 @@ class Core:
         """TopMetal1 bus along the row, fed by the mcg drain and carried up to the pad."""
         placed = self.placed
         left = placed["c1"].box("mim").left
-        self.bus = Box(left, self.cin_top + 0.8, self.row_right, self.row_bottom + 2.0)
+        # kept above the vdd bus and the feedback wire under the row
+        self.bus = Box(left, self.row_bottom + 2.0 - BUS, self.row_right, self.row_bottom + 2.0)
         self.rect("TopMetal1", self.bus)
 
-        # mcg drain straight up into the bus
+        # mcg drain straight up into the bus, narrow where it crosses other nets
         drain = self.stack("Metal2", "TopMetal1", self.mcg.box("d"))
-        self.rect("TopMetal1", Box(drain.left, drain.bottom, drain.right, self.bus.top))
+        middle = drain.center[0]
+        self.rect("TopMetal1", Box(middle - RISER / 2, drain.bottom, middle + RISER / 2, self.bus.top))
 
         # cf1 top plate up to the tank pad, clear of the vdd pad beside it
         plate = placed["cf1"].box("top")
