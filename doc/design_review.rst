@@ -52,7 +52,7 @@ The plan review raised nine findings, DR1 to DR9. Each row below gives the case 
    * - DR7
      - The fixed parasitics can exceed the 2.4 GHz tank capacitance, so ct0 would go negative.
      - High
-     - Not built yet. The tank model comes with the optimiser.
+     - Not built yet. The tank model comes with the optimiser. On the first cut ct0 ended at 4.25 um (27 fF, about 3 % of the 2.4 GHz tank capacitance), so the case is real here.
      - None yet.
    * - DR8
      - gds Zload supplies most of the match, so opening cf1 or halving mcg can leave S11 inside its limit.
@@ -88,9 +88,28 @@ The second review of the plan raised four cases. Each was run or checked as the 
      - The lvs item of signoff for lna. No planted fault covers the spiral feeds yet.
    * - SR3
      - A closed guard ring is a shorted turn around the spiral and lowers its Q.
-     - Held for the plan. The ring around the spiral is drawn with one gap through metal and diffusion and tied to vss at one point.
+     - Held for the plan. The ring around the spiral is drawn 2 um wide with one 4 um gap through metal and diffusion, and tied to vss at one point beside the gap.
      - None yet. The own spiral check that requires exactly one gap is not built.
    * - SR4
      - The highest supply current, fast devices at 85 C and 1.26 V with best-case passives, is never simulated.
-     - The mechanism holds, the figure does not fail on this design. The schematic read 5.01 mA there against 4.71 mA at ff_cold.
-     - The own row idd_hot in signoff/lna.toml, IDD at 85 C in every corner.
+     - The mechanism holds, the figure does not fail on this design. The extracted block read 5.47 mA at ff, 1.26 V and 85 C with best-case passives, against 5.14 mA at ff_cold.
+     - The own row idd_hot in signoff/lna.toml, IDD at 85 C in every corner. The crossing study that must also run this point is not built yet.
+
+3. Findings of the first layout
+-------------------------------
+
+Two findings came from the first extraction of lna_core. They are listed below with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Row
+     - Finding
+     - Result
+   * - LR1
+     - The tank node carried about 109 fF of wiring after extraction, 60 fF of it between src and tank inside mcg, and the 2.4 GHz band could not be reached with any ct0.
+     - mcg and mhg now take source and drain out on opposite sides, and each finger's Metal1 strip runs only along the half of the finger next to its own band. The tank wiring fell to about 42 fF, with 4.8 fF from src. The tank was then trimmed on the extracted netlist.
+   * - LR2
+     - The half-length strips leave about half of each finger contacted only through diffusion, which adds an estimated 1 ohm at the source and at the drain of mcg. Magic's extraction holds no such resistance, so the extracted NF may read about 0.1 dB low.
+     - Not measured. No covering test exists yet.
