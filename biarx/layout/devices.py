@@ -70,10 +70,15 @@ def tap_strip(canvas, box, implant="pSD"):
     canvas.rect("Metal1", box)
 
 
-def ptap_ring(canvas, outer, width=TAP_WIDTH):
-    """Closed ptap ring whose outer edge is outer; returns the four Metal1 sides."""
-    sides = [
-        Box(outer.left, outer.bottom, outer.right, outer.bottom + width),
+def ptap_ring(canvas, outer, width=TAP_WIDTH, gap=None):
+    """ptap ring whose outer edge is outer, cut open at gap (a box across the bottom side) when one is given.
+
+    Returns the pieces of Metal1: the bottom side (or its parts left and right of the gap), top, left, right.
+    """
+    bottom = Box(outer.left, outer.bottom, outer.right, outer.bottom + width)
+    bottoms = [bottom] if gap is None else [Box(bottom.left, bottom.bottom, gap.left, bottom.top),
+                                            Box(gap.right, bottom.bottom, bottom.right, bottom.top)]
+    pieces = bottoms + [
         Box(outer.left, outer.top - width, outer.right, outer.top),
         Box(outer.left, outer.bottom + width, outer.left + width, outer.top - width),
         Box(outer.right - width, outer.bottom + width, outer.right, outer.top - width),
@@ -81,14 +86,18 @@ def ptap_ring(canvas, outer, width=TAP_WIDTH):
     inner = outer.grown(-width)
     ring = db.Region(outer.to_db()) - db.Region(inner.to_db())
     implant = db.Region(outer.grown(0.1).to_db()) - db.Region(inner.grown(-0.1).to_db())
+    if gap is not None:
+        ring -= db.Region(gap.to_db())
+        implant -= db.Region(gap.grown(-0.1, 1.0).to_db())
     canvas.cell.shapes(canvas.layer("Activ")).insert(ring)
     canvas.cell.shapes(canvas.layer("Metal1")).insert(ring)
     canvas.cell.shapes(canvas.layer("pSD")).insert(implant)
-    # the corners belong to the horizontal sides, so the side arrays keep their space
-    for index, side in enumerate(sides):
-        room = side.grown(-0.07) if index < 2 else side.grown(-0.07, -0.27)
+    # the horizontal pieces own the corners, so the arrays of two sides keep their space
+    horizontal = len(bottoms) + 1
+    for index, piece in enumerate(pieces):
+        room = piece.grown(-0.07) if index < horizontal else piece.grown(-0.07, -0.27)
         canvas.contacts(room)
-    return sides
+    return pieces
 
 
 # ----------------------------------------------------------------------------
@@ -269,29 +278,3 @@ def resistor(layout, name, kind, w, l):
     macro.terminal("a", "Metal1", heads[0])
     macro.terminal("b", "Metal1", heads[1])
     return macro
-
-
-def split_ring(canvas, outer, width, gap):
-    """ptap ring whose outer edge is outer, cut open at gap (a box across the bottom side).
-
-    Returns the pieces of Metal1: bottom left and right of the gap, top, left, right.
-    """
-    bottom = Box(outer.left, outer.bottom, outer.right, outer.bottom + width)
-    pieces = [
-        Box(bottom.left, bottom.bottom, gap.left, bottom.top),
-        Box(gap.right, bottom.bottom, bottom.right, bottom.top),
-        Box(outer.left, outer.top - width, outer.right, outer.top),
-        Box(outer.left, outer.bottom + width, outer.left + width, outer.top - width),
-        Box(outer.right - width, outer.bottom + width, outer.right, outer.top - width),
-    ]
-    ring = db.Region(outer.to_db()) - db.Region(outer.grown(-width).to_db()) - db.Region(gap.to_db())
-    implant = (db.Region(outer.grown(0.1).to_db()) - db.Region(outer.grown(-width - 0.1).to_db())
-               - db.Region(gap.grown(-0.1, 1.0).to_db()))
-    canvas.cell.shapes(canvas.layer("Activ")).insert(ring)
-    canvas.cell.shapes(canvas.layer("Metal1")).insert(ring)
-    canvas.cell.shapes(canvas.layer("pSD")).insert(implant)
-    # horizontal pieces own the corners, so the arrays of two sides keep their space
-    for index, piece in enumerate(pieces):
-        room = piece.grown(-0.07) if index < 3 else piece.grown(-0.07, -0.27)
-        canvas.contacts(room)
-    return pieces

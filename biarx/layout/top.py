@@ -3,7 +3,7 @@
 # ============================================================================
 import klayout.db as db
 
-from .devices import split_ring
+from .devices import ptap_ring
 from .draw import Box, Canvas, Placed
 
 GUARD_SPACE = 10.0              # spiral metal to the inner edge of its ring
@@ -50,7 +50,7 @@ class Top:
         # guard ring, open under the spiral's axis, tied to the core ring beside the gap
         outer = self.clearance(self.spiral)
         gap = Box(x - GUARD_GAP / 2, outer.bottom, x + GUARD_GAP / 2, outer.bottom + GUARD_WIDTH)
-        self.ring = split_ring(canvas, outer, GUARD_WIDTH, gap)
+        self.ring = ptap_ring(canvas, outer, GUARD_WIDTH, gap)
         core_ring = inner.sides[1]
         canvas.rect("Metal1", Box(gap.left - 4.0, core_ring.bottom, gap.left - 1.0, outer.bottom + GUARD_WIDTH))
         self.gap = gap
