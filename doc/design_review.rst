@@ -98,7 +98,7 @@ The second review of the plan raised four cases. Each was run or checked as the 
 3. Findings of the first layout
 -------------------------------
 
-Two findings came from the first extraction of lna_core. They are listed below with what was done.
+Three findings came from the first extraction of lna_core. They are listed below with what was done.
 
 .. list-table::
    :header-rows: 1
@@ -113,3 +113,6 @@ Two findings came from the first extraction of lna_core. They are listed below w
    * - LR2
      - The half-length strips leave about half of each finger contacted only through diffusion, which adds an estimated 1 ohm at the source and at the drain of mcg. Magic's extraction holds no such resistance, so the extracted NF may read about 0.1 dB low.
      - Not measured. No covering test exists yet.
+   * - LR3
+     - signoff judges the gain, S11 and step rows, which carry 20 mismatch samples, at tt only. The same signoff run read gain_b18 at 14.81 dB at ss_hot and s11_b18 at -9.85 dB at ff_cold, both outside their limits, and no item fails for them.
+     - Not mended in the first cut. The optimiser must hold these rows at all three corners with margin. No covering test exists yet.
