@@ -11,7 +11,7 @@ MODELS   := build/models/spiral.lib
 LAYOUTS  := build/gds/lna_core.gds build/gds/lna.gds
 PEX      := build/pex/lna.spice
 
-.PHONY: all views netlist models layout pex test signoff pytest clean
+.PHONY: all views netlist models layout pex test clean
 
 all: views pex
 

@@ -4,9 +4,8 @@
 import re
 from pathlib import Path
 
-from . import ROOT, design, spiral
+from . import design, spiral
 
-EXTRACTED = ROOT / "build" / "extracted" / "lna_core.spice"
 PORTS = ("in", "out", "tank", "tune1", "tune2", "lg", "vdd", "vss")
 TOP_PORTS = ("in", "out", "tune1", "tune2", "lg", "vdd", "vss")
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import ROOT, design, kit
+from . import ROOT, design
 
 MU0 = 4e-7 * math.pi
 GRID_UM = 0.01
@@ -40,16 +40,19 @@ def inductance(w, s, d, nr):
     return MU0 * nr ** 2 * mean * 1e-6 * C1 / 2 * (math.log(C2 / fill) + C3 * fill + C4 * fill ** 2)
 
 
+def pcell_params(w, s, d, nr):
+    """Parameters of the inductor2 PCell, as the layout of lna places it."""
+    return {"w": f"{w:g}u", "s": f"{s:g}u", "d": f"{d:g}u", "nr_r": int(nr)}
+
+
 def drawn(w, s, d, nr):
     """Area (um2) and perimeter (um) of the spiral's metal as the PCell draws it, per layer, and their overlap."""
     import klayout.db as db
 
-    library = kit.pcells()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    params = {"w": f"{w:g}u", "s": f"{s:g}u", "d": f"{d:g}u", "nr_r": int(nr)}
-    cell = layout.create_cell("inductor2", "SG13_dev", params)
+    from .layout.draw import new_layout
+
+    layout = new_layout()
+    cell = layout.create_cell("inductor2", "SG13_dev", pcell_params(w, s, d, nr))
     if cell is None:
         raise RuntimeError("the inductor2 PCell did not draw")
     found = {}

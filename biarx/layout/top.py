@@ -3,6 +3,7 @@
 # ============================================================================
 import klayout.db as db
 
+from ..spiral import pcell_params
 from .devices import ptap_ring
 from .draw import Box, Canvas, Placed
 
@@ -12,10 +13,6 @@ GUARD_WIDTH = 2.0
 GUARD_GAP = 4.0                 # the one cut through the ring
 CORE_SPACE = 2.0                # lna_core to the spiral ring
 FEED = 6.0                      # TopMetal1 tail under each spiral terminal
-
-
-def spiral_params(entry):
-    return {"w": f"{entry['w']:g}u", "s": f"{entry['s']:g}u", "d": f"{entry['d']:g}u", "nr_r": int(entry["nr"])}
 
 
 class Top:
@@ -34,7 +31,8 @@ class Top:
         vdd_pad, tank_pad = inner.vdd_pad, inner.tank_pad
 
         # spiral centred over the two pads, its ring clear of lna_core
-        params = spiral_params(self.data["l1"])
+        l1 = self.data["l1"]
+        params = pcell_params(l1["w"], l1["s"], l1["d"], l1["nr"])
         variant = self.layout.create_cell("inductor2", "SG13_dev", params)
         x = (vdd_pad.center[0] + tank_pad.center[0]) / 2
         y = core_box.top + CORE_SPACE - self.clearance(Placed(canvas, variant, db.Trans())).bottom
