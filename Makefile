@@ -1,19 +1,41 @@
 # ============================================================================
 # Makefile  Builds the LNA's views and signs it off
 # ============================================================================
-PYTHON  ?= python3
+VENV    := .venv
+PYTHON  ?= $(CURDIR)/$(VENV)/bin/python
 BIARX   := $(PYTHON) -m biarx.cli
 SIGNOFF ?= signoff
 DESIGN  := design/lna.toml
+PACKAGES := biarx numpy scipy sympy optuna jinja2 spicelib pytest klayout
+
+# a planted fault's copy of the project runs make again with this Python
+export PYTHON
 
 NETLISTS := build/netlist/lna_core.spice build/netlist/lna.spice
 MODELS   := build/models/spiral.lib
 LAYOUTS  := build/gds/lna_core.gds build/gds/lna.gds
 PEX      := build/pex/lna.spice
 
-.PHONY: all views netlist models layout pex test clean
+.PHONY: all python views netlist models layout pex test clean
 
 all: views pex
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+# The virtual environment is made from $(PYTHON_EXE), the Python 3.11 that
+# holds the klayout module, and gets the package only where one is missing.
+python:
+	@if ! $(PYTHON) -c "import importlib.metadata as m; [m.version(p) for p in '$(PACKAGES)'.split()]" \
+	    2>/dev/null; then \
+	  if [ "$(PYTHON)" != "$(CURDIR)/$(VENV)/bin/python" ]; then \
+	    echo "make: $(PYTHON) lacks some of $(PACKAGES)"; exit 1; fi; \
+	  if [ -z "$(PYTHON_EXE)" ] || ! "$(PYTHON_EXE)" -c "import klayout.db" 2>/dev/null; then \
+	    echo "make: PYTHON_EXE must name a Python 3.11 with the klayout module"; exit 1; fi; \
+	  echo "making $(VENV) from $(PYTHON_EXE)"; \
+	  "$(PYTHON_EXE)" -m venv --system-site-packages $(VENV) && \
+	  $(VENV)/bin/python -m pip install --quiet --disable-pip-version-check . || exit 1; \
+	fi
 
 # generators only, as a fault's build runs them
 views: netlist models layout
@@ -23,19 +45,19 @@ models: $(MODELS)
 layout: $(LAYOUTS)
 pex: $(PEX)
 
-$(NETLISTS) &: $(DESIGN) $(wildcard templates/*.j2) biarx/netlist.py biarx/design.py
+$(NETLISTS) &: $(DESIGN) $(wildcard templates/*.j2) biarx/netlist.py biarx/design.py | python
 	$(BIARX) netlist --design $(DESIGN)
 
-$(MODELS): $(DESIGN) models/spiral.lib.j2 biarx/spiral.py
+$(MODELS): $(DESIGN) models/spiral.lib.j2 biarx/spiral.py $(wildcard biarx/layout/*.py) | python
 	$(BIARX) spiral --design $(DESIGN)
 
-$(LAYOUTS) &: $(DESIGN) $(wildcard biarx/layout/*.py) biarx/kit.py
+$(LAYOUTS) &: $(DESIGN) $(wildcard biarx/layout/*.py) biarx/spiral.py biarx/kit.py | python
 	$(BIARX) layout --design $(DESIGN)
 
 build/extracted/lna_core.spice: build/gds/lna_core.gds build/netlist/lna_core.spice signoff/lna.toml
 	$(SIGNOFF) extract signoff/lna.toml lna_core
 
-$(PEX): build/extracted/lna_core.spice $(MODELS) biarx/pex.py
+$(PEX): build/extracted/lna_core.spice $(MODELS) biarx/pex.py | python
 	$(BIARX) pex --design $(DESIGN)
 
 # ----------------------------------------------------------------------------

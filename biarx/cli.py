@@ -3,14 +3,18 @@
 # ============================================================================
 import argparse
 import sys
+from pathlib import Path
 
-from . import design
+from . import design, kit
+from .gate import GateError
+from .noise import NoiseError
 from .pex import ExtractionError
+from .spiral import SpiralError
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="biarx")
-    commands = parser.add_subparsers(dest="command", required=True)
+def parser():
+    top = argparse.ArgumentParser(prog="biarx")
+    commands = top.add_subparsers(dest="command", required=True)
 
     netlist = commands.add_parser("netlist", help="write the schematics from the sizing file")
     netlist.add_argument("--design", default=design.DEFAULT)
@@ -29,21 +33,35 @@ def main(argv=None):
     pex.add_argument("--extracted", default="build/extracted/lna_core.spice")
     pex.add_argument("--out", default="build/pex/lna.spice")
 
-    args = parser.parse_args(argv)
+    gate = commands.add_parser("gate", help="print the gate resistance of mcg in the schematic and the extraction")
+    gate.add_argument("--schematic", default="build/netlist/lna_core.spice")
+    gate.add_argument("--extracted", default="build/extracted/lna_core.spice")
+    gate.add_argument("--run", default="build/gate")
+    noise = commands.add_parser("noise", help="split the rf bench's output noise by device, from signoff's runs")
+    noise.add_argument("--signoff", default="build/signoff/lna/spec/rf")
+    noise.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ff_cold"])
+    noise.add_argument("--run", default="build/noise")
+    noise.add_argument("--out", default="doc/noise_split.rst")
+    return top
+
+
+def run(args):
+    if args.command == "gate":
+        from . import gate
+        for name in ("schematic", "extracted"):
+            ohms = gate.resistance(getattr(args, name), Path(args.run) / name)
+            print(f"rg_{name} = {ohms:.4g}")
+        return
+    module = __import__(f"biarx.{args.command}", fromlist=["main"])
+    module.main(args)
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
     try:
-        if args.command == "netlist":
-            from . import netlist as module
-            module.main(args)
-        elif args.command == "spiral":
-            from . import spiral as module
-            module.main(args)
-        elif args.command == "layout":
-            from . import layout as module
-            module.main(args)
-        elif args.command == "pex":
-            from . import pex as module
-            module.main(args)
-    except (design.DesignError, ExtractionError) as error:
+        kit.root()
+        run(args)
+    except (kit.KitError, design.DesignError, ExtractionError, GateError, NoiseError, SpiralError) as error:
         print(f"biarx: {error}", file=sys.stderr)
         return 1
     return 0

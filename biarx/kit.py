@@ -9,10 +9,16 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 
 
+class KitError(RuntimeError):
+    pass
+
+
 def root():
     base = os.environ.get("PDK_ROOT")
-    if not base or not Path(base, KIT).is_dir():
-        raise RuntimeError(f"{KIT} is not under PDK_ROOT ({base!r})")
+    if not base:
+        raise KitError(f"PDK_ROOT is not set; it must name the folder that holds the {KIT} kit")
+    if not Path(base, KIT, "libs.tech").is_dir():
+        raise KitError(f"the {KIT} kit is not under PDK_ROOT ({base}/{KIT}/libs.tech is missing)")
     return Path(base, KIT)
 
 
@@ -36,10 +42,12 @@ def pcells():
         kept, tempfile.tempdir = tempfile.tempdir, private
         try:
             import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        except ImportError as error:
+            raise KitError(f"the SG13_dev PCells of {KIT} do not load: {error}") from None
         finally:
             tempfile.tempdir = kept
 
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
-        raise RuntimeError("the SG13_dev PCell library did not register")
+        raise KitError(f"the SG13_dev PCell library of {KIT} did not register")
     return library

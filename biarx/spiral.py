@@ -1,7 +1,11 @@
 # ============================================================================
-# spiral.py  Inductance and capacitance of the tank spiral
+# spiral.py  Inductance, resistance and noise of the tank spiral
 # ============================================================================
 import math
+import os
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import jinja2
@@ -24,6 +28,27 @@ SHEETS = {"tm2": (0.011, 3.0e-6), "tm1": (0.018, 2.0e-6)}
 
 # bulk aluminium, per kelvin; the kit gives no coefficient for its top metals
 ALUMINIUM_TC1 = 3.9e-3
+
+# TopVia2, ohm per cut, from the kit's typical ITF
+TOPVIA2_OHM = 1.1
+
+# growth (um) that joins the cuts of one array and no two arrays
+ARRAY_REACH = 0.8
+
+# ngspice's tc1 and tc2 are fitted through these temperatures (C)
+TNOM = 27.0
+FIT = (-40.0, TNOM, 85.0)
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+# noise check: load capacitance (F) on out and the ngspice time-out (s)
+NOISE_LOAD = 10e-12
+NGSPICE_TIMEOUT = 120
+
+
+class SpiralError(RuntimeError):
+    pass
 
 
 def outer_diameter(w, s, d, nr):
@@ -49,7 +74,7 @@ def drawn(w, s, d, nr):
     """Area (um2) and perimeter (um) of the spiral's metal as the PCell draws it, per layer, and their overlap."""
     import klayout.db as db
 
-    from .layout.draw import new_layout
+    from .layout.draw import LAYERS, new_layout
 
     layout = new_layout()
     cell = layout.create_cell("inductor2", "SG13_dev", pcell_params(w, s, d, nr))
@@ -64,7 +89,46 @@ def drawn(w, s, d, nr):
     found["overlap"] = (regions["tm1"] & regions["tm2"]).area() * 1e-6
     if found["tm2"][0] <= 0:
         raise RuntimeError("the inductor2 PCell drew no TopMetal2")
+
+    found["vias"] = arrays(db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["TopVia2"]))))
+    found["feeds"] = feed_cuts(layout, cell)
     return found
+
+
+def arrays(cuts):
+    """Cuts in each array of a cut region, the arrays found by growing the cuts until they join."""
+    import klayout.db as db
+
+    from .layout.draw import dbu
+
+    cuts = cuts.merged()
+    groups = cuts.sized(dbu(ARRAY_REACH)).merged()
+    return tuple(sorted(cuts.interacting(db.Region(group)).count() for group in groups.each()))
+
+
+def feed_cuts(layout, cell):
+    """Cuts in the TopVia2 array of each feed that lna draws below a spiral terminal.
+
+    The feeds belong to lna, outside the PCell. This fills the via box of
+    Top.feed with Canvas.cuts on a scratch cell, so the count follows the
+    layout without drawing lna_core. Top.feed gives the cut size, space and
+    enclosure as literals that equal the TopVia2 entry of CUTS.
+    """
+    import klayout.db as db
+
+    from .layout.draw import CUTS, Box, Canvas, Placed
+    from .layout.top import FEED
+
+    cut, size, space, below, above = CUTS[("TopMetal1", "TopMetal2")]
+    scratch = Canvas(layout, "feed_cuts")
+    terminals = Placed(scratch, cell, db.Trans()).boxes("TopMetal1", 2)
+    if len(terminals) != 2:
+        raise RuntimeError(f"the inductor2 PCell drew {len(terminals)} terminals")
+    counts = []
+    for terminal in terminals:
+        box = Box(terminal.left, terminal.bottom - FEED, terminal.right, terminal.bottom).grown(-max(below, above))
+        counts.append(scratch.cuts(cut, size, space, box))
+    return tuple(counts)
 
 
 def capacitance(metal):
@@ -79,7 +143,7 @@ def tracks(metal, w):
     return {name: metal[name][0] / w * 1e-6 for name in SHEETS}
 
 
-def resistance(metal, w, frequency, temperature):
+def track_resistance(metal, w, frequency, temperature):
     """Series resistance (ohm) of the drawn track with skin effect, at frequency and temperature.
 
     Current crowds into one skin depth on one face of the track, as in the
@@ -97,9 +161,40 @@ def resistance(metal, w, frequency, temperature):
     return total
 
 
+def cut_resistance(counts):
+    """Ohm at 27 C of TopVia2 arrays in series, given the cuts in each."""
+    return sum(TOPVIA2_OHM / count for count in counts)
+
+
+def via_resistance(metal, temperature=TNOM):
+    """TopVia2 cuts of the PCell and of lna's feeds, the arrays in series.
+
+    The kit gives no temperature coefficient for TopVia2, so the cuts take
+    the metal's. They get no skin effect.
+    """
+    ohm = cut_resistance(metal["vias"]) + cut_resistance(metal["feeds"])
+    return ohm * (1 + ALUMINIUM_TC1 * (temperature - 27))
+
+
+def resistance(metal, w, frequency, temperature):
+    """Drawn series resistance (ohm), the track with skin effect and the TopVia2 cuts."""
+    return track_resistance(metal, w, frequency, temperature) + via_resistance(metal, temperature)
+
+
 def series(metal, w, inductance_h, frequency, temperature):
-    """The model's series resistance, the larger of the drawn track's and Q = 8."""
+    """The model's series resistance, the larger of the drawn resistance and Q = 8."""
     return max(2 * math.pi * frequency * inductance_h / 8, resistance(metal, w, frequency, temperature))
+
+
+def coefficients(metal, w, inductance_h, frequency):
+    """(R at TNOM, tc1, tc2) of a resistor that equals series() at the FIT temperatures."""
+    cold, nominal, hot = (series(metal, w, inductance_h, frequency, t) for t in FIT)
+    below, above = FIT[0] - TNOM, FIT[2] - TNOM
+    rise_cold, rise_hot = cold / nominal - 1, hot / nominal - 1
+    determinant = below * above * (above - below)
+    tc1 = (rise_cold * above ** 2 - rise_hot * below ** 2) / determinant
+    tc2 = (below * rise_hot - above * rise_cold) / determinant
+    return nominal, tc1, tc2
 
 
 def model(data):
@@ -109,7 +204,9 @@ def model(data):
     to_substrate, between = capacitance(metal)
     return {"spiral": spiral, "inductance": inductance(*args), "to_substrate": to_substrate, "between": between,
             "outer": outer_diameter(*args), "metal": metal, "tracks": tracks(metal, spiral["w"]),
-            "sheets": SHEETS, "tc1": ALUMINIUM_TC1, "mu0": MU0}
+            "sheets": SHEETS, "tc1": ALUMINIUM_TC1, "mu0": MU0, "via_resistance": via_resistance(metal),
+            "cut_ohm": TOPVIA2_OHM, "pcell_vias": cut_resistance(metal["vias"]),
+            "feed_vias": cut_resistance(metal["feeds"]), "tnom": TNOM, "fit": FIT}
 
 
 def write(data, path):
@@ -119,6 +216,104 @@ def write(data, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(environment.get_template("spiral.lib.j2").render(m=model(data)))
     return path
+
+
+# ----------------------------------------------------------------------------
+# Thermal noise in ngspice
+# ----------------------------------------------------------------------------
+NOISE_DECK = """\
+* spiral_noise.sp  Thermal noise of lna_spiral into a capacitor
+.param fband={frequency:.9e}
+.temp {temperature:.6f}
+.include "{lib}"
+
+xspiral 0 out lna_spiral
+cload out 0 {load:.9e}
+iprobe 0 out dc 0 ac 1
+
+.control
+noise v(out) iprobe lin 1 {frequency:.9e} {frequency:.9e}
+setplot noise1
+let spiral_frequency = frequency
+let spiral_noise = onoise_spectrum
+print spiral_frequency spiral_noise
+.endc
+.end
+"""
+FIGURE = re.compile(r"^(spiral_frequency|spiral_noise)\s*=\s*(\S+)\s*$")
+ANALYSIS = re.compile(r"^Doing analysis at TEMP = (\S+)")
+ERROR = re.compile(r"^\s*(error|fatal)\b", re.I)
+
+
+def hand_noise(data, frequency, temperature, load=NOISE_LOAD):
+    """Output noise density (V2/Hz) of the spiral's R into load, from the model's L, R and capacitances.
+
+    With plus on ground, the turn capacitance and one half of the substrate
+    capacitance lie across out beside the load, and the other half is shorted.
+    """
+    spiral = model(data)
+    capacitance = spiral["between"] + spiral["to_substrate"] / 2 + load
+    r = series(spiral["metal"], spiral["spiral"]["w"], spiral["inductance"], frequency, temperature)
+    omega = 2 * math.pi * frequency
+    transfer = 1 / complex(1 - omega ** 2 * spiral["inductance"] * capacitance, omega * r * capacitance)
+    return 4 * BOLTZMANN * (temperature + KELVIN) * r * abs(transfer) ** 2
+
+
+def run_noise(lib, folder, frequency, temperature, load=NOISE_LOAD):
+    """Output noise density (V/sqrt(Hz)) of lna_spiral from lib into load, as ngspice measures it."""
+    lib = Path(lib).resolve()
+    if not lib.is_file():
+        raise SpiralError(f"{lib}: no spiral model")
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SpiralError("ngspice is not on the PATH")
+
+    # deck and start-up file in a folder of the run's own
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "spiral_noise.sp").write_text(
+        NOISE_DECK.format(frequency=frequency, temperature=temperature, lib=lib, load=load))
+
+    # one batch run
+    environment = {"PATH": os.environ.get("PATH", ""), "OMP_NUM_THREADS": "1"}
+    try:
+        result = subprocess.run([ngspice, "-b", "spiral_noise.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=NGSPICE_TIMEOUT, env=environment)
+    except subprocess.TimeoutExpired:
+        raise SpiralError(f"ngspice ran past {NGSPICE_TIMEOUT} s on {folder / 'spiral_noise.sp'}") from None
+    output = result.stdout + result.stderr
+    (folder / "spiral_noise.log").write_text(output)
+    lines = output.splitlines()
+    errors = [line for line in lines if ERROR.match(line)]
+    if result.returncode != 0 or errors:
+        detail = errors[0].strip() if errors else f"exit status {result.returncode}"
+        raise SpiralError(f"ngspice failed on {lib.name}: {detail}")
+
+    # figures, each exactly once, at the asked frequency and temperature
+    figures = {}
+    for line in lines:
+        match = FIGURE.match(line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(match.group(2))
+    temperatures = [float(match.group(1)) for match in map(ANALYSIS.match, lines) if match]
+    try:
+        found = {name: float(values[0]) for name, values in figures.items() if len(values) == 1}
+    except ValueError:
+        found = {}
+    if set(found) != {"spiral_frequency", "spiral_noise"} or not all(map(math.isfinite, found.values())):
+        raise SpiralError(f"no noise figure could be read from ngspice's output on {lib.name}")
+    if not math.isclose(found["spiral_frequency"], frequency, rel_tol=1e-6):
+        raise SpiralError(f"ngspice ran the noise at {found['spiral_frequency']:g} Hz, not {frequency:g} Hz")
+    if not temperatures or not all(math.isclose(t, temperature, abs_tol=1e-3) for t in temperatures):
+        raise SpiralError(f"ngspice ran at {temperatures} C, not {temperature:g} C")
+    return found["spiral_noise"]
+
+
+def noise_ratio(lib, data, folder, frequency, temperature, load=NOISE_LOAD):
+    """Measured output noise density of the spiral over the hand figure 4 k T R |H|^2; 1 for a noisy rspiral."""
+    measured = run_noise(lib, folder, frequency, temperature, load)
+    return measured ** 2 / hand_noise(data, frequency, temperature, load)
 
 
 def main(args):

@@ -5,7 +5,27 @@
 Design review
 =============
 
-1. Findings of the plan review
+1. Runs
+-------
+
+Every figure below names one of the runs in this table. A figure without a run name is quoted from the failing case of the plan review's own probes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Run
+     - What was run
+   * - CUT
+     - `.ci/run` on a clean clone of 9164ed6, the first cut's landing run, with capacitance-only extraction, mcg in the plain model and a spiral resistor without noise.
+   * - RUN_A
+     - `.ci/run` on a clean clone of COMMIT_A: `signoff run signoff/lna.toml` with wire resistance, mcg in the RF model and the noisy spiral resistor, at tt, ss_hot and ff_cold, with 20 mismatch samples at each.
+   * - NOISE_A
+     - `biarx noise` on the rf runs of RUN_A, written to doc/noise_split.rst.
+   * - GATE_A
+     - `biarx gate` on the schematic and the extraction of RUN_A.
+
+2. Findings of the plan review
 ------------------------------
 
 The plan review raised nine findings, DR1 to DR9. Each row below gives the case that fails without the fix, its severity, the fix as built and the test or run that covers it. A row whose covering test does not exist yet says so.
@@ -20,9 +40,9 @@ The plan review raised nine findings, DR1 to DR9. Each row below gives the case 
      - Fix
      - Covering test
    * - DR1
-     - rb adds about (T/T0) Rs ID / Vs to F, an NF floor near 3 dB at ss_hot before any other source.
+     - rb adds about (T/T0) Rs ID / Vs to F, an NF floor that no sizing of mcg removes.
      - High
-     - The nf rows that miss are listed in signoff/pending with their figures. The floor study per bias variant is not built yet.
+     - Measured, not yet mended. In the 1.8 GHz band at ss_hot rb carries 10.9 % of the output noise, and NF reads 5.41 dB with rb noiseless against 5.91 dB at f0 (NOISE_A). mcg (20.7 %), the spiral (16.5 %) and mhg (13.9 %) each carry more. The NF rows are listed in signoff/pending. The floor study per bias variant is not built yet.
      - None yet. The floor report of the equation model is not built.
    * - DR2
      - The noise equation held at T0 and without the (1 + Rs/rb)^2 loading reads up to 0.6 dB low.
@@ -32,8 +52,8 @@ The plan review raised nine findings, DR1 to DR9. Each row below gives the case 
    * - DR3
      - The 50 ohm source follows the corner temperature, so NF reads 0.5 dB high at ss_hot and 0.45 dB low at ff_cold.
      - High
-     - benches/rf_bench.inc sets the source resistor's dtemp to 16.85 - temper after every reset and drives .noise from a plain source. The absolute NF error printer comes with the proof bench.
-     - tests/test_rf_bench.py, matched attenuator at 27, 85 and -40 C within 0.05 dB. The error printer in both signs has no test yet.
+     - benches/rf_bench.inc sets the source resistor's dtemp to 16.85 - temper after every reset and drives .noise from a plain source. biarx noise does the same. The absolute NF error printer comes with the proof bench.
+     - tests/test_rf_bench.py, matched attenuator at 27, 85 and -40 C within 0.05 dB. tests/test_noise.py, a shunt resistor at 85 C against 1 + (Rs/R) T/T0 within 0.005 dB. The error printer in both signs has no test yet.
    * - DR4
      - With the benches on lna's own netlist, a layout fault ends as an error, which is no catch.
      - High
@@ -47,17 +67,17 @@ The plan review raised nine findings, DR1 to DR9. Each row below gives the case 
    * - DR6
      - The spiral's capacitance and the MIM corners detune the tank after extraction.
      - High
-     - lna_spiral holds the spiral's capacitance from the drawn metal. The trim on the extracted netlist is done by hand for the first cut.
+     - lna_spiral holds the spiral's capacitance from the drawn metal. The tank of the first cut was trimmed again on the extraction with wire resistance and the RF model, at tt only.
      - None yet. The trim log on the extracted netlist is not built.
    * - DR7
      - The fixed parasitics can exceed the 2.4 GHz tank capacitance, so ct0 would go negative.
      - High
-     - Not built yet. The tank model comes with the optimiser. On the first cut ct0 ended at 4.25 um (27 fF, about 3 % of the 2.4 GHz tank capacitance), so the case is real here.
+     - Not built yet. The tank model comes with the optimiser. ct0 now ends at 7.07 um (75 fF), below 10 % of the 2.4 GHz tank capacitance, so the case is real here.
      - None yet.
    * - DR8
      - gds Zload supplies most of the match, so opening cf1 or halving mcg can leave S11 inside its limit.
      - Medium
-     - The design is kept as sized, and a fault that does not catch is listed as a lna:faults row with its figures.
+     - The design is kept as sized, and a fault that does not catch is listed as a lna:faults row with its figures. In RUN_A s11_b21 read -10.24 dB at ff_cold with mcg halved and -11.84 dB with cf1 open.
      - The faults check of signoff/lna.toml. The predictions beside the sizing are not built.
    * - DR9
      - With nothing feasible, design/lna.toml has no defined content.
@@ -65,7 +85,7 @@ The plan review raised nine findings, DR1 to DR9. Each row below gives the case 
      - Not built yet. The optimiser writes the least-violating point.
      - None yet.
 
-2. Cases of the second review
+3. Cases of the second review
 -----------------------------
 
 The second review of the plan raised four cases. Each was run or checked as the table below states.
@@ -80,7 +100,7 @@ The second review of the plan raised four cases. Each was run or checked as the 
      - Covering test
    * - SR1
      - R = 2 pi fband L / 8 ignores the drawn track, so a narrow, lossy spiral passes every row.
-     - Held. The drawn spiral reads 12.4 ohm at 1.8 GHz and 85 C against 7.8 ohm for Q = 8. lna_spiral now takes the larger of the two, from the drawn TopMetal2 and TopMetal1 track with skin effect and temperature.
+     - Held. lna_spiral takes the larger of the Q = 8 figure and the drawn TopMetal2 and TopMetal1 track with skin effect and temperature, plus its TopVia2 cuts. The model reads 16.26 ohm at 1.8 GHz and 85 C against 7.82 ohm for Q = 8, as build/models/spiral.lib of RUN_A gives it.
      - tests/test_spiral.py, the resistance against the sheet figure, in both orders of the larger pick, and in ngspice against Python.
    * - SR2
      - lna's netlist for lvs is composed, not extracted, so an open or swapped wire between lna_core and the spiral can pass.
@@ -92,10 +112,10 @@ The second review of the plan raised four cases. Each was run or checked as the 
      - None yet. The own spiral check that requires exactly one gap is not built.
    * - SR4
      - The highest supply current, fast devices at 85 C and 1.26 V with best-case passives, is never simulated.
-     - The mechanism holds, the figure does not fail on this design. The extracted block read 5.47 mA at ff, 1.26 V and 85 C with best-case passives, against 5.14 mA at ff_cold.
-     - The own row idd_hot in signoff/lna.toml, IDD at 85 C in every corner. The crossing study that must also run this point is not built yet.
+     - The mechanism holds, the figure does not fail on this design. The locked row idd_range now runs both ends of the supply and temperature ranges at every corner. Its worst point is ff_cold at 85 C and 1.26 V, 5.39 mA against 6.5 mA (RUN_A).
+     - The locked row idd_range and the own row idd_hot. The crossing study is not built yet.
 
-3. Findings of the first layout
+4. Findings of the first layout
 -------------------------------
 
 Three findings came from the first extraction of lna_core. They are listed below with what was done.
@@ -109,10 +129,60 @@ Three findings came from the first extraction of lna_core. They are listed below
      - Result
    * - LR1
      - The tank node carried about 109 fF of wiring after extraction, 60 fF of it between src and tank inside mcg, and the 2.4 GHz band could not be reached with any ct0.
-     - mcg and mhg now take source and drain out on opposite sides, and each finger's Metal1 strip runs only along the half of the finger next to its own band. The tank wiring fell to about 42 fF, with 4.8 fF from src. The tank was then trimmed on the extracted netlist.
+     - mcg and mhg take source and drain out on opposite sides, and each finger's Metal1 strip runs only along the half of the finger next to its own band.
    * - LR2
-     - The half-length strips leave about half of each finger contacted only through diffusion, which adds an estimated 1 ohm at the source and at the drain of mcg. Magic's extraction holds no such resistance, so the extracted NF may read about 0.1 dB low.
+     - The half-length strips leave about half of each finger contacted only through diffusion, which adds an estimated 1 ohm at the source and at the drain of mcg. Magic's extraction holds no such resistance, so the extracted NF may read low.
      - Not measured. No covering test exists yet.
    * - LR3
-     - signoff judges the gain, S11 and step rows, which carry 20 mismatch samples, at tt only. The same signoff run read gain_b18 at 14.81 dB at ss_hot and s11_b18 at -9.85 dB at ff_cold, both outside their limits, and no item fails for them.
-     - Not mended in the first cut. The optimiser must hold these rows at all three corners with margin. No covering test exists yet.
+     - signoff judged the gain and S11 rows, which carried 20 mismatch samples, at tt only.
+     - Mended by the lock. Every binding row holds at every corner, and gain and S11 hold again over 20 samples at each corner (DR10).
+
+5. Findings of the second round
+-------------------------------
+
+The first cut was measured again with wire resistance, the RF device model and a noisy spiral, and the plan was changed. The findings are listed below with what is built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 38 26
+
+   * - Row
+     - Failing case
+     - Result
+     - Covering test
+   * - DR10
+     - Gain and S11 were judged at tt only.
+     - Mended by the lock. In RUN_A gain_b18, gain_b21, s11_b18 and their mismatch rows fail, and signoff/pending lists each with its figure and corner.
+     - signoff's spec check on the lock.
+   * - DR11
+     - Capacitance-only extraction hid the wiring resistance.
+     - lna_core is extracted with `parasitics = "rc"`. In the 1.8 GHz band at ss_hot the wire resistors carry 9.0 % of the output noise (NOISE_A). The path report and the redraw are not built yet.
+     - None yet. The paths report is not built.
+   * - DR12
+     - The spiral's resistor made no noise.
+     - rspiral is a plain resistor whose value, tc1 and tc2 follow fband alone, with tc1 and tc2 fitted through -40, 27 and 85 C. Its model card pins tnom at 27 C. The spiral carries 16.5 % of the output noise at ss_hot in the 1.8 GHz band (NOISE_A).
+     - tests/test_spiral.py, the output noise into 10 pF against 4kTR|H|^2 within 1 % at 27 and 85 C, a model written with temper that must fail it, and a missing and a cut-off model that must raise.
+   * - DR13
+     - The RF model's gate resistance depends on how mcg is written.
+     - The schematic writes mcg as one single-finger instance per finger with rfmode=1, and signoff carries rfmode into the extraction. The gate resistance at 2 GHz reads 2.47 ohm in the schematic and 2.53 ohm in the extraction (GATE_A), against 41.2 ohm for one instance with ng = 32 (tests/test_gate.py). The model assumes gates contacted on both sides, while the layout contacts each finger at one end, so this figure and every NF of RUN_A read low until the layout is redrawn.
+     - tests/test_gate.py, the schematic against the extraction within 20 %, the single instance that must read ten times higher, and a known series R and C.
+   * - DR14
+     - The locked rows take CI past its budget on a small machine.
+     - Measured for this change. RUN_A took CI_8 s on 8 cores, and the same clone took CI_2 s under taskset -c 0,1.
+     - Each issue's CI duration on 2 cores.
+   * - DR15
+     - A decoupling rule of 0.2 dB with bond wires cannot be met.
+     - Not built yet. lna_core has no cdec.
+     - None yet.
+   * - DR16
+     - The paths report and the sizing form a loop with no fixed point.
+     - Not built yet.
+     - None yet.
+   * - DR17
+     - cf1 at zero makes the feedback fault uncatchable.
+     - The hand first cut keeps cf1 at one 5 by 5 um unit. The optimiser's bound is not built yet.
+     - The faults check of signoff/lna.toml.
+   * - DR18
+     - The spiral model left out its vias, and its L differs from the drawn metal.
+     - The vias are counted: 10 arrays of 4 TopVia2 cuts in the PCell and 2 arrays of 6 in lna's feeds, 3.12 ohm at 27 C, with the metal's temperature coefficient because the kit gives none. The drawn track reads 5.91 ohm at DC. The Greenhouse sum is not built yet.
+     - tests/test_spiral.py, the via count and resistance of the committed sizing.

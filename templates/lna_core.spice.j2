@@ -8,6 +8,11 @@ x{{ name }}_{{ n + 1 }} {{ top }} {{ bottom }} cap_cmim w={{ um(d[name].w) }} l=
 {%- macro mos(name, drain, gate, source, bulk, model) %}
 x{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ model }} w={{ um(d[name].w) }} l={{ um(d[name].l) }} ng={{ d[name].ng }}
 {%- endmacro %}
+{%- macro fingers(name, drain, gate, source, bulk, model) %}
+{%- for n in range(d[name].ng) %}
+x{{ name }}_{{ n + 1 }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ model }} w={{ um(d[name].w / d[name].ng) }} l={{ um(d[name].l) }} ng=1 rfmode=1
+{%- endfor %}
+{%- endmacro %}
 {%- macro res(name, a, b, model) %}
 x{{ name }} {{ a }} {{ b }} vss {{ model }} w={{ um(d[name].w) }} l={{ um(d[name].l) }} b=0
 {%- endmacro %}
@@ -15,7 +20,7 @@ x{{ name }} {{ a }} {{ b }} vss {{ model }} w={{ um(d[name].w) }} l={{ um(d[name
 .subckt lna_core in out tank tune1 tune2 lg vdd vss
 
 * input and bias
-{{- mos("mcg", "tank", "gate", "src", "vss", "sg13_lv_nmos") }}
+{{- fingers("mcg", "tank", "gate", "src", "vss", "sg13_lv_nmos") }}
 {{- mim("cin", "in", "src") }}
 {{- res("rb", "src", "vss", "rppd") }}
 {{- res("rg", "gate", "vdd", "rhigh") }}

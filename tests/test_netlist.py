@@ -3,6 +3,8 @@
 # ============================================================================
 import re
 
+import pytest
+
 from biarx import design, netlist
 
 
@@ -29,9 +31,21 @@ def test_sizes_follow_the_sizing_file():
     data = design.load()
     data["mcg"]["w"] = 160.0
     text = netlist.render("lna_core", data)
-    line = next(words for words in instances(text) if words[0] == "xmcg")
+    line = next(words for words in instances(text) if words[0] == "xmcg_1")
     assert line[1:6] == ["tank", "gate", "src", "vss", "sg13_lv_nmos"]
-    assert "w=160u" in line
+    assert f"w={160.0 / data['mcg']['ng']:g}u" in line
+
+
+@pytest.mark.parametrize("fingers", [32, 7])
+def test_mcg_is_one_rf_instance_per_finger(fingers):
+    # the RF model adds its fixed gate resistance once per instance
+    data = design.load()
+    data["mcg"]["ng"] = fingers
+    found = [words for words in instances(netlist.render("lna_core", data)) if words[0].startswith("xmcg")]
+    assert [words[0] for words in found] == [f"xmcg_{n + 1}" for n in range(fingers)]
+    for words in found:
+        assert words[1:6] == ["tank", "gate", "src", "vss", "sg13_lv_nmos"]
+        assert {"ng=1", "rfmode=1", f"w={data['mcg']['w'] / fingers:g}u"} <= set(words)
 
 
 def test_top_cell_holds_the_spiral():

@@ -7,6 +7,7 @@ from biarx import design, pex, spiral
 from conftest import CASES
 
 CASE = CASES / "extracted_lna_core.spice"
+CASE_RC = CASES / "extracted_lna_core_rc.spice"
 
 
 def test_compose_adds_the_spiral():
@@ -21,6 +22,15 @@ def test_compose_adds_the_spiral():
     capacitance = sum(float(line.split()[3]) for line in lines if line.startswith("cl1_"))
     assert capacitance == pytest.approx(model["to_substrate"] + model["between"], rel=1e-5)
     assert "Xmcg tank gate src vss sg13_lv_nmos w=320u l=0.13u ng=32" in lines
+
+
+def test_compose_keeps_the_wire_resistance():
+    text = pex.compose(design.load(), CASE_RC)
+    core = text[text.index(".subckt lna_core"):text.index(".ends", text.index(".subckt lna_core"))]
+    assert core.count("\nRw") == 7
+    assert "X5 tank__label2xt9 gate src__a_26246_20578t5 vss__label7xt1 sg13_lv_nmos" in core
+    assert "rfmode=1" in core
+    assert "xcore in out tank tune1 tune2 lg vdd vss lna_core" in text
 
 
 def test_missing_extraction(tmp_path):

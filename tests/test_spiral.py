@@ -6,7 +6,9 @@ import math
 import pytest
 
 from biarx import design, spiral
-from conftest import run_ngspice
+from conftest import CASES, run_ngspice
+
+BANDS = (1.8e9, 2.1e9, 2.4e9)
 
 
 def test_current_sheet_against_modified_wheeler():
@@ -26,7 +28,9 @@ def test_bad_dimensions():
         spiral.resistance({"tm2": (100.0, 1.0), "tm1": (0.0, 0.0)}, 5.0, 0.0, 27.0)
 
 
-METAL = {"tm2": (11600.0, 4700.0), "tm1": (1100.0, 500.0), "overlap": 550.0}
+# a track without TopVia2, and the same track with the committed sizing's cuts
+METAL = {"tm2": (11600.0, 4700.0), "tm1": (1100.0, 500.0), "overlap": 550.0, "vias": (), "feeds": ()}
+CUT_METAL = dict(METAL, vias=(4,) * 10, feeds=(6, 6))
 
 
 def test_resistance_at_low_frequency_is_the_sheet_figure():
@@ -55,14 +59,151 @@ def test_series_takes_the_larger_in_both_orders(area, winner):
     assert spiral.series(metal, 5.0, inductance, 1.8e9, 27.0) == pytest.approx(max(drawn, by_q))
 
 
+def test_via_resistance_of_the_committed_sizing():
+    l1 = design.load()["l1"]
+    metal = spiral.drawn(l1["w"], l1["s"], l1["d"], l1["nr"])
+    assert metal["vias"] == (4,) * 10
+    assert metal["feeds"] == (6, 6)
+    assert spiral.cut_resistance(metal["vias"]) == pytest.approx(2.75)
+    assert spiral.via_resistance(metal, 27.0) == pytest.approx(2.75 + 2 * 1.1 / 6)
+    assert spiral.via_resistance(metal, 85.0) == pytest.approx((2.75 + 2 * 1.1 / 6) * (1 + 3.9e-3 * 58))
+
+
+@pytest.mark.parametrize("frequency, temperature", [(1e3, 27.0), (1.8e9, 85.0), (2.4e9, -40.0)])
+def test_vias_add_to_the_track_without_skin_effect(frequency, temperature):
+    track = spiral.resistance(METAL, 5.0, frequency, temperature)
+    added = spiral.resistance(CUT_METAL, 5.0, frequency, temperature) - track
+    assert added == pytest.approx((2.75 + 2 * 1.1 / 6) * (1 + 3.9e-3 * (temperature - 27)))
+
+
+@pytest.mark.parametrize("area, vias, winner", [
+    (11600.0, (4,) * 10, "drawn"),
+    (2000.0, (), "q"),
+    (8800.0, (), "both"),
+])
+def test_coefficients_meet_the_model_at_the_three_temperatures(area, vias, winner):
+    metal = dict(METAL, tm2=(area, 1.0), vias=vias)
+    inductance = 5.5e-9
+    by_q = 2 * math.pi * 1.8e9 * inductance / 8
+    drawn = [spiral.resistance(metal, 5.0, 1.8e9, t) for t in spiral.FIT]
+    wins = {"drawn" if r > by_q else "q" for r in drawn}
+    assert wins == ({"drawn", "q"} if winner == "both" else {winner})
+
+    r27, tc1, tc2 = spiral.coefficients(metal, 5.0, inductance, 1.8e9)
+    for temperature in spiral.FIT:
+        delta = temperature - 27
+        expected = spiral.series(metal, 5.0, inductance, 1.8e9, temperature)
+        assert r27 * (1 + tc1 * delta + tc2 * delta ** 2) == pytest.approx(expected, rel=1e-12)
+    if winner == "q":
+        assert (tc1, tc2) == pytest.approx((0.0, 0.0), abs=1e-15)
+
+
+def ngspice_resistance(lib, folder, points, before=()):
+    """R across inductor2 in ngspice at each (fband, temperature), the band set as the benches set it."""
+    control = [*before]
+    for index, (frequency, temperature) in enumerate(points):
+        control += [f"alterparam fband={frequency:g}", "reset", f"option temp={temperature:g}", "op",
+                    f"let r_{index} = -1 / i(vplus)", f"print r_{index}"]
+    deck = "\n".join(["* spiral series resistance", ".param fband=1e9", f".include {lib}", "xl plus 0 0 inductor2",
+                      "vplus plus 0 1", ".control", *control, ".endc", ".end", ""])
+    status, output, figures = run_ngspice(deck, folder)
+    assert status == 0, output
+    assert not [line for line in output.splitlines() if line.lower().startswith("error")], output
+    values = [figures.get(f"r_{index}", []) for index in range(len(points))]
+    assert all(len(value) == 1 for value in values), output
+    return [value[0] for value in values]
+
+
+POINTS = [(frequency, temperature) for frequency in BANDS for temperature in spiral.FIT]
+
+
 def test_model_resistance_in_ngspice_equals_python(tmp_path):
     data = design.load()
     path = spiral.write(data, tmp_path / "spiral.lib")
     model = spiral.model(data)
-    expected = spiral.series(model["metal"], data["l1"]["w"], model["inductance"], 1.8e9, 85.0)
-    deck = "\n".join(["* spiral series resistance", ".param fband=1.8e9", ".temp 85", f".include {path}",
-                      "xl plus 0 0 inductor2", "vplus plus 0 1", ".control", "op", "let r = -1 / i(vplus)",
-                      "print r", ".endc", ".end", ""])
-    status, output, figures = run_ngspice(deck, tmp_path)
+    measured = ngspice_resistance(path, tmp_path, POINTS)
+    for (frequency, temperature), value in zip(POINTS, measured):
+        expected = spiral.series(model["metal"], data["l1"]["w"], model["inductance"], frequency, temperature)
+        assert value == pytest.approx(expected, rel=1e-4), (frequency, temperature)
+
+
+def test_model_resistance_is_the_temper_form_plus_the_vias(tmp_path):
+    data = design.load()
+    path = spiral.write(data, tmp_path / "spiral.lib")
+    model = spiral.model(data)
+    new = ngspice_resistance(path, tmp_path / "new", POINTS)
+    old = ngspice_resistance(CASES / "spiral_temper.lib", tmp_path / "old", POINTS)
+    compared = 0
+    for (frequency, temperature), before, after in zip(POINTS, old, new):
+        by_q = 2 * math.pi * frequency * model["inductance"] / 8
+        if before > by_q * 1.001:
+            vias = spiral.via_resistance(model["metal"], temperature)
+            assert after - vias == pytest.approx(before, rel=1e-3), (frequency, temperature)
+            compared += 1
+    assert compared >= 6
+
+
+def test_model_ignores_option_tnom(tmp_path):
+    data = design.load()
+    path = spiral.write(data, tmp_path / "spiral.lib")
+    points = [(1.8e9, 85.0), (2.4e9, -40.0)]
+    plain = ngspice_resistance(path, tmp_path / "plain", points)
+    shifted = ngspice_resistance(path, tmp_path / "shifted", points, before=["option tnom=28"])
+    assert shifted == pytest.approx(plain, rel=1e-6)
+
+
+def shown(lib, folder):
+    """ngspice's listing of the resistors and then the behavioural sources of inductor2."""
+    deck = "\n".join(["* inductor2 as ngspice holds it", ".param fband=1.8e9", f".include {lib}",
+                      "xl plus 0 0 inductor2", "vplus plus 0 1",
+                      ".control", "op", "show r", "echo sources", "show b", ".endc", ".end", ""])
+    status, output, _ = run_ngspice(deck, folder)
     assert status == 0, output
-    assert figures["r"][0] == pytest.approx(expected, rel=1e-4)
+    resistors, _, sources = output.partition("\nsources\n")
+    assert sources, output
+    return resistors, sources
+
+
+def test_rspiral_is_a_plain_resistor(tmp_path):
+    path = spiral.write(design.load(), tmp_path / "spiral.lib")
+    line = next(line for line in path.read_text().splitlines() if line.startswith("rspiral "))
+    assert "temper" not in line and "v(" not in line and "i(" not in line
+    resistors, sources = shown(path, tmp_path)
+    assert "r.xl.rspiral" in resistors
+    assert "No matching instances" in sources and "ASRC" not in sources
+
+
+def test_temper_form_is_a_behavioural_source(tmp_path):
+    resistors, sources = shown(CASES / "spiral_temper.lib", tmp_path)
+    assert "r.xl.rspiral" not in resistors and "No matching instances" in resistors
+    assert "ASRC" in sources and "b.xl.brspiral" in sources
+
+
+@pytest.mark.parametrize("frequency, temperature", [(1.8e9, 27.0), (1.8e9, 85.0), (2.4e9, 85.0)])
+def test_noise_of_the_committed_model(tmp_path, frequency, temperature):
+    data = design.load()
+    path = spiral.write(data, tmp_path / "spiral.lib")
+    ratio = spiral.noise_ratio(path, data, tmp_path / "run", frequency, temperature)
+    assert ratio == pytest.approx(1.0, abs=0.01)
+    assert (tmp_path / "run" / ".spiceinit").read_text() == "set num_threads=1\n"
+
+
+def test_noise_of_a_temper_model_fails(tmp_path):
+    lib = CASES / "spiral_temper.lib"
+    assert "temper in its resistor" in lib.read_text().splitlines()[0]
+    ratio = spiral.noise_ratio(lib, design.load(), tmp_path, 1.8e9, 27.0)
+    assert abs(ratio - 1) > 0.01
+
+
+def test_noise_of_a_missing_lib_raises(tmp_path):
+    with pytest.raises(spiral.SpiralError, match="no spiral model"):
+        spiral.noise_ratio(tmp_path / "spiral.lib", design.load(), tmp_path / "run", 1.8e9, 27.0)
+
+
+def test_noise_of_a_garbled_lib_raises(tmp_path):
+    data = design.load()
+    text = spiral.write(data, tmp_path / "spiral.lib").read_text()
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text[:text.index(".ends inductor2")])
+    with pytest.raises(spiral.SpiralError, match="ngspice failed"):
+        spiral.noise_ratio(cut, data, tmp_path / "run", 1.8e9, 27.0)

@@ -3,7 +3,7 @@
 # ============================================================================
 from pathlib import Path
 
-from .. import design
+from .. import design, kit
 from . import core, draw, top
 
 
@@ -27,6 +27,8 @@ def main(args):
     data = design.load(args.design)
     try:
         return write(data, args.out)
+    except kit.KitError:
+        raise
     except (ValueError, RuntimeError) as error:
         # a sizing that the generators cannot draw is reported like a bad sizing file
         raise design.DesignError(f"{args.design}: cannot draw it: {error}") from None

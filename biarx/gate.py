@@ -1,0 +1,113 @@
+# ============================================================================
+# gate.py  Gate resistance of mcg from a netlist
+# ============================================================================
+import cmath
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+FREQUENCY = 2e9
+BIAS = {"tank": 1.2, "gate": 1.2, "src": 0.55, "vss": 0.0}
+FIGURE = re.compile(r"^\s*(zre|zim)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class GateError(Exception):
+    pass
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.replace("\r", "").split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def base(node):
+    """Net of a node; Magic's resistance extraction names the pieces NET__*."""
+    return node.split("__", 1)[0].lower()
+
+
+def fingers(text):
+    """The sg13_lv_nmos instances between tank, gate and src, nodes reduced to their nets."""
+    found = []
+    for line in joined_lines(text):
+        words = line.split()
+        if len(words) < 6 or words[0][0].lower() != "x":
+            continue
+        if words[5].lower() != "sg13_lv_nmos":
+            continue
+        nodes = [base(node) for node in words[1:5]]
+        if nodes[1] != "gate" or {nodes[0], nodes[2]} != {"tank", "src"}:
+            continue
+        found.append([words[0], *nodes, *words[5:]])
+    if not found:
+        raise GateError("the netlist holds no sg13_lv_nmos between tank, gate and src")
+    return found
+
+
+def deck(instances, corner="mos_tt"):
+    root = kit.root()
+    lines = [
+        "* gate resistance of mcg, drain and source at AC ground",
+        f".lib {root / 'libs.tech' / 'ngspice' / 'models' / 'cornerMOSlv.lib'} {corner}",
+        *(f"v{net} {net} 0 dc {volts}" for net, volts in BIAS.items() if net not in ("gate", "vss")),
+        f"vgate gate 0 dc {BIAS['gate']} ac 1",
+        "vvss vss 0 dc 0",
+        *(" ".join(words) for words in instances),
+        ".control",
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        "let zin = -1 / i(vgate)",
+        "let zre = real(zin)",
+        "let zim = imag(zin)",
+        "print zre",
+        "print zim",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def measure(instances, folder):
+    """Re and Im of the gate impedance (ohm) at FREQUENCY, from one ngspice run in folder."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise GateError("ngspice is not on the PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = kit.root() / "libs.tech" / "ngspice" / ".spiceinit"
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+    (folder / "gate.sp").write_text(deck(instances))
+    environment = {"PATH": "/usr/bin:/bin:" + str(Path(ngspice).parent), "PDK_ROOT": str(kit.root().parent),
+                   "PDK": kit.KIT, "OMP_NUM_THREADS": "1", "HOME": str(folder)}
+    result = subprocess.run([ngspice, "-b", "gate.sp"], cwd=folder, capture_output=True, text=True,
+                            env=environment, timeout=600)
+    output = result.stdout + result.stderr
+    (folder / "gate.out").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
+        raise GateError(f"ngspice failed on the gate deck in {folder}")
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if set(figures) != {"zre", "zim"}:
+        raise GateError(f"no gate impedance in the output of {folder}")
+    return complex(figures["zre"], figures["zim"])
+
+
+def resistance(path, folder):
+    """Gate resistance (ohm) of the mcg fingers in a netlist file."""
+    path = Path(path)
+    if not path.is_file():
+        raise GateError(f"{path}: no netlist")
+    impedance = measure(fingers(path.read_text()), folder)
+    if impedance.imag >= 0 or cmath.isnan(impedance):
+        raise GateError(f"{path}: the gate does not look capacitive ({impedance:.4g} ohm)")
+    return impedance.real

@@ -2,41 +2,72 @@
 
 biarx is an equation-first sizing tool and the low-noise amplifier that it signs off. The amplifier is a negative-feedback common-gate LNA for IHP SG13G2 with 1.2 V sg13_lv devices. It has no input inductor, a spiral with a switched MIM bank tunes its output to 1.8, 2.1 or 2.4 GHz, and a capacitive divider gives a low-gain step. The sizing in design/lna.toml drives the schematics (Jinja2 templates), the spiral model, the layout (klayout.db with the SG13_dev PCells) and the extracted netlist of the top cell, and the ngspice benches under benches/ measure the block at the locked corners.
 
-## 1. Use
+## 1. State of the project
 
-Two commands are run from the project's root.
+The block is a hand first cut. It is drawn, clean in DRC and LVS, and simulated after extraction with wire resistance (`parasitics = "rc"`), with mcg in the kit's RF model and with a spiral model whose series resistor makes thermal noise. Measured that way it does not yet meet its specification. The rows that fail are listed, each with its figure and the run that made it, in signoff/pending, which CI prints. doc/noise_split.rst gives the split of the output noise by device.
+
+The parts of the flow are listed below.
+
+| part | state |
+|------|-------|
+| schematics, spiral model, layout of lna_core and lna, lna's extracted netlist | built |
+| rf bench (gain, NF, S11, gain step, IDD) with known-answer cases | built |
+| gate resistance of mcg against the extraction (`biarx gate`) | built |
+| noise split by device from signoff's rf runs (`biarx noise`) | built |
+| two-tone ip3 bench | not built |
+| equations (1) to (3), gm/ID tables, extended model, NF floor and proof bench | not built |
+| optimiser for least active area, tank trim on the extraction | not built; design/lna.toml is trimmed by hand |
+| RF path report and low-resistance redraw, local decoupling (cdec) | not built |
+| own spiral and guard-ring check | not built |
+| LEF, Verilog-A model, datasheet | not built |
+| corner crossings and the 200-sample mismatch score | not built |
+
+## 2. Use
+
+Two commands are run from the project's root, and they do all of the set-up on a fresh machine.
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | builds every netlist, the spiral model, both layouts and lna's extracted netlist from the committed sizing, into build/ |
-| `make test` | the test command: builds as `make` does, runs `signoff run signoff/lna.toml` whole, and then pytest |
+| `make`      | makes the virtual environment .venv from $PYTHON_EXE and installs the package into it where it is missing, then builds every netlist, the spiral model, both layouts and lna's extracted netlist from the committed sizing, into build/ |
+| `make test` | the test command: builds as `make` does, runs `signoff run signoff/lna.toml` whole and stops when it fails, and then runs pytest |
 
-The project needs the tools below on the PATH, with the IHP SG13G2 kit under $PDK_ROOT.
+`make PYTHON=/path/to/python` uses another Python, which must already hold the packages. The project needs the tools below on the PATH, with the IHP SG13G2 kit under $PDK_ROOT. Every biarx command stops with one line that names the kit when $PDK_ROOT does not hold ihp-sg13g2.
 
 | tool | use |
 |------|-----|
 | signoff | the sign-off command: DRC, LVS, extraction, the benches at every corner and the planted faults |
 | ngspice 45 | every simulation, in batch mode with one thread |
-| KLayout 0.30 | the klayout Python module of $PYTHON_EXE draws the layouts |
+| KLayout 0.30 | the klayout Python module of $PYTHON_EXE (Python 3.11) draws the layouts |
 | Magic, Netgen | used by signoff for extraction and LVS |
 
-The Python packages are listed in pyproject.toml (numpy, scipy, sympy, optuna, jinja2, spicelib and pytest), and every one of them is served by the package index as named. `.ci/run` makes a fresh virtual environment from $PYTHON_EXE, installs the package, checks the tools and runs `make test` with an empty HOME.
+The Python packages are listed in pyproject.toml (numpy, scipy, sympy, optuna, jinja2, spicelib and pytest), and every one of them is served by the package index as named. `.ci/run` installs make and patch from Debian where they are missing, checks the tools, and runs `make python` and `make test` on a fresh tree with an empty HOME. It prints signoff/pending and the time of each stage.
 
-## 2. Sign-off
+The commands of biarx itself are listed below. `make` runs the first four.
 
-`signoff run signoff/lna.toml` judges the built views against the locked specification in signoff/lna.limits.toml. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every unmet row with its reason and figure, and no release is cut while it holds a row.
+| command | what it does |
+|---------|--------------|
+| `biarx netlist` | writes build/netlist/lna_core.spice and lna.spice, with mcg as one RF-model instance per finger |
+| `biarx spiral` | writes build/models/spiral.lib, the spiral subcircuits lna_spiral and inductor2 |
+| `biarx layout` | draws build/gds/lna_core.gds and lna.gds |
+| `biarx pex` | composes build/pex/lna.spice from signoff's extraction of lna_core and the spiral |
+| `biarx gate` | prints the gate resistance of mcg in the schematic and in the extraction at 2 GHz |
+| `biarx noise` | splits the output noise of signoff's rf runs by device into doc/noise_split.rst |
 
-## 3. Layout of the repository
+## 3. Sign-off
+
+`signoff run signoff/lna.toml` judges the built views against the locked specification in signoff/lna.limits.toml, a copy of the lock that the project does not edit. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every unmet row and unbuilt part with its reason and figure. No release is cut while it holds a row.
+
+## 4. Layout of the repository
 
 The folders are listed below.
 
 | path | contents |
 |------|----------|
-| biarx/ | sizing file reader, netlists, spiral model, layout generators, extraction |
+| biarx/ | sizing file reader, netlists, spiral model, layout generators, extraction, gate resistance, noise split |
 | templates/ | netlist templates |
 | models/ | the spiral model's template |
 | benches/ | ngspice decks for signoff |
 | design/ | the committed sizing |
 | signoff/ | configuration, the locked limits, pending |
-| doc/ | design review table |
+| doc/ | design review table, noise split |
 | tests/ | pytest tests, known-answer cases and planted-fault patches |
