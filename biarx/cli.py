@@ -42,6 +42,7 @@ def parser():
     noise.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ff_cold"])
     noise.add_argument("--run", default="build/noise")
     noise.add_argument("--out", default="doc/noise_split.rst")
+    noise.add_argument("--name", help="the run named in the report, by default signoff's run at this commit")
     return top
 
 

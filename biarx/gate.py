@@ -3,11 +3,9 @@
 # ============================================================================
 import cmath
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
-from . import kit
+from . import kit, spice
 
 FREQUENCY = 2e9
 BIAS = {"tank": 1.2, "gate": 1.2, "src": 0.55, "vss": 0.0}
@@ -76,22 +74,7 @@ def deck(instances, corner="mos_tt"):
 
 def measure(instances, folder):
     """Re and Im of the gate impedance (ohm) at FREQUENCY, from one ngspice run in folder."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise GateError("ngspice is not on the PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = kit.root() / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
-    (folder / "gate.sp").write_text(deck(instances))
-    environment = {"PATH": "/usr/bin:/bin:" + str(Path(ngspice).parent), "PDK_ROOT": str(kit.root().parent),
-                   "PDK": kit.KIT, "OMP_NUM_THREADS": "1", "HOME": str(folder)}
-    result = subprocess.run([ngspice, "-b", "gate.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment, timeout=600)
-    output = result.stdout + result.stderr
-    (folder / "gate.out").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
-        raise GateError(f"ngspice failed on the gate deck in {folder}")
+    output = spice.run(folder, "gate.sp", deck(instances), GateError)
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line)

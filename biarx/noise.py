@@ -7,7 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import ROOT, kit
+from . import ROOT, spice
 from .gate import base, joined_lines
 
 BANDS = {"18": (1, 1, 1.8e9), "21": (1, 0, 2.1e9), "24": (0, 0, 2.4e9)}
@@ -196,25 +196,10 @@ def deck(run):
 
 
 def simulate(run, folder):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise NoiseError("ngspice is not on the PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     text = deck(run)
-    shutil.copy(inputs(run)[1], folder / "cells.spice")
-    spiceinit = kit.root() / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
-    (folder / "noise.sp").write_text(text)
-    environment = {"PATH": "/usr/bin:/bin:" + str(Path(ngspice).parent), "PDK_ROOT": str(kit.root().parent),
-                   "PDK": kit.KIT, "OMP_NUM_THREADS": "1", "HOME": str(folder)}
-    result = subprocess.run([ngspice, "-b", "noise.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment, timeout=1800)
-    output = result.stdout + result.stderr
-    (folder / "noise.out").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
-        raise NoiseError(f"ngspice failed on {folder / 'noise.sp'}")
-    return output
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    shutil.copy(inputs(run)[1], Path(folder) / "cells.spice")
+    return spice.run(folder, "noise.sp", text, NoiseError)
 
 
 def study(run, folder, required=("mcg", "rb", "mhg")):
@@ -248,7 +233,7 @@ def revision():
     return f"commit {head}" + (" with uncommitted changes" if dirty else "")
 
 
-def report(results, runs, made_from):
+def report(results, made_from):
     lines = [
         ".. " + "=" * 75,
         "..  noise_split.rst  Output noise of the rf bench by device",
@@ -258,11 +243,11 @@ def report(results, runs, made_from):
         "Noise split",
         "===========",
         "",
-        f"The split below was computed by `biarx noise` from the rf runs of `signoff run signoff/lna.toml` at "
-        f"{made_from} ({', '.join(runs)}). Each band is simulated at f0 in high-gain mode on the extracted "
-        "lna_core, with the source resistor held at 290 K. A share is the device's part of the output noise "
-        "power, the rest column sums {REST}, and the last two columns give the NF with rb or mhg "
-        "made noiseless, which superposition of the independent sources gives exactly.",
+        f"The split below was computed by `biarx noise` from the rf runs of {made_from}. Each band is "
+        "simulated at f0 in high-gain mode on the extracted lna_core, with the source resistor held at 290 K. "
+        "A share is the device's part of the output noise power, and the rest column sums "
+        f"{REST}. The last two columns give the NF with rb or mhg made noiseless, which superposition of "
+        "the independent sources gives exactly.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -289,8 +274,8 @@ def main(args):
     for corner in args.corners:
         run = Path(args.signoff) / corner
         results[corner] = study(run, Path(args.run) / corner)
-    made_from = revision()
-    text = report(results, [str(Path(args.signoff) / corner) for corner in args.corners], made_from)
+    made_from = args.name or f"`signoff run signoff/lna.toml` at {revision()}"
+    text = report(results, made_from)
     Path(args.out).write_text(text)
     for corner, bands in results.items():
         for band, (nf, share, without) in bands.items():

@@ -19,7 +19,7 @@ Every figure below names one of the runs in this table. A figure without a run n
    * - CUT
      - `.ci/run` on a clean clone of 9164ed6, the first cut's landing run, with capacitance-only extraction, mcg in the plain model and a spiral resistor without noise.
    * - RUN_A
-     - `.ci/run` on a clean clone of COMMIT_A: `signoff run signoff/lna.toml` with wire resistance, mcg in the RF model and the noisy spiral resistor, at tt, ss_hot and ff_cold, with 20 mismatch samples at each.
+     - `.ci/run` on a clean clone of 19e065b: `signoff run signoff/lna.toml` with wire resistance, mcg in the RF model and the noisy spiral resistor, at tt, ss_hot and ff_cold, with 20 mismatch samples at each.
    * - NOISE_A
      - `biarx noise` on the rf runs of RUN_A, written to doc/noise_split.rst.
    * - GATE_A
@@ -168,7 +168,7 @@ The first cut was measured again with wire resistance, the RF device model and a
      - tests/test_gate.py, the schematic against the extraction within 20 %, the single instance that must read ten times higher, and a known series R and C.
    * - DR14
      - The locked rows take CI past its budget on a small machine.
-     - Measured for this change. RUN_A took CI_8 s on 8 cores, and the same clone took CI_2 s under taskset -c 0,1.
+     - Measured for this change. RUN_A took 70 s on 8 cores, and the same clone took 159 s under taskset -c 0,1.
      - Each issue's CI duration on 2 cores.
    * - DR15
      - A decoupling rule of 0.2 dB with bond wires cannot be met.

@@ -91,3 +91,14 @@ def test_garbled_deck_fails_in_ngspice(tmp_path):
     (run / "cells.spice").write_text((SHUNT / "cells.spice").read_text().replace("rshunt in vss 100", "rshunt in"))
     with pytest.raises(noise.NoiseError, match="ngspice failed"):
         noise.study(run, tmp_path / "out", required=())
+
+
+def test_report_names_the_run_and_every_band():
+    results = {"tt": {"18": (3.0, {"source": 0.5, "mcg": 0.3, "rb": 0.1}, {"rb": 2.5, "mcg": 1.8})}}
+    text = noise.report(results, "run X")
+    assert "rf runs of run X." in text
+    assert "{" not in text and noise.REST in text
+    rows = text.split("   * - ")[2:]
+    assert len(rows) == 1 and rows[0].split()[:4] == ["tt", "-", "1.8", "GHz"]
+    assert "     - 10.0\n" in rows[0]
+    assert rows[0].rstrip().endswith("- 2.50\n     - 3.00")

@@ -1,0 +1,37 @@
+# ============================================================================
+# spice.py  One batch ngspice run with the kit's models
+# ============================================================================
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+# a fence against a hung run, far beyond any deck of the project
+FENCE_SECONDS = 1800
+ERROR = re.compile(r"^\s*error", re.I | re.M)
+
+
+def run(folder, name, text, error):
+    """Write the deck name into folder and run it on one thread; returns the output, or raises error."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise error("ngspice is not on the PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = kit.root() / "libs.tech" / "ngspice" / ".spiceinit"
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+    (folder / name).write_text(text)
+    environment = {"PATH": "/usr/bin:/bin:" + str(Path(ngspice).parent), "PDK_ROOT": str(kit.root().parent),
+                   "PDK": kit.KIT, "OMP_NUM_THREADS": "1", "HOME": str(folder)}
+    try:
+        result = subprocess.run([ngspice, "-b", name], cwd=folder, capture_output=True, text=True,
+                                env=environment, timeout=FENCE_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise error(f"ngspice ran past {FENCE_SECONDS} s on {folder / name}") from None
+    output = result.stdout + result.stderr
+    (folder / f"{Path(name).stem}.out").write_text(output)
+    if result.returncode != 0 or ERROR.search(output):
+        raise error(f"ngspice failed on {folder / name}")
+    return output
