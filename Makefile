@@ -57,7 +57,7 @@ $(LAYOUTS) &: $(DESIGN) $(wildcard biarx/layout/*.py) biarx/spiral.py biarx/kit.
 build/extracted/lna_core.spice: build/gds/lna_core.gds build/netlist/lna_core.spice signoff/lna.toml
 	$(SIGNOFF) extract signoff/lna.toml lna_core
 
-$(PEX): build/extracted/lna_core.spice $(MODELS) biarx/pex.py | python
+$(PEX): build/extracted/lna_core.spice $(MODELS) biarx/pex.py biarx/spice.py | python
 	$(BIARX) pex --design $(DESIGN)
 
 # ----------------------------------------------------------------------------

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import design, kit
 from .gate import GateError
-from .noise import NoiseError
+from .noise import CORNERS, NoiseError
 from .pex import ExtractionError
 from .spiral import SpiralError
 
@@ -39,7 +39,7 @@ def parser():
     gate.add_argument("--run", default="build/gate")
     noise = commands.add_parser("noise", help="split the rf bench's output noise by device, from signoff's runs")
     noise.add_argument("--signoff", default="build/signoff/lna/spec/rf")
-    noise.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ff_cold"])
+    noise.add_argument("--corners", nargs="+", default=list(CORNERS))
     noise.add_argument("--run", default="build/noise")
     noise.add_argument("--out", default="doc/noise_split.rst")
     noise.add_argument("--name", help="the run named in the report, by default signoff's run at this commit")

@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 from . import kit, spice
+from .spice import base, joined_lines
 
 FREQUENCY = 2e9
 BIAS = {"tank": 1.2, "gate": 1.2, "src": 0.55, "vss": 0.0}
@@ -14,21 +15,6 @@ FIGURE = re.compile(r"^\s*(zre|zim)\s*=\s*([-+0-9.eE]+)\s*$")
 
 class GateError(Exception):
     pass
-
-
-def joined_lines(text):
-    lines = []
-    for line in text.replace("\r", "").split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def base(node):
-    """Net of a node; Magic's resistance extraction names the pieces NET__*."""
-    return node.split("__", 1)[0].lower()
 
 
 def fingers(text):

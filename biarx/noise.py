@@ -8,7 +8,7 @@ import subprocess
 from pathlib import Path
 
 from . import ROOT, spice
-from .gate import base, joined_lines
+from .spice import base, joined_lines
 
 BANDS = {"18": (1, 1, 1.8e9), "21": (1, 0, 2.1e9), "24": (0, 0, 2.4e9)}
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -139,6 +139,8 @@ def parse(output):
         mark = MARK.match(line)
         if mark:
             current = f"{float(mark.group(1)) / 1e8:.0f}"
+            if current not in BANDS:
+                raise NoiseError(f"the output marks a band at {mark.group(1)} Hz, which is none of the three")
             bands[current] = {}
             continue
         if current is None:

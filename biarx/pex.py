@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 from . import design, spiral
+from .spice import joined_lines
 
 PORTS = ("in", "out", "tank", "tune1", "tune2", "lg", "vdd", "vss")
 TOP_PORTS = ("in", "out", "tune1", "tune2", "lg", "vdd", "vss")
@@ -16,13 +17,7 @@ class ExtractionError(Exception):
 
 def core_body(text):
     """The lna_core subcircuit of an extracted netlist, checked for its ports."""
-    lines = text.replace("\r", "").split("\n")
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
+    joined = joined_lines(text)
     start = [index for index, line in enumerate(joined) if re.match(r"\s*\.subckt\s+lna_core\b", line, re.I)]
     if len(start) != 1:
         raise ExtractionError(f"the extraction holds {len(start)} lna_core subcircuits, not one")

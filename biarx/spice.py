@@ -1,5 +1,5 @@
 # ============================================================================
-# spice.py  One batch ngspice run with the kit's models
+# spice.py  Netlist lines and batch ngspice runs with the kit
 # ============================================================================
 import re
 import shutil
@@ -11,6 +11,21 @@ from . import kit
 # a fence against a hung run, far beyond any deck of the project
 FENCE_SECONDS = 1800
 ERROR = re.compile(r"^\s*error", re.I | re.M)
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.replace("\r", "").split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def base(node):
+    """Net of a node; Magic's resistance extraction names the pieces NET__*."""
+    return node.split("__", 1)[0].lower()
 
 
 def run(folder, name, text, error):

@@ -75,6 +75,11 @@ def test_band_printed_at_the_wrong_frequency_fails():
         noise.parse(output)
 
 
+def test_band_mark_of_no_band_fails():
+    with pytest.raises(noise.NoiseError, match="none of the three"):
+        noise.parse("band_mark = 2.6e9\nfrequency = 2.6e9\n")
+
+
 def test_missing_run_folder(tmp_path):
     with pytest.raises(noise.NoiseError, match="no run.sp"):
         noise.study(tmp_path / "tt", tmp_path / "run")
