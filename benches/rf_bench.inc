@@ -1,8 +1,14 @@
-* rf_bench.inc  Testbench and measurements of the rf bench, shared with its known-answer cases
-*
+* rf bench measurements
+* ============================================================================
+* rf_bench.inc  Sources, load and measurements of the rf bench
+* ============================================================================
 * The plain source vs with rs drives .ac and .noise. The .sp port vp reaches
 * in through rport, which is opened (1e12 ohm) except during .sp, when rs is
 * opened instead. rs is held at 290 K by dtemp after every reset.
+*
+* Every analysis starts from destroy all, so a failed one leaves no vector of
+* an earlier one to read. Every figure starts as 1e30 and the run quits with
+* an error unless the measure replaced it with a finite value.
 
 .param fband=2.4e9 t1=0 t2=0 low=0
 
@@ -29,14 +35,19 @@ cload out 0 100f
 
 .control
 set noaskquit
-set idd_worst = 0
-op
-let tsource = 16.85 - @rs[temp]
-set dtemp_source = "$&tsource"
-if tsource > 100 or tsource < -100
-  echo "Error: no circuit temperature read from rs"
-end
 
+* source temperature
+* rs reads -273.15 C until an analysis has set the circuit up.
+op
+let tsource = 1e30
+let tsource = 16.85 - @rs[temp]
+if not (abs(tsource) < 100)
+  echo "Error: no circuit temperature read from rs"
+  quit 1
+end
+set dtemp_source = "$&tsource"
+
+set idd_worst = -1e30
 foreach band 18 21 24
   if $band = 18
     alterparam t1=1
@@ -66,46 +77,74 @@ foreach band 18 21 24
     alter rs dtemp = $dtemp_source
 
     * operating point and supply current
+    destroy all
     op
+    let idd = 1e30
+    let idd = -i(vdd) * 1000
+    if not (abs(idd) < 1e30)
+      echo "Error: no operating point in band $band, low gain $lowgain"
+      quit 1
+    end
     if $lowgain = 0
-      let idd = -i(vdd) * 1000
       if idd > $idd_worst
         set idd_worst = "$&idd"
       end
     end
 
     * gain over the band, and at f0 for the step
+    destroy all
     ac lin 11 $flo $fhi
     let gain = db(v(out) / v(in))
+    let gain_at_f0 = 1e30
+    meas ac gain_at_f0 find gain at=$f0
+    if not (abs(gain_at_f0) < 1e30)
+      echo "Error: no gain at f0 in band $band, low gain $lowgain"
+      quit 1
+    end
     if $lowgain = 0
+      let gain_b$band = 1e30
       meas ac gain_b$band min gain
-      meas ac gain_at_f0 find gain at=$f0
+      if not (abs(gain_b$band) < 1e30)
+        echo "Error: no gain over band $band"
+        quit 1
+      end
       set gain_high = "$&gain_at_f0"
     else
-      meas ac gain_at_f0 find gain at=$f0
       let step_b$band = $gain_high - gain_at_f0
       print step_b$band
     end
 
     * noise figure from the plain source, high gain only
     if $lowgain = 0
+      destroy all
       noise v(out) vs lin 11 $flo $fhi
       setplot previous
       let nf = 10 * log10(inoise_spectrum ^ 2 / (4 * 1.380649e-23 * 290 * 50))
+      let nf_b$band = 1e30
       let nf_b$band = vecmax(nf)
+      if not (abs(nf_b$band) < 1e30)
+        echo "Error: no noise figure in band $band"
+        quit 1
+      end
       print nf_b$band
-      setplot previous
     end
 
     * input reflection at the port
+    if $lowgain = 0
+      set s11_name = s11_b$band
+    else
+      set s11_name = s11_low_b$band
+    end
     alter rs resistance = 1e12
     alter rport resistance = 1e-3
+    destroy all
     sp lin 11 $flo $fhi
     let s11 = db(s_1_1)
-    if $lowgain = 0
-      meas sp s11_b$band max s11
-    else
-      meas sp s11_low_b$band max s11
+    let $s11_name = 1e30
+    meas sp $s11_name max s11
+    if not (abs($s11_name) < 1e30)
+      echo "Error: no input reflection in band $band, low gain $lowgain"
+      quit 1
     end
   end
 end

@@ -38,7 +38,10 @@ def fingers(text):
 def deck(instances, corner="mos_tt"):
     root = kit.root()
     lines = [
-        "* gate resistance of mcg, drain and source at AC ground",
+        "* gate resistance of mcg",
+        "* " + "=" * 76,
+        "* gate.sp  Gate impedance of mcg, drain and source grounded",
+        "* " + "=" * 76,
         f".lib {root / 'libs.tech' / 'ngspice' / 'models' / 'cornerMOSlv.lib'} {corner}",
         *(f"v{net} {net} 0 dc {volts}" for net, volts in BIAS.items() if net not in ("gate", "vss")),
         f"vgate gate 0 dc {BIAS['gate']} ac 1",

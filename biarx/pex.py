@@ -44,7 +44,10 @@ def compose(data, extracted):
     model = spiral.model(data)
     l1 = data["l1"]
     lines = [
-        "* lna.spice  Extracted netlist of lna, written by biarx pex",
+        "* lna extracted",
+        "* " + "=" * 76,
+        "* lna.spice  Extracted netlist of lna, from biarx pex",
+        "* " + "=" * 76,
         f"* lna_core from {extracted.name} (signoff extract); the spiral is the inductor2",
         "* device with its capacitance to substrate and between turns from the drawn metal.",
         *body,

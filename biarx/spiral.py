@@ -2,15 +2,12 @@
 # spiral.py  Inductance, resistance and noise of the tank spiral
 # ============================================================================
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import jinja2
 
-from . import ROOT, design
+from . import ROOT, design, spice
 
 MU0 = 4e-7 * math.pi
 GRID_UM = 0.01
@@ -42,9 +39,8 @@ FIT = (-40.0, TNOM, 85.0)
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
-# noise check: load capacitance (F) on out and the ngspice time-out (s)
+# noise check: load capacitance (F) on out
 NOISE_LOAD = 10e-12
-NGSPICE_TIMEOUT = 120
 
 
 class SpiralError(RuntimeError):
@@ -222,7 +218,10 @@ def write(data, path):
 # Thermal noise in ngspice
 # ----------------------------------------------------------------------------
 NOISE_DECK = """\
+* spiral noise
+* ============================================================================
 * spiral_noise.sp  Thermal noise of lna_spiral into a capacitor
+* ============================================================================
 .param fband={frequency:.9e}
 .temp {temperature:.6f}
 .include "{lib}"
@@ -242,7 +241,6 @@ print spiral_frequency spiral_noise
 """
 FIGURE = re.compile(r"^(spiral_frequency|spiral_noise)\s*=\s*(\S+)\s*$")
 ANALYSIS = re.compile(r"^Doing analysis at TEMP = (\S+)")
-ERROR = re.compile(r"^\s*(error|fatal)\b", re.I)
 
 
 def hand_noise(data, frequency, temperature, load=NOISE_LOAD):
@@ -264,31 +262,9 @@ def run_noise(lib, folder, frequency, temperature, load=NOISE_LOAD):
     lib = Path(lib).resolve()
     if not lib.is_file():
         raise SpiralError(f"{lib}: no spiral model")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise SpiralError("ngspice is not on the PATH")
-
-    # deck and start-up file in a folder of the run's own
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "spiral_noise.sp").write_text(
-        NOISE_DECK.format(frequency=frequency, temperature=temperature, lib=lib, load=load))
-
-    # one batch run
-    environment = {"PATH": os.environ.get("PATH", ""), "OMP_NUM_THREADS": "1"}
-    try:
-        result = subprocess.run([ngspice, "-b", "spiral_noise.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=NGSPICE_TIMEOUT, env=environment)
-    except subprocess.TimeoutExpired:
-        raise SpiralError(f"ngspice ran past {NGSPICE_TIMEOUT} s on {folder / 'spiral_noise.sp'}") from None
-    output = result.stdout + result.stderr
-    (folder / "spiral_noise.log").write_text(output)
+    text = NOISE_DECK.format(frequency=frequency, temperature=temperature, lib=lib, load=load)
+    output = spice.run(folder, "spiral_noise.sp", text, SpiralError)
     lines = output.splitlines()
-    errors = [line for line in lines if ERROR.match(line)]
-    if result.returncode != 0 or errors:
-        detail = errors[0].strip() if errors else f"exit status {result.returncode}"
-        raise SpiralError(f"ngspice failed on {lib.name}: {detail}")
 
     # figures, each exactly once, at the asked frequency and temperature
     figures = {}

@@ -52,8 +52,8 @@ The plan review raised nine findings, DR1 to DR9. Each row below gives the case 
    * - DR3
      - The 50 ohm source follows the corner temperature, so NF reads 0.5 dB high at ss_hot and 0.45 dB low at ff_cold.
      - High
-     - benches/rf_bench.inc sets the source resistor's dtemp to 16.85 - temper after every reset and drives .noise from a plain source. biarx noise does the same. The absolute NF error printer comes with the proof bench.
-     - tests/test_rf_bench.py, matched attenuator at 27, 85 and -40 C within 0.05 dB. tests/test_noise.py, a shunt resistor at 85 C against 1 + (Rs/R) T/T0 within 0.005 dB. The error printer in both signs has no test yet.
+     - benches/rf_bench.inc sets the source resistor's dtemp to 16.85 C less the circuit temperature read from rs after every reset, and ends the run when it reads none. It drives .noise from a plain source. biarx noise does the same. The absolute NF error printer comes with the proof bench.
+     - tests/test_rf_bench.py, matched attenuator at 27, 85 and -40 C within 0.005 dB. With the dtemp line left out (tests/faults/rf_bench/source_at_circuit_temperature.patch) the attenuator fails at all three. tests/test_noise.py, a shunt resistor at 85 C against 1 + (Rs/R) T/T0 within 0.005 dB. The error printer in both signs has no test yet.
    * - DR4
      - With the benches on lna's own netlist, a layout fault ends as an error, which is no catch.
      - High

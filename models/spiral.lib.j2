@@ -1,4 +1,8 @@
-* spiral.lib  Model of the tank spiral, written by biarx spiral from design/lna.toml
+* tank spiral model
+* ============================================================================
+* spiral.lib  Model of the tank spiral, from biarx spiral
+* ============================================================================
+* Written by biarx spiral from design/lna.toml and models/spiral.lib.j2.
 *
 * inductor2 w={{ '%g' % m.spiral.w }}u s={{ '%g' % m.spiral.s }}u d={{ '%g' % m.spiral.d }}u nr_r={{ m.spiral.nr }}, {{ '%.1f' % m.outer }} um across
 * L from the current-sheet expression of Mohan et al.   {{ '%.4g' % (m.inductance * 1e9) }} nH

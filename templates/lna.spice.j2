@@ -1,4 +1,8 @@
-* lna.spice  Schematic of the LNA with its spiral, written by biarx netlist from design/lna.toml
+* lna schematic
+* ============================================================================
+* lna.spice  Schematic of the LNA with its spiral
+* ============================================================================
+* Written by biarx netlist from design/lna.toml and templates/lna.spice.j2.
 .include lna_core.spice
 
 .subckt lna in out tune1 tune2 lg vdd vss

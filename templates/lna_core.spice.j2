@@ -1,4 +1,8 @@
-* lna_core.spice  Schematic of the LNA core, written by biarx netlist from design/lna.toml
+* lna_core schematic
+* ============================================================================
+* lna_core.spice  Schematic of the LNA core, from biarx netlist
+* ============================================================================
+* Written by biarx netlist from design/lna.toml and templates/lna_core.spice.j2.
 {%- macro um(value) %}{{ '%g' % value }}u{% endmacro %}
 {%- macro mim(name, top, bottom) %}
 {%- for n in range(d[name].count) %}

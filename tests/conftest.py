@@ -21,11 +21,12 @@ def ngspice_path():
 
 
 def run_ngspice(deck, folder, name="deck.sp"):
-    """Run a deck in batch mode; returns (exit status, output, figures by name)."""
+    """Run a deck in batch mode on one thread; returns (exit status, output, figures by name)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / name
     path.write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run([ngspice_path(), "-b", name], cwd=folder, capture_output=True, text=True,
                             timeout=600, env={"PATH": "/usr/bin:/bin:" + str(Path(ngspice_path()).parent),
                                               "OMP_NUM_THREADS": "1"})

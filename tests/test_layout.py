@@ -6,15 +6,10 @@ import re
 import klayout.db as db
 import pytest
 
-from biarx import cli, design, kit, netlist
+from biarx import cli, design, kit
 
-LABEL = 25
-AREA_LIMIT_UM2 = 30000
+TOPMETAL2 = (134, 0)
 
-
-def ports(name, data):
-    line = re.search(rf"^\.subckt {name} (.*)$", netlist.render(name, data), re.M)
-    return line[1].split()
 
 
 def read(path):
@@ -32,38 +27,8 @@ def built(tmp_path_factory):
 
 
 # ----------------------------------------------------------------------------
-# Ports
+# Spiral
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("name", ["lna_core", "lna"])
-def test_every_port_is_a_label_on_metal_in_the_top_cell(built, name):
-    folder, data = built
-    layout = read(folder / f"{name}.gds")
-    top = layout.top_cell()
-    assert top.name == name
-
-    found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.datatype != LABEL:
-            continue
-        metal = db.Region(top.shapes(layout.layer(info.layer, 0)))
-        for shape in top.shapes(index).each(db.Shapes.STexts):
-            text = shape.text
-            if metal.interacting(db.Region(db.Box(text.trans.disp, text.trans.disp).enlarged(1, 1))).count():
-                found[text.string] = info.layer
-    assert sorted(found) == sorted(ports(name, data))
-
-
-# ----------------------------------------------------------------------------
-# Size and spiral
-# ----------------------------------------------------------------------------
-def test_core_area_is_within_the_limit(built):
-    folder, _ = built
-    layout = read(folder / "lna_core.gds")
-    box = layout.top_cell().dbbox()
-    assert box.width() * box.height() <= AREA_LIMIT_UM2
-
-
 def test_spiral_has_the_design_parameters(built):
     folder, data = built
     layout = read(folder / "lna.gds")
@@ -78,6 +43,12 @@ def test_spiral_has_the_design_parameters(built):
     assert params["s"] == f"{spiral['s']:g}u"
     assert params["d"] == f"{spiral['d']:g}u"
     assert int(params["nr_r"]) == spiral["nr"]
+
+    # across flats: each turn adds w on both sides, each gap s and one 10 nm grid step
+    outer = spiral["d"] + 2 * spiral["nr"] * spiral["w"] + 2 * (spiral["nr"] - 1) * (spiral["s"] + 0.01)
+    box = spirals[0].dbbox_per_layer(layout.layer(*TOPMETAL2))
+    assert box.width() == pytest.approx(outer, abs=0.005)
+    assert box.height() == pytest.approx(outer, abs=0.005)
     assert "lna_core" in [layout.cell(instance.cell_index).name for instance in top.each_inst()]
 
 

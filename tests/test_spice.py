@@ -1,6 +1,8 @@
 # ============================================================================
 # test_spice.py  One batch ngspice run with the kit's models
 # ============================================================================
+import re
+
 import pytest
 
 from biarx import spice
@@ -17,6 +19,12 @@ def test_run_on_one_thread(tmp_path):
     assert "v(b) = 1.000000e+00" in output
     assert (tmp_path / ".spiceinit").read_text().rstrip().endswith("set num_threads=1")
     assert (tmp_path / "divider.out").read_text() == output
+
+
+def test_run_reads_one_thread_back(tmp_path):
+    deck = "* threads\nv1 a 0 dc 1\nr1 a 0 1k\n.control\nop\necho \"threads $num_threads\"\n.endc\n.end\n"
+    output = spice.run(tmp_path, "threads.sp", deck, Failed)
+    assert re.findall(r"^threads (\S+)$", output, re.M) == ["1"]
 
 
 def test_error_in_the_output_fails(tmp_path):

@@ -11,14 +11,21 @@ from conftest import CASES, run_ngspice
 BANDS = (1.8e9, 2.1e9, 2.4e9)
 
 
-def test_current_sheet_against_modified_wheeler():
-    # both expressions are in Mohan et al.; the octagon's Wheeler constants are 2.25 and 3.55
-    w, s, d, nr = 5.0, 2.1, 110.0, 5
-    outer = spiral.outer_diameter(w, s, d, nr)
-    mean, fill = (outer + d) / 2 * 1e-6, (outer - d) / (outer + d)
-    wheeler = 2.25 * 4e-7 * math.pi * nr ** 2 * mean / (1 + 3.55 * fill)
-    assert spiral.inductance(w, s, d, nr) == pytest.approx(wheeler, rel=0.05)
-    assert spiral.inductance(w, s, d, nr) == pytest.approx(5.53e-9, rel=0.01)
+def test_inductance_of_a_hand_example():
+    # w 5, s 2.1, d 110 um and 5 turns; the PCell adds one 10 nm grid step per gap
+    outer = 110 + 2 * 5 * 5 + 2 * 4 * (2.1 + 0.01)
+    assert outer == pytest.approx(176.88)
+    assert spiral.outer_diameter(5.0, 2.1, 110.0, 5) == pytest.approx(outer, abs=1e-9)
+
+    # current sheet of Mohan et al., octagon: c1 1.07, c2 2.29, c3 0, c4 0.19
+    mean, fill = (176.88 + 110) / 2 * 1e-6, (176.88 - 110) / (176.88 + 110)
+    sheet = 4e-7 * math.pi * 25 * mean * 1.07 / 2 * (math.log(2.29 / fill) + 0.19 * fill ** 2)
+    assert sheet == pytest.approx(5.533e-9, rel=1e-3)
+    assert spiral.inductance(5.0, 2.1, 110.0, 5) == pytest.approx(sheet, rel=1e-6)
+
+    # modified Wheeler, octagon: K1 2.25, K2 3.55, within 5 % of the current sheet
+    wheeler = 2.25 * 4e-7 * math.pi * 25 * mean / (1 + 3.55 * fill)
+    assert spiral.inductance(5.0, 2.1, 110.0, 5) == pytest.approx(wheeler, rel=0.05)
 
 
 def test_bad_dimensions():
@@ -185,12 +192,11 @@ def test_noise_of_the_committed_model(tmp_path, frequency, temperature):
     path = spiral.write(data, tmp_path / "spiral.lib")
     ratio = spiral.noise_ratio(path, data, tmp_path / "run", frequency, temperature)
     assert ratio == pytest.approx(1.0, abs=0.01)
-    assert (tmp_path / "run" / ".spiceinit").read_text() == "set num_threads=1\n"
 
 
 def test_noise_of_a_temper_model_fails(tmp_path):
     lib = CASES / "spiral_temper.lib"
-    assert "temper in its resistor" in lib.read_text().splitlines()[0]
+    assert "temper in the resistor" in lib.read_text().splitlines()[2]
     ratio = spiral.noise_ratio(lib, design.load(), tmp_path, 1.8e9, 27.0)
     assert abs(ratio - 1) > 0.01
 

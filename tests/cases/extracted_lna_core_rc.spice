@@ -1,4 +1,7 @@
-* extracted_lna_core_rc.spice  A small stand-in for signoff's extraction of lna_core with wire resistance
+* extraction stand-in with wire resistance
+* ============================================================================
+* extracted_lna_core_rc.spice  Stand-in for the rc extraction of lna_core
+* ============================================================================
 .subckt lna_core in out tank tune1 tune2 lg vdd vss
 X5 tank__label2xt9 gate src__a_26246_20578t5 vss__label7xt1 sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p
 + ps=10.38u w=10u l=0.13u pre_layout=0 rfmode=1

@@ -1,4 +1,7 @@
-* rf_divider_rc.cir  Known answer for gain: a resistive divider with a shunt capacitor, gain falling with frequency
+* Gain case falling with frequency
+* ============================================================================
+* rf_divider_rc.cir  Known answer for gain: divider with a shunt capacitor
+* ============================================================================
 .subckt lna_core in out tank tune1 tune2 lg vdd vss
 rtop in out 100
 rbottom out vss 100

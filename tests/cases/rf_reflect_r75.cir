@@ -1,4 +1,7 @@
-* rf_reflect_r75.cir  Known answer for S11: a 75 ohm resistor at the input
+* S11 case, 75 ohm
+* ============================================================================
+* rf_reflect_r75.cir  Known answer for S11: 75 ohm at in
+* ============================================================================
 .subckt lna_core in out tank tune1 tune2 lg vdd vss
 rin in vss 75
 rweak in out 1meg

@@ -1,4 +1,7 @@
-* rf_reflect_rc.cir  Known answer for S11: 60 ohm behind 5 pF, reflection falling with frequency
+* S11 case falling with frequency
+* ============================================================================
+* rf_reflect_rc.cir  Known answer for S11: 60 ohm behind 5 pF
+* ============================================================================
 .subckt lna_core in out tank tune1 tune2 lg vdd vss
 cin in mid 5p
 rin mid vss 60

@@ -1,4 +1,7 @@
-* rf_reflect_rl.cir  Known answer for S11: 50 ohm with 1 nH in series, reflection rising with frequency
+* S11 case rising with frequency
+* ============================================================================
+* rf_reflect_rl.cir  Known answer for S11: 50 ohm behind 1 nH
+* ============================================================================
 .subckt lna_core in out tank tune1 tune2 lg vdd vss
 lin in mid 1n
 rin mid vss 50

@@ -1,4 +1,7 @@
-* spiral_temper.lib  Known answer: a spiral model with temper in its resistor's value
+* spiral model with temper
+* ============================================================================
+* spiral_temper.lib  Known answer: temper in the resistor's value
+* ============================================================================
 *
 * The committed sizing's model in its earlier form, in which ngspice makes
 * rspiral a behavioural source without thermal noise.

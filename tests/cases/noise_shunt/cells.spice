@@ -1,4 +1,7 @@
-* cells.spice  lna_core of the noise split's known answer, a shunt resistor and a buffer
+* noise split case cells
+* ============================================================================
+* cells.spice  Shunt resistor and buffer as lna_core
+* ============================================================================
 .subckt lna_core in out tank tune1 tune2 lg vdd vss
 rshunt in vss 100
 ebuffer out vss in vss 1

@@ -1,4 +1,8 @@
-* run.sp  Known answer for the noise split: a 100 ohm shunt at the input, F = 1 + (Rs / R) T / T0
+* noise split case
+* ============================================================================
+* run.sp  Known answer for the noise split, 100 ohm shunt
+* ============================================================================
+* A 100 ohm shunt at the input gives F = 1 + (Rs / R) T / T0.
 .temp 85
 .include cells.spice
 .param fband=2.4e9 t1=0 t2=0 low=0

@@ -11,7 +11,7 @@ The parts of the flow are listed below.
 | part | state |
 |------|-------|
 | schematics, spiral model, layout of lna_core and lna, lna's extracted netlist | built |
-| rf bench (gain, NF, S11, gain step, IDD) with known-answer cases | built |
+| rf bench (gain, NF, S11, gain step, IDD) with known-answer cases and planted breaks | built |
 | gate resistance of mcg against the extraction (`biarx gate`) | built |
 | noise split by device from signoff's rf runs (`biarx noise`) | built |
 | two-tone ip3 bench | not built |
@@ -70,4 +70,4 @@ The folders are listed below.
 | design/ | the committed sizing |
 | signoff/ | configuration, the locked limits, pending |
 | doc/ | design review table, noise split |
-| tests/ | pytest tests, known-answer cases and planted-fault patches |
+| tests/ | pytest tests, known-answer cases (tests/cases/), the design's planted faults (tests/faults/) and the rf bench's planted breaks (tests/faults/rf_bench/) |
