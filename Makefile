@@ -16,9 +16,9 @@ MODELS   := build/models/spiral.lib
 LAYOUTS  := build/gds/lna_core.gds build/gds/lna.gds
 PEX      := build/pex/lna.spice
 
-.PHONY: all python views netlist models layout pex test clean
+.PHONY: all python views netlist models layout pex paths test clean
 
-all: views pex
+all: views pex paths
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -44,6 +44,7 @@ netlist: $(NETLISTS)
 models: $(MODELS)
 layout: $(LAYOUTS)
 pex: $(PEX)
+paths: doc/paths.rst
 
 $(NETLISTS) &: $(DESIGN) $(wildcard templates/*.j2) biarx/netlist.py biarx/design.py | python
 	$(BIARX) netlist --design $(DESIGN)
@@ -59,6 +60,10 @@ build/extracted/lna_core.spice: build/gds/lna_core.gds build/netlist/lna_core.sp
 
 $(PEX): build/extracted/lna_core.spice $(MODELS) biarx/pex.py biarx/spice.py | python
 	$(BIARX) pex --design $(DESIGN)
+
+doc/paths.rst: build/extracted/lna_core.spice build/netlist/lna_core.spice biarx/paths.py biarx/pex.py \
+               biarx/spice.py | python
+	$(BIARX) paths --extracted $< --schematic build/netlist/lna_core.spice --out $@
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

@@ -8,6 +8,7 @@ from pathlib import Path
 from . import design, kit
 from .gate import GateError
 from .noise import CORNERS, NoiseError
+from .paths import PathError
 from .pex import ExtractionError
 from .spiral import SpiralError
 
@@ -43,6 +44,11 @@ def parser():
     noise.add_argument("--run", default="build/noise")
     noise.add_argument("--out", default="doc/noise_split.rst")
     noise.add_argument("--name", help="the run named in the report, by default signoff's run at this commit")
+
+    paths = commands.add_parser("paths", help="report the wire resistance of lna_core's RF paths from the extraction")
+    paths.add_argument("--extracted", default="build/extracted/lna_core.spice")
+    paths.add_argument("--schematic", default="build/netlist/lna_core.spice")
+    paths.add_argument("--out", default="doc/paths.rst")
     return top
 
 
@@ -62,7 +68,8 @@ def main(argv=None):
     try:
         kit.root()
         run(args)
-    except (kit.KitError, design.DesignError, ExtractionError, GateError, NoiseError, SpiralError) as error:
+    except (kit.KitError, design.DesignError, ExtractionError, GateError, NoiseError, PathError,
+            SpiralError) as error:
         print(f"biarx: {error}", file=sys.stderr)
         return 1
     return 0

@@ -78,3 +78,23 @@ def test_bad_sizing_file_fails(tmp_path, capsys, content):
     assert cli.main(["layout", "--design", str(sizing), "--out", str(tmp_path / "gds")]) == 1
     assert "biarx:" in capsys.readouterr().err
     assert not (tmp_path / "gds").exists()
+
+
+# ----------------------------------------------------------------------------
+# mcg
+# ----------------------------------------------------------------------------
+def test_every_mcg_finger_is_contacted_at_both_ends(built):
+    folder, data = built
+    layout = read(folder / "lna_core.gds")
+    cell = layout.cell("lna_core_mcg")
+
+    def region(number):
+        return db.Region(cell.begin_shapes_rec(layout.layer(number, 0))).merged()
+
+    poly, active, contacts = region(5), region(1), region(6)
+    gates = poly & active
+    straps = (poly - active).interacting(contacts)
+    assert gates.count() == data["mcg"]["ng"]
+    assert straps.count() == 2
+    for gate in gates.each():
+        assert straps.interacting(db.Region(gate).sized(1)).count() == 2

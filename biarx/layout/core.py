@@ -2,7 +2,7 @@
 # core.py  Layout generator of lna_core
 # ============================================================================
 from .devices import mim_bank, mos, ptap_ring, resistor
-from .draw import Box, Canvas
+from .draw import CUTS, Box, Canvas
 
 # gaps, um
 PLATE_GAP = 2.0                 # Metal5 plates of two nets
@@ -13,10 +13,17 @@ RES_GAP = 1.0                   # either side of a bias resistor in the row
 RING_GAP = 1.0                  # contents to the substrate ring
 RING_WIDTH = 1.0
 STACK = 2.0                     # side of a via stack up to TopMetal1
+HOP_HEIGHT = 5.0                # out's stack from c1 to c2, up to TopMetal1
 PAD = 5.0                       # TopMetal2 landing pads of tank and vdd
 PAD_GAP = 8.0                   # between the two pads
 BUS = 1.8                       # height of the TopMetal1 tank bus
 RISER = 4.0                     # TopMetal1 from the mcg drain to the bus
+RB_GAP = 1.5                    # mcg's ring to rb
+RG_GAP = 1.5                    # rg to mcg's ring
+GATE_SPACE = 2.0                # TopMetal1 of the gate to cin's top plate
+SOURCE_REACH = 8.0              # source strap above the band, in the channel
+PLANE_ARM = 28.0                # widest TopMetal1 of the gate plane
+VSS_BUS = 3.0                   # vss bus beyond the top and right sides of the ring
 
 
 def mim_units(layout, name, entry, columns=None):
@@ -24,8 +31,8 @@ def mim_units(layout, name, entry, columns=None):
     return mim_bank(layout, name, entry["w"], entry["l"], count, columns or count)
 
 
-def transistor(layout, name, kind, entry, lower, tie=None, apart=False):
-    return mos(layout, name, kind, entry["w"], entry["l"], int(entry["ng"]), lower, tie, apart)
+def transistor(layout, name, kind, entry, lower, tie=None, apart=False, frame=False):
+    return mos(layout, name, kind, entry["w"], entry["l"], int(entry["ng"]), lower, tie, apart, frame)
 
 
 class Core:
@@ -68,21 +75,22 @@ class Core:
         self.cin_top = cin_top
 
         # mcg beside the cin bank, its top level with the bank
-        mcg = transistor(layout, "lna_core_mcg", "nmos", data["mcg"], "s", apart=True)
+        mcg = transistor(layout, "lna_core_mcg", "nmos", data["mcg"], "s", frame=True)
         height = mcg.extent().height
         self.mcg = mcg.place(self.canvas, bank_right + CHANNEL, cin_top - height)
 
-        # rb under mcg
+        # rb under the right end of mcg, so the gate leaves the frame's bottom bar on the left
         rb = resistor(layout, "lna_core_rb", "rppd", data["rb"]["w"], data["rb"]["l"])
         mcg_box = self.mcg.extent()
-        rb_width = rb.extent().width
-        self.rb = rb.place(self.canvas, mcg_box.center[0] - rb_width / 2, mcg_box.bottom - 1.5 - rb.extent().height)
+        frame = self.mcg.box("g_bottom")
+        self.rb = rb.place(self.canvas, frame.right - rb.extent().width,
+                           mcg_box.bottom - RB_GAP - rb.extent().height)
 
-        # rg in the channel, under the gate hub
-        self.hub = Box(bank_right + 1.2, cin_top - 3.4, bank_right + 1.2 + STACK, cin_top - 1.2)
+        # rg in the channel, its middle level with the frame's left side
         rg = resistor(layout, "lna_core_rg", "rhigh", data["rg"]["w"], data["rg"]["l"])
-        self.rg = rg.place(self.canvas, self.hub.center[0] - rg.extent().width / 2,
-                           self.hub.bottom - 1.0 - rg.extent().height)
+        side = self.mcg.box("g_left")
+        self.rg = rg.place(self.canvas, mcg_box.left - RG_GAP - rg.extent().width,
+                           side.center[1] - rg.extent().height / 2)
 
         self.row()
         return self.canvas
@@ -165,7 +173,7 @@ class Core:
         self.gain_step()
         self.switches()
         self.supply()
-        _cf1_to_gate(self, self.placed["cf1"], self.hub)
+        _cf1_to_gate(self, self.placed["cf1"], self.mcg)
         self.pins()
 
     def ring(self):
@@ -174,12 +182,30 @@ class Core:
         self.outer = inner.grown(RING_WIDTH)
         self.sides = ptap_ring(self.canvas, self.outer, RING_WIDTH)
 
+        # vss bus in Metal1 to Metal4 over the top and right sides and beyond them
+        top = self.sides[1]
+        self.vss_top = Box(top.left, top.bottom, top.right + VSS_BUS, top.top + VSS_BUS)
+        self.vss_right = Box(self.sides[3].left, self.sides[3].bottom, self.vss_top.right, self.vss_top.bottom)
+        self.canvas.stack("Metal1", "Metal4", self.vss_top)
+        for lower, upper in (("Metal1", "Metal2"), ("Metal2", "Metal3"), ("Metal3", "Metal4")):
+            cut, size, space, _, _ = CUTS[(lower, upper)]
+            self.rect(lower, self.vss_right)
+            self.canvas.cuts(cut, size, space, self.vss_right.grown(-0.05, -0.35))
+        self.rect("Metal4", self.vss_right)
+
     def input_stage(self):
         mcg, cf2 = self.mcg, self.cf2
 
-        # src: mcg source band up to Metal5, across the channel onto the cin plate
-        source = self.stack("Metal2", "Metal5", mcg.box("s"))
-        self.rect("Metal5", Box(self.cin.box("bottom").right - 1.0, source.bottom, source.right, source.top))
+        # src: the band up to Metal5, and Metal4 and Metal5 across the channel onto the cin plate
+        band = mcg.box("s")
+        source = self.stack("Metal2", "Metal5", band)
+        plate = self.cin.box("bottom")
+        top = min(source.top + SOURCE_REACH, plate.top)
+        channel = Box(plate.right + 0.3, source.bottom, mcg.box("g_left").left - 0.3, top)
+        self.canvas.via("Metal4", "Metal5", channel)
+        self.rect("Metal5", Box(plate.right - 1.0, source.bottom, source.right, source.top))
+        self.rect("Metal5", Box(plate.right - 1.0, source.bottom, channel.right, top))
+        self.rect("Metal4", Box(channel.right, source.bottom, source.left, source.top))
 
         # vss plate in Metal5 under rb, joined to the cf2 bottom plate; kept under 30 um wide (Slt.c)
         plate = cf2.box("bottom")
@@ -187,15 +213,15 @@ class Core:
         floor = self.rb.extent().bottom - 0.5
         self.rect("Metal5", Box(plate.right - 1.0, plate.bottom, right, plate.top))
         self.rect("Metal5", Box(self.bank_right + 1.6, plate.bottom, right, floor))
-        for bottom in (plate.bottom + 5.0, plate.center[1], floor - 7.0):
-            strap = Box(right - 2.0, bottom, self.sides[3].right, bottom + 2.0)
-            self.rect("Metal1", strap)
-            self.stack("Metal1", "Metal5", Box(right - 2.0, strap.bottom, right, strap.top))
+        join = Box(right - 2.0, plate.bottom, right, floor - 2.5)
+        self.canvas.via("Metal4", "Metal5", join)
+        self.rect("Metal4", Box(join.left, join.bottom, self.vss_right.right, join.top))
 
-        # rb between the source band and the vss plate
+        # rb: top head up to the source band in Metal4, past the frame's bottom bar
         top, bottom = self.rb.box("b"), self.rb.box("a")
-        self.head(top.grown(-0.04, 0))
-        self.rect("Metal2", Box(top.left + 0.04, top.bottom, top.right - 0.04, source.bottom + 0.5))
+        head = self.head(top.grown(-0.04, 0))
+        lift = self.stack("Metal2", "Metal4", Box(head.left, head.bottom, head.right, head.top + 0.9))
+        self.link = self.rect("Metal4", Box(lift.left, lift.bottom, lift.right, band.bottom + 1.0))
         tie = Box(bottom.left, floor - 2.0, bottom.right, bottom.top)
         self.rect("Metal1", tie)
         self.stack("Metal1", "Metal5", Box(tie.left, tie.bottom, tie.right, floor - 0.2))
@@ -213,23 +239,25 @@ class Core:
             self.stack("Metal1", "Metal5", Box(tab.left, self.sides[0].bottom, tab.right, self.sides[0].top))
 
     def gate_net(self):
-        """Gate hub beside mcg: strap, rg, cf2 top plate."""
-        mcg, hub = self.mcg, self.hub
-        self.stack("Metal2", "TopMetal1", hub)
-        strap = mcg.box("g")
-        self.rect("Metal2", Box(hub.left, strap.bottom, strap.right, strap.top))
+        """Frame's bottom bar up to TopMetal1, down the channel onto the cf2 top plate; rg."""
+        mcg = self.mcg
+        bar = mcg.box("g_bottom")
+        exit_ = self.stack("Metal3", "TopMetal1", Box(bar.left, bar.bottom, self.link.left - 0.5, bar.top))
 
-        # TopMetal1 down the channel to the cf2 top plate
+        # TopMetal1 down the channel and along under mcg, clear of cin's top plate; each arm
+        # is kept under 30 um wide (Slt.c)
         plate = self.cf2.box("top")
-        self.rect("TopMetal1", Box(hub.left, plate.center[1] - 3.0, hub.right, hub.top))
-        self.rect("TopMetal1", Box(plate.right - 2.0, plate.center[1] - 3.0, hub.right, plate.center[1] + 3.0))
+        left = self.cin.box("top").right + GATE_SPACE
+        self.rect("TopMetal1", Box(left, plate.top - 3.0, min(left + PLANE_ARM, exit_.right), exit_.top))
+        self.rect("TopMetal1", Box(left, max(exit_.top - PLANE_ARM / 2, plate.top), exit_.right, exit_.top))
 
-        # rg: gate at the top head, vdd riser in Metal3 at the bottom head
+        # rg: gate at the top head to the frame's left side, vdd riser in Metal3 at the bottom head
         top, bottom = self.rg.box("b"), self.rg.box("a")
+        side = mcg.box("g_left")
         self.head(top)
-        self.rect("Metal2", Box(top.left, top.bottom, top.right, hub.bottom + 0.5))
+        self.rect("Metal2", Box(top.left, top.bottom, side.right, top.top))
         self.head(bottom)
-        riser = Box(self.bank_right + 0.3, bottom.bottom, self.bank_right + 0.8, self.cin_top + 2.2)
+        riser = Box(bottom.left - 1.0, bottom.bottom, bottom.left - 0.5, self.cin_top + 2.2)
         self.rect("Metal2", Box(riser.left, bottom.bottom, bottom.right, bottom.top))
         self.canvas.via("Metal2", "Metal3", Box(riser.left, bottom.bottom - 0.12, riser.right, bottom.top + 0.12))
         self.rect("Metal3", riser)
@@ -262,7 +290,9 @@ class Core:
 
         # c2 top (out) down to c1 bottom (out) through a stack between them
         gap_left = c2.box("bottom").right + 0.6
-        hop = Box(gap_left, self.bus.top + 1.7, gap_left + STACK, self.bus.top + 1.7 + STACK)
+        # as wide as c1's top plate (tank) allows, for an array of TopVia1
+        right = max(gap_left + STACK, c1.box("top").left - 1.7)
+        hop = Box(gap_left, self.bus.top + 1.7, right, self.bus.top + 1.7 + HOP_HEIGHT)
         self.stack("Metal5", "TopMetal1", hop)
         top, bottom = c2.box("top"), c1.box("bottom")
         self.rect("TopMetal1", Box(top.right - 1.0, min(hop.bottom, top.top - 1.7), hop.right, hop.top))
@@ -303,10 +333,12 @@ class Core:
         self.rect("Metal5", Box(landing.left, landing.bottom, plate.left + 1.0, landing.top))
         self.rect("Metal5", Box(plate.left, plate.top - 1.0, plate.left + 1.0, landing.top))
 
-        # rings of the switches to the substrate ring
+        # rings of the switches to the substrate ring, sources up to the vss bus in Metal4
         for name in ("mlg", "mt2", "mt1"):
             top = placed[name].box("ring_top")
             self.rect("Metal1", Box(top.left, top.bottom, top.right, self.sides[1].top))
+            source = self.stack("Metal2", "Metal4", placed[name].box("s"))
+            self.rect("Metal4", Box(source.left, source.bottom, source.right, self.vss_top.top))
         left = placed["mlg"].box("ring_left")
         self.rect("Metal1", Box(self.sides[2].left, left.bottom, left.right, left.top))
 
@@ -376,13 +408,16 @@ class Core:
 # ----------------------------------------------------------------------------
 # Feedback wire
 # ----------------------------------------------------------------------------
-def _cf1_to_gate(core, cf1, hub):
-    """Metal5 from the cf1 bottom plate to the gate hub; the only path between them."""
+def _cf1_to_gate(core, cf1, mcg):
+    """Metal5 from the cf1 bottom plate to the left end of mcg's top gate bar; the only path between them."""
     plate = cf1.box("bottom")
-    level = Box(hub.left, core.cin_top + 0.6, plate.left + 1.0, core.cin_top + 1.6)
+    bar = mcg.box("g")
+    landing = core.stack("Metal3", "Metal5", Box(bar.left, bar.bottom, bar.left + 2.0, bar.top))
+    level = Box(min(landing.left, plate.left), core.cin_top + 0.6, max(landing.right, plate.left + 1.0),
+                core.cin_top + 1.6)
     core.rect("Metal5", level)
     core.rect("Metal5", Box(plate.left, level.bottom, plate.left + 1.0, plate.bottom + 0.5))
-    core.rect("Metal5", Box(hub.left, hub.bottom, hub.right, level.top))
+    core.rect("Metal5", Box(landing.left, landing.bottom, landing.right, level.top))
 
 
 def draw(layout, data):

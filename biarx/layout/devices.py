@@ -11,6 +11,10 @@ MIM_PITCH_GAP = 2 * MIM_BORDER  # units of one bank abut on Metal5
 BAND_GAP = 0.6                  # between the two Metal2 bands of a MOS
 APART_BAND = 2.0                # height of each band of a MOS drawn apart
 APART_GAP = 0.4                 # active area to the band below it
+FRAME_GAP = 0.3                 # bands to the gate frame, Metal2 and Metal3
+FRAME_SIDE = 1.5                # width of the frame's sides
+FRAME_TOP = 2.0                 # height of the frame's bar over the top strap
+FRAME_BOTTOM = 3.0              # height of the bar under the bottom strap
 
 
 def microns(value):
@@ -103,7 +107,7 @@ def ptap_ring(canvas, outer, width=TAP_WIDTH, gap=None):
 # ----------------------------------------------------------------------------
 # MOS
 # ----------------------------------------------------------------------------
-def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False):
+def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False, frame=False):
     """Multi-finger MOS, gate strap on top, two Metal2 bands over the fingers.
 
     The band away from the gate strap collects the strips named by lower
@@ -114,7 +118,12 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False):
     apart moves the lower band off the fingers, below the active area, and
     narrows the upper one to the top of the fingers. Each strip then keeps its
     contacts and Metal1 only on the half of the finger next to its own band.
+    frame contacts every finger at both ends, with a second strap under the
+    active area, and joins the two straps by a frame of Metal2 and Metal3
+    around the bands (terminals g, g_bottom, g_left and g_right).
     """
+    if apart and frame:
+        raise ValueError(f"{name}: a MOS drawn apart has no room for a bottom gate strap")
     macro = Macro(layout, name)
     canvas = macro.canvas
     device = canvas.device(kind, {"model": f"sg13_lv_{kind}", "w": microns(w), "l": microns(l), "ng": str(ng)})
@@ -135,6 +144,11 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False):
     gate = Box(left - 0.05, finger + 0.26, right + 0.05, finger + 0.58)
     canvas.via("Metal1", "Metal2", gate)
     macro.terminal("g", "Metal2", gate)
+    if frame:
+        canvas.rect("GatPoly", Box(left, -0.66, right, -0.18))
+        canvas.contacts(Box(left, -0.50, right, -0.34).grown(-0.07, 0))
+        gate_bottom = Box(left - 0.05, -0.58, right + 0.05, -0.26)
+        canvas.via("Metal1", "Metal2", gate_bottom)
 
     # source and drain bands
     if finger < 2 * 0.29 + BAND_GAP:
@@ -168,6 +182,8 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False):
 
     # bulk
     core = active.joined(poly).joined(gate).joined(bands["lower"])
+    if frame:
+        core = core.joined(gate_frame(macro, gate, gate_bottom, outer_left, outer_right))
     if kind == "nmos":
         outer = core.grown(1.0 + TAP_WIDTH)
         sides = ptap_ring(canvas, outer)
@@ -195,6 +211,29 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False):
         macro.terminal("tap_left", "Metal1", taps[0])
         macro.terminal("tap_right", "Metal1", taps[1])
     return macro
+
+
+def gate_frame(macro, top, bottom, left, right):
+    """Metal2 and Metal3 around the bands, over both gate straps; returns its outer box."""
+    canvas = macro.canvas
+    inner_left, inner_right = left - FRAME_GAP, right + FRAME_GAP
+    outer_left, outer_right = inner_left - FRAME_SIDE, inner_right + FRAME_SIDE
+    bars = {"g": Box(outer_left, top.bottom, outer_right, top.bottom + FRAME_TOP),
+            "g_bottom": Box(outer_left, bottom.top - FRAME_BOTTOM, outer_right, bottom.top)}
+    low, high = bars["g_bottom"], bars["g"]
+    sides = {"g_left": Box(outer_left, low.top, inner_left, high.bottom),
+             "g_right": Box(inner_right, low.top, outer_right, high.bottom)}
+    for name, bar in bars.items():
+        canvas.via("Metal2", "Metal3", bar)
+        macro.terminal(name, "Metal3", bar)
+
+    # the side arrays stop short of the bars' arrays to keep the Via2 space
+    for name, side in sides.items():
+        canvas.rect("Metal2", side)
+        canvas.rect("Metal3", side)
+        canvas.cuts("Via2", 0.19, 0.29, side.grown(-0.05, -0.35))
+        macro.terminal(name, "Metal3", side)
+    return low.joined(high)
 
 
 def halve_strips(canvas, strips, finger, lower):
