@@ -24,6 +24,12 @@ Every figure below names one of the runs in this table. A figure without a run n
      - `biarx noise` on the rf runs of RUN_A, written to doc/noise_split.rst.
    * - GATE_A
      - `biarx gate` on the schematic and the extraction of RUN_A.
+   * - RUN_B
+     - `.ci/run` on a clean clone of 69f449b, the low-resistance redraw of the RF paths, with rb at 6.2 um and the tank trimmed again, otherwise run as RUN_A.
+   * - NOISE_B
+     - `biarx noise` on the rf runs of RUN_B, written to doc/noise_split.rst.
+   * - PATHS_B
+     - `biarx paths` on the extraction of RUN_B, written to doc/paths.rst, and on the extraction of 1e41e58, the first cut's layout.
 
 2. Findings of the plan review
 ------------------------------
@@ -42,7 +48,7 @@ The plan review raised nine findings, DR1 to DR9. Each row below gives the case 
    * - DR1
      - rb adds about (T/T0) Rs ID / Vs to F, an NF floor that no sizing of mcg removes.
      - High
-     - Measured, not yet mended. In the 1.8 GHz band at ss_hot rb carries 10.9 % of the output noise, and NF reads 5.41 dB with rb noiseless against 5.91 dB at f0 (NOISE_A). mcg (20.7 %), the spiral (16.5 %) and mhg (13.9 %) each carry more. The NF rows are listed in signoff/pending. The floor study per bias variant is not built yet.
+     - Measured, not yet mended. In the 1.8 GHz band at ss_hot rb carries 9.8 % of the output noise, and NF reads 5.10 dB with rb noiseless against 5.54 dB at f0 (NOISE_B). mcg (22.8 %), the spiral (17.9 %) and mhg (14.8 %) each carry more. The NF rows are listed in signoff/pending. The floor study per bias variant is not built yet.
      - None yet. The floor report of the equation model is not built.
    * - DR2
      - The noise equation held at T0 and without the (1 + Rs/rb)^2 loading reads up to 0.6 dB low.
@@ -72,12 +78,12 @@ The plan review raised nine findings, DR1 to DR9. Each row below gives the case 
    * - DR7
      - The fixed parasitics can exceed the 2.4 GHz tank capacitance, so ct0 would go negative.
      - High
-     - Not built yet. The tank model comes with the optimiser. ct0 now ends at 7.07 um (75 fF), below 10 % of the 2.4 GHz tank capacitance, so the case is real here.
+     - Not built yet. The tank model comes with the optimiser. After the redraw ct0 ends at 5.25 um (about 41 fF), about 5 % of the 2.4 GHz tank capacitance against the 10 % a trim range needs, so the case is real here.
      - None yet.
    * - DR8
      - gds Zload supplies most of the match, so opening cf1 or halving mcg can leave S11 inside its limit.
      - Medium
-     - The design is kept as sized, and a fault that does not catch is listed as a lna:faults row with its figures. In RUN_A s11_b21 read -10.24 dB at ff_cold with mcg halved and -11.84 dB with cf1 open.
+     - The design is kept as sized, and a fault that does not catch is listed as a lna:faults row with its figures. In RUN_B s11_b21 read -10.01 dB at ff_cold with mcg halved and -11.64 dB with cf1 open.
      - The faults check of signoff/lna.toml. The predictions beside the sizing are not built.
    * - DR9
      - With nothing feasible, design/lna.toml has no defined content.
@@ -152,23 +158,23 @@ The first cut was measured again with wire resistance, the RF device model and a
      - Covering test
    * - DR10
      - Gain and S11 were judged at tt only.
-     - Mended by the lock. In RUN_A gain_b18, gain_b21, s11_b18 and their mismatch rows fail, and signoff/pending lists each with its figure and corner.
+     - Mended by the lock. In RUN_B gain_b18, gain_b21, s11_b18 and their mismatch rows fail, and signoff/pending lists each with its figure and corner.
      - signoff's spec check on the lock.
    * - DR11
      - Capacitance-only extraction hid the wiring resistance.
-     - lna_core is extracted with `parasitics = "rc"`. In the 1.8 GHz band at ss_hot the wire resistors carry 9.0 % of the output noise (NOISE_A). The path report and the redraw are not built yet.
-     - None yet. The paths report is not built.
+     - lna_core is extracted with `parasitics = "rc"`, and `biarx paths` reports the RF paths in doc/paths.rst. The redraw contacts every finger of mcg at both ends in a Metal2 and Metal3 frame, takes the gate on TopMetal1 to cf2 and the source on Metal4 and Metal5 to cin, puts a vss bus over the top and right of the ring, and widens out's TopVia1 array. The gate path fell from 6.09 to 0.71 ohm, the source path from 1.95 to 0.43 ohm, the mt1 and mt2 returns from 2.34 to 1.50 ohm and out from 3.60 to 1.39 ohm (PATHS_B). In the 1.8 GHz band at ss_hot the wire resistors carry 3.3 % of the output noise against 9.0 % (NOISE_B, NOISE_A), and NF at ss_hot fell by 0.36 to 0.39 dB (RUN_B).
+     - tests/test_paths.py, a ladder and an unbalanced bridge against hand calculation, the worst switch return in both orders, and a missing file, a garbled line, a missing group and an open path that must fail. tests/test_layout.py, every finger of mcg between two contacted poly straps.
    * - DR12
      - The spiral's resistor made no noise.
-     - rspiral is a plain resistor whose value, tc1 and tc2 follow fband alone, with tc1 and tc2 fitted through -40, 27 and 85 C. Its model card pins tnom at 27 C. The spiral carries 16.5 % of the output noise at ss_hot in the 1.8 GHz band (NOISE_A).
+     - rspiral is a plain resistor whose value, tc1 and tc2 follow fband alone, with tc1 and tc2 fitted through -40, 27 and 85 C. Its model card pins tnom at 27 C. The spiral carries 17.9 % of the output noise at ss_hot in the 1.8 GHz band (NOISE_B).
      - tests/test_spiral.py, the output noise into 10 pF against 4kTR|H|^2 within 1 % at 27 and 85 C, a model written with temper that must fail it, and a missing and a cut-off model that must raise.
    * - DR13
      - The RF model's gate resistance depends on how mcg is written.
-     - The schematic writes mcg as one single-finger instance per finger with rfmode=1, and signoff carries rfmode into the extraction. The gate resistance at 2 GHz reads 2.47 ohm in the schematic and 2.53 ohm in the extraction (GATE_A), against 41.2 ohm for one instance with ng = 32 (tests/test_gate.py). The model assumes gates contacted on both sides, while the layout contacts each finger at one end, so this figure and every NF of RUN_A read low until the layout is redrawn.
+     - The schematic writes mcg as one single-finger instance per finger with rfmode=1, and signoff carries rfmode into the extraction. The gate resistance at 2 GHz reads 2.47 ohm in the schematic and 2.53 ohm in the extraction (GATE_A), against 41.2 ohm for one instance with ng = 32 (tests/test_gate.py). The model assumes gates contacted on both sides. The layout of RUN_A contacted each finger at one end, so that run's NF read low. From RUN_B on, every finger is contacted at both ends.
      - tests/test_gate.py, the schematic against the extraction within 20 %, the single instance that must read ten times higher, and a known series R and C.
    * - DR14
      - The locked rows take CI past its budget on a small machine.
-     - Measured for this change. RUN_A took 70 s on 8 cores, and the same clone took 159 s under taskset -c 0,1.
+     - Measured for each change. RUN_A took 70 s on 8 cores, and the same clone took 159 s under taskset -c 0,1. RUN_B took 100 s on six cores while a second clone of 69f449b ran in 202 s under taskset -c 0,1.
      - Each issue's CI duration on 2 cores.
    * - DR15
      - A decoupling rule of 0.2 dB with bond wires cannot be met.

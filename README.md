@@ -4,7 +4,7 @@ biarx is an equation-first sizing tool and the low-noise amplifier that it signs
 
 ## 1. State of the project
 
-The block is a hand first cut. It is drawn, clean in DRC and LVS, and simulated after extraction with wire resistance (`parasitics = "rc"`), with mcg in the kit's RF model and with a spiral model whose series resistor makes thermal noise. Measured that way it does not yet meet its specification. The rows that fail are listed, each with its figure and the run that made it, in signoff/pending, which CI prints. doc/noise_split.rst gives the split of the output noise by device.
+The block is a hand first cut. It is drawn, clean in DRC and LVS, and simulated after extraction with wire resistance (`parasitics = "rc"`), with mcg in the kit's RF model and with a spiral model whose series resistor makes thermal noise. Measured that way it does not yet meet its specification. The rows that fail are listed, each with its figure and the run that made it, in signoff/pending, which CI prints. doc/noise_split.rst gives the split of the output noise by device, and doc/paths.rst the wire resistance of each RF path.
 
 The parts of the flow are listed below.
 
@@ -17,7 +17,8 @@ The parts of the flow are listed below.
 | two-tone ip3 bench | not built |
 | equations (1) to (3), gm/ID tables, extended model, NF floor and proof bench | not built |
 | optimiser for least active area, tank trim on the extraction | not built; design/lna.toml is trimmed by hand |
-| RF path report and low-resistance redraw, local decoupling (cdec) | not built |
+| RF path report (`biarx paths`) and the low-resistance redraw of the RF paths | built |
+| local decoupling (cdec), supply study, pins at the cell edge, committed path resistances | not built |
 | own spiral and guard-ring check | not built |
 | LEF, Verilog-A model, datasheet | not built |
 | corner crossings and the 200-sample mismatch score | not built |
@@ -42,7 +43,7 @@ Two commands are run from the project's root, and they do all of the set-up on a
 
 The Python packages are listed in pyproject.toml (numpy, scipy, sympy, optuna, jinja2, spicelib and pytest), and every one of them is served by the package index as named. `.ci/run` installs make and patch from Debian where they are missing, checks the tools, and runs `make python` and `make test` on a fresh tree with an empty HOME. It prints signoff/pending and the time of each stage.
 
-The commands of biarx itself are listed below. `make` runs the first four.
+The commands of biarx itself are listed below. `make` runs the first five.
 
 | command | what it does |
 |---------|--------------|
@@ -50,6 +51,7 @@ The commands of biarx itself are listed below. `make` runs the first four.
 | `biarx spiral` | writes build/models/spiral.lib, the spiral subcircuits lna_spiral and inductor2 |
 | `biarx layout` | draws build/gds/lna_core.gds and lna.gds |
 | `biarx pex` | composes build/pex/lna.spice from signoff's extraction of lna_core and the spiral |
+| `biarx paths` | writes doc/paths.rst, the wire resistance of each RF path of lna_core from signoff's extraction |
 | `biarx gate` | prints the gate resistance of mcg in the schematic and in the extraction at 2 GHz |
 | `biarx noise` | splits the output noise of signoff's rf runs by device into doc/noise_split.rst |
 
@@ -63,11 +65,11 @@ The folders are listed below.
 
 | path | contents |
 |------|----------|
-| biarx/ | sizing file reader, netlists, spiral model, layout generators, extraction, gate resistance, noise split |
+| biarx/ | sizing file reader, netlists, spiral model, layout generators, extraction, gate resistance, noise split, path resistance |
 | templates/ | netlist templates |
 | models/ | the spiral model's template |
 | benches/ | ngspice decks for signoff |
 | design/ | the committed sizing |
 | signoff/ | configuration, the locked limits, pending |
-| doc/ | design review table, noise split |
+| doc/ | design review table, noise split, RF path report |
 | tests/ | pytest tests, known-answer cases (tests/cases/), the design's planted faults (tests/faults/) and the rf bench's planted breaks (tests/faults/rf_bench/) |
