@@ -16,7 +16,7 @@ MODELS   := build/models/spiral.lib
 LAYOUTS  := build/gds/lna_core.gds build/gds/lna.gds
 PEX      := build/pex/lna.spice
 
-.PHONY: all python views netlist models layout pex paths test clean
+.PHONY: all python views netlist models layout pex paths test supply clean
 
 all: views pex paths
 
@@ -69,10 +69,15 @@ doc/paths.rst: build/extracted/lna_core.spice build/netlist/lna_core.spice biarx
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 test: all
+	$(BIARX) paths --check $(DESIGN) > /dev/null
 	@start=$$(date +%s); $(SIGNOFF) run signoff/lna.toml; status=$$?; \
 	echo "stage signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
 	echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# the supply study reads signoff's rf run at tt, so it comes after make test
+supply: | python
+	$(BIARX) supply --design $(DESIGN)
 
 clean:
 	rm -rf build

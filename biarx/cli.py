@@ -11,6 +11,7 @@ from .noise import CORNERS, NoiseError
 from .paths import PathError
 from .pex import ExtractionError
 from .spiral import SpiralError
+from .supply import SupplyError
 
 
 def parser():
@@ -49,6 +50,13 @@ def parser():
     paths.add_argument("--extracted", default="build/extracted/lna_core.spice")
     paths.add_argument("--schematic", default="build/netlist/lna_core.spice")
     paths.add_argument("--out", default="doc/paths.rst")
+    paths.add_argument("--check", help="a sizing file whose [paths] the built resistances must hold")
+
+    supply = commands.add_parser("supply", help="rf figures with vdd and vss through 1 nH, into the path report")
+    supply.add_argument("--design", default=design.DEFAULT)
+    supply.add_argument("--signoff", default="build/signoff/lna/spec/rf/tt")
+    supply.add_argument("--run", default="build/supply")
+    supply.add_argument("--out", default="doc/paths.rst")
     return top
 
 
@@ -69,7 +77,7 @@ def main(argv=None):
         kit.root()
         run(args)
     except (kit.KitError, design.DesignError, ExtractionError, GateError, NoiseError, PathError,
-            SpiralError) as error:
+            SpiralError, SupplyError) as error:
         print(f"biarx: {error}", file=sys.stderr)
         return 1
     return 0

@@ -13,7 +13,7 @@ MOS = ("w", "l", "ng")
 MIM = ("w", "l", "count")
 RES = ("w", "l")
 SECTIONS = {
-    "mcg": MOS, "mt1": MOS, "mt2": MOS, "mlg": MOS, "mhg": MOS,
+    "mcg": MOS, "mt1": MOS, "mt2": MOS, "mlg": MOS, "mhg": MOS, "cdec": MOS,
     "cin": MIM, "cf1": MIM, "cf2": MIM, "ct0": MIM, "ct1": MIM, "ct2": MIM, "c1": MIM, "c2": MIM,
     "rb": RES, "rg": RES, "rout": RES, "rt1": RES, "rt2": RES, "rlg": RES,
     "l1": ("w", "s", "d", "nr"),

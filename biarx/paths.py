@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from . import ROOT
+from . import ROOT, design
 from .noise import revision
 from .pex import ExtractionError, core_body
 from .spice import base
@@ -31,6 +31,11 @@ PATHS = (
     ("switch return mlg", "vss",  "mlg:s",      "pin:vss",  None),
 )
 SWITCHES = ("switch return mt1", "switch return mt2")
+SUPPLY_MARK = ".. supply study"
+
+# a built path may stray from the committed figure by the larger of these
+TOLERANCE = 0.25
+FLOOR_OHM = 0.3
 
 TERMINALS = {
     "sg13_lv_nmos": ("d", "g", "s", "b"),
@@ -319,12 +324,41 @@ def report(results, made_from, extracted, schematic_path):
     return "\n".join(lines) + "\n"
 
 
+def compare(results, committed, source):
+    """Paths whose built resistance strays from the committed one, as (name, built, committed)."""
+    if not isinstance(committed, dict) or not committed:
+        raise PathError(f"{source}: no [paths] of committed resistances")
+    built = {row[0]: ohms for row, ohms in results}
+    unknown = sorted(set(committed) - set(built))
+    missing = sorted(set(built) - set(committed))
+    if unknown or missing:
+        raise PathError(f"{source}: [paths] lacks {missing} and names unknown {unknown}")
+    strays = []
+    for name, ohms in built.items():
+        value = committed[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
+            raise PathError(f"{source}: [paths] {name} must be a resistance in ohm, not {value!r}")
+        if abs(ohms - value) > max(TOLERANCE * value, FLOOR_OHM):
+            strays.append((name, ohms, value))
+    return strays
+
+
 def main(args):
     results = measure(args.extracted, args.schematic)
     text = report(results, revision(), args.extracted, args.schematic)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
+
+    # the supply study, written by biarx supply after signoff, is kept below the paths
+    if out.is_file() and SUPPLY_MARK in out.read_text():
+        text += "\n" + SUPPLY_MARK + out.read_text().split(SUPPLY_MARK, 1)[1]
     out.write_text(text)
     for (name, _, _, _, target), ohms in results:
         print(f"{name}: {ohms:.3f} ohm ({status(ohms, target)})")
+    if args.check:
+        strays = compare(results, design.load(args.check).get("paths"), args.check)
+        if strays:
+            listed = ", ".join(f"{name} {ohms:.3f} against {value:.3f}" for name, ohms, value in strays)
+            raise PathError(f"built paths stray from {args.check} by more than {TOLERANCE:.0%} or "
+                            f"{FLOOR_OHM:g} ohm: {listed}")
     return text

@@ -28,6 +28,8 @@ Every figure below names one of the runs in this table. A figure without a run n
      - `.ci/run` on a clean clone of 69f449b, the low-resistance redraw of the RF paths, with rb at 6.2 um and the tank trimmed again, otherwise run as RUN_A.
    * - NOISE_B
      - `biarx noise` on the rf runs of RUN_B, written to doc/noise_split.rst.
+   * - SUPPLY_C
+     - `biarx supply` on signoff's rf run at tt of the change that added cdec (`signoff sim signoff/lna.toml rf --corner tt`), written to doc/paths.rst.
    * - PATHS_B
      - `biarx paths` on the extraction of RUN_B, written to doc/paths.rst, and on the extraction of 1e41e58, the first cut's layout.
 
@@ -178,12 +180,12 @@ The first cut was measured again with wire resistance, the RF device model and a
      - Each issue's CI duration on 2 cores.
    * - DR15
      - A decoupling rule of 0.2 dB with bond wires cannot be met.
-     - Not built yet. lna_core has no cdec.
-     - None yet.
+     - cdec is a 26-finger sg13_lv_nmos of 1300 by 4 um, about 65 pF, drawn under the cf2 bank so it costs no area, with its gate reached from the vdd pad by TopMetal2. With vdd through 1 nH the peak gain stays within 0.48 dB of the ideal supply, but the peaks move up by 1.35 to 2.02 %, against 1 % (SUPPLY_C). About twice the capacitance would be needed, and it does not fit under cf2. With the input's return also through 1 nH the peaks move down by up to 1.4 % and the gain falls by up to 1.7 dB (SUPPLY_C), which the package must hold.
+     - tests/test_supply.py, a transconductor into an LC tank whose peak moves with the bond by hand calculation, each limit of the judgement just inside and just past, and a missing run, a missing supply line, an unknown case and a missing or repeated figure that must fail.
    * - DR16
      - The paths report and the sizing form a loop with no fixed point.
-     - Not built yet.
-     - None yet.
+     - The path resistances of the layout are committed in design/lna.toml, and `make test` fails where the built report strays by more than the larger of 25 % and 0.3 ohm. The sizing that would read them comes with the optimiser.
+     - tests/test_paths.py, a path just inside and just past the tolerance in each direction, and missing, extra and garbled committed figures that must fail.
    * - DR17
      - cf1 at zero makes the feedback fault uncatchable.
      - The hand first cut keeps cf1 at one 5 by 5 um unit. The optimiser's bound is not built yet.

@@ -49,4 +49,7 @@ x{{ name }} {{ a }} {{ b }} vss {{ model }} w={{ um(d[name].w) }} l={{ um(d[name
 {{- mim("c2", "out", "swg") }}
 {{- mos("mlg", "swg", "lg", "vss", "vss", "sg13_lv_nmos") }}
 {{- res("rlg", "swg", "vdd", "rhigh") }}
+
+* decoupling
+{{- mos("cdec", "vss", "vdd", "vss", "vss", "sg13_lv_nmos") }}
 .ends lna_core

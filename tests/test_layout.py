@@ -98,3 +98,21 @@ def test_every_mcg_finger_is_contacted_at_both_ends(built):
     assert straps.count() == 2
     for gate in gates.each():
         assert straps.interacting(db.Region(gate).sized(1)).count() == 2
+
+
+def test_cdec_lies_under_cf2(built):
+    folder, _ = built
+    layout = read(folder / "lna_core.gds")
+    boxes = {layout.cell(instance.cell_index).name: instance.bbox() for instance in layout.top_cell().each_inst()}
+    assert boxes["lna_core_cf2"].contains(boxes["lna_core_cdec"].p1)
+    assert boxes["lna_core_cf2"].contains(boxes["lna_core_cdec"].p2)
+
+
+def test_cdec_too_large_for_cf2_fails(tmp_path, capsys):
+    text = re.sub(r"(\[cdec\][^\n]*\nw\s*=\s*)[\d.]+(\nl\s*=\s*[\d.]+\nng\s*=\s*)\d+",
+                  lambda match: f"{match.group(1)}2600.0{match.group(2)}52", design.DEFAULT.read_text())
+    assert "2600.0" in text
+    sizing = tmp_path / "lna.toml"
+    sizing.write_text(text)
+    assert cli.main(["layout", "--design", str(sizing), "--out", str(tmp_path)]) == 1
+    assert "does not fit under cf2" in capsys.readouterr().err

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from biarx import cli, paths
+from biarx import cli, design, paths
 from conftest import CASES
 
 FOLDER = CASES / "paths"
@@ -171,3 +171,49 @@ def test_command_writes_the_report(tmp_path, capsys):
 
     assert cli.main(["paths", "--extracted", str(tmp_path / "none.spice"), "--out", str(out)]) == 1
     assert len(capsys.readouterr().err.strip().splitlines()) == 1
+
+
+def test_command_keeps_the_supply_study(tmp_path):
+    out = tmp_path / "paths.rst"
+    out.write_text(f"old report\n\n{paths.SUPPLY_MARK}\nstudy\n")
+    assert cli.main(["paths", "--extracted", str(CASE), "--schematic", str(SCHEMATIC), "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "old report" not in text
+    assert text.endswith(f"\n\n{paths.SUPPLY_MARK}\nstudy\n")
+
+
+# ----------------------------------------------------------------------------
+# Committed resistances
+# ----------------------------------------------------------------------------
+def results(**ohms):
+    return [((name, "net", "a", "b", None), value) for name, value in ohms.items()]
+
+
+@pytest.mark.parametrize("built, committed, strays", [
+    (2.49, 2.0, False), (2.51, 2.0, True), (1.51, 2.0, False), (1.49, 2.0, True),
+    (0.69, 0.4, False), (0.71, 0.4, True), (0.11, 0.4, False), (0.09, 0.4, True)])
+def test_compare_just_inside_and_past_the_tolerance(built, committed, strays):
+    found = paths.compare(results(gate=built), {"gate": committed}, "lna.toml")
+    assert bool(found) == strays
+
+
+@pytest.mark.parametrize("committed", [None, {}, {"gate": 1.0}, {"gate": 1.0, "source": 0.4, "drain": 1.0},
+                                       {"gate": "one", "source": 0.4}, {"gate": -1.0, "source": 0.4}])
+def test_compare_with_missing_or_garbled_committed_figures_fails(committed):
+    with pytest.raises(paths.PathError):
+        paths.compare(results(gate=1.0, source=0.4), committed, "lna.toml")
+
+
+def test_command_fails_where_a_path_strays(tmp_path, capsys):
+    out = tmp_path / "paths.rst"
+    arguments = ["paths", "--extracted", str(CASE), "--schematic", str(SCHEMATIC), "--out", str(out)]
+    assert cli.main(arguments) == 0
+    figures = {line.split(":")[0]: float(line.split()[-3]) for line in capsys.readouterr().out.splitlines()}
+    sizing = tmp_path / "lna.toml"
+    text = design.DEFAULT.read_text().split("[paths]")[0]
+    committed = "\n".join(f'"{name}" = {value}' for name, value in figures.items())
+    sizing.write_text(text + "[paths]\n" + committed + "\n")
+    assert cli.main(arguments + ["--check", str(sizing)]) == 0
+    sizing.write_text(text + "[paths]\n" + committed.replace(f'"gate" = {figures["gate"]}', '"gate" = 9.0') + "\n")
+    assert cli.main(arguments + ["--check", str(sizing)]) == 1
+    assert "gate" in capsys.readouterr().err

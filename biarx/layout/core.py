@@ -1,6 +1,7 @@
 # ============================================================================
 # core.py  Layout generator of lna_core
 # ============================================================================
+from ..design import DesignError
 from .devices import mim_bank, mos, ptap_ring, resistor
 from .draw import CUTS, Box, Canvas
 
@@ -24,6 +25,11 @@ GATE_SPACE = 2.0                # TopMetal1 of the gate to cin's top plate
 SOURCE_REACH = 8.0              # source strap above the band, in the channel
 PLANE_ARM = 28.0                # widest TopMetal1 of the gate plane
 VSS_BUS = 3.0                   # vss bus beyond the top and right sides of the ring
+VDD_RISER = 3.0                 # Metal3 from cdec's gate frame to the vdd bus
+COLUMN = 5.0                    # TopMetal2 column from the vdd strap down to cdec
+COLUMN_GAP = 1.0                # column to the substrate ring
+STRAP = 8.0                     # height of the TopMetal2 vdd strap over the row
+PIN = 4.0                       # side of a pin shape at the cell's edge
 
 
 def mim_units(layout, name, entry, columns=None):
@@ -69,6 +75,14 @@ class Core:
         cin = mim_units(layout, "lna_core_cin", data["cin"])
         self.cf2 = cf2.place(self.canvas, 0, 0)
         self.cin = cin.place(self.canvas, 0, self.cf2.extent().top + PLATE_GAP)
+
+        # cdec under the cf2 bank, centred on it
+        cdec = transistor(layout, "lna_core_cdec", "nmos", data["cdec"], "s", frame=True)
+        plate, size = self.cf2.extent(), cdec.extent()
+        if size.width > plate.width or size.height > plate.height:
+            raise DesignError(f"cdec ({size.width:g} x {size.height:g} um) does not fit under cf2")
+        self.cdec = cdec.place(self.canvas, plate.left + (plate.width - size.width) / 2,
+                               plate.bottom + (plate.height - size.height) / 2)
         bank_right = max(self.cf2.extent().right, self.cin.extent().right)
         self.bank_right = bank_right
         cin_top = self.cin.extent().top
@@ -173,6 +187,7 @@ class Core:
         self.gain_step()
         self.switches()
         self.supply()
+        self.decoupling()
         _cf1_to_gate(self, self.placed["cf1"], self.mcg)
         self.pins()
 
@@ -237,6 +252,29 @@ class Core:
             tab = Box(left, self.sides[0].bottom, left + 10.0, plate.bottom + 0.5)
             self.rect("Metal5", tab)
             self.stack("Metal1", "Metal5", Box(tab.left, self.sides[0].bottom, tab.right, self.sides[0].top))
+
+    def decoupling(self):
+        """cdec's bands and ring up to the cf2 bottom plate (vss), its gate frame up to the vdd bus."""
+        cdec = self.cdec
+        # one 1 um row of cuts along each band is enough for a decoupling return, and keeps
+        # the cut count, and with it the extraction time, down
+        for band in ("s", "d"):
+            box = cdec.box(band)
+            self.stack("Metal2", "Metal5", Box(box.left, box.center[1] - 0.5, box.right, box.center[1] + 0.5))
+        self.stack("Metal1", "Metal5", cdec.box("ring_bottom"))
+        bar = cdec.box("g")
+        left = self.cin.extent().right + 1.0
+        self.rect("Metal3", Box(left, bar.bottom, left + VDD_RISER, self.vdd.top))
+
+        # vdd pad to cdec in TopMetal2, along the top of the row and down a column left of the ring,
+        # so the tank's return through cdec sees no resistance of the Metal3 bus
+        pad, side = self.vdd_pad, cdec.box("g_left")
+        column = Box(self.outer.left - COLUMN_GAP - COLUMN, side.bottom, self.outer.left - COLUMN_GAP, pad.top)
+        self.rect("TopMetal2", Box(column.left, pad.top - STRAP, pad.right, pad.top))
+        self.rect("TopMetal2", column)
+        drop = self.stack("Metal3", "TopMetal2", Box(column.left, side.bottom, column.right, side.top))
+        self.column = column
+        self.rect("Metal3", Box(drop.right, side.bottom, side.right, side.top))
 
     def gate_net(self):
         """Frame's bottom bar up to TopMetal1, down the channel onto the cf2 top plate; rg."""
@@ -391,17 +429,24 @@ class Core:
         def pin(name, metal, box):
             pins[name] = (metal, self.canvas.pin(metal, name, box))
 
+        # in, out, tank, vdd and vss run out to the cell's edge
+        left, top = self.column.left, self.vss_top.top
         plate = self.cin.box("top")
-        pin("in", "TopMetal1", Box(plate.left, plate.top - 4.0, plate.left + 4.0, plate.top))
+        self.rect("TopMetal1", Box(left, plate.top - PIN, plate.left + 1.0, plate.top))
+        pin("in", "TopMetal1", Box(left, plate.top - PIN, left + PIN, plate.top))
         plate = placed["c2"].box("top")
-        pin("out", "TopMetal1", Box(plate.left, plate.top - 4.0, plate.left + 4.0, plate.top))
-        pin("tank", "TopMetal2", self.tank_pad)
-        pin("vdd", "TopMetal2", self.vdd_pad)
+        self.rect("TopMetal1", Box(plate.left, plate.top - 1.0, plate.left + PIN, top))
+        pin("out", "TopMetal1", Box(plate.left, top - PIN, plate.left + PIN, top))
+        for name, pad in (("tank", self.tank_pad), ("vdd", self.vdd_pad)):
+            self.rect("TopMetal2", Box(pad.left, pad.bottom, pad.right, top))
+            pin(name, "TopMetal2", Box(pad.left, top - PIN, pad.right, top))
+        bus = self.vss_top
+        pin("vss", "Metal4", Box(bus.right - 2 * PIN, bus.bottom, bus.right - PIN, top))
+
+        # the controls stay on the switches' gate straps
         pin("tune1", "Metal2", placed["mt1"].box("g"))
         pin("tune2", "Metal2", placed["mt2"].box("g"))
         pin("lg", "Metal2", placed["mlg"].box("g"))
-        side = self.sides[0]
-        pin("vss", "Metal1", Box(side.left + 2.0, side.bottom, side.left + 6.0, side.top))
         self.pins = pins
 
 

@@ -12,6 +12,8 @@ BAND_GAP = 0.6                  # between the two Metal2 bands of a MOS
 APART_BAND = 2.0                # height of each band of a MOS drawn apart
 APART_GAP = 0.4                 # active area to the band below it
 FRAME_GAP = 0.3                 # bands to the gate frame, Metal2 and Metal3
+WIDE = 5.0                      # a band wider than this is a wide line for spacing
+WIDE_SPACE = 0.6                # space to a wide line
 FRAME_SIDE = 1.5                # width of the frame's sides
 FRAME_TOP = 2.0                 # height of the frame's bar over the top strap
 FRAME_BOTTOM = 3.0              # height of the bar under the bottom strap
@@ -162,8 +164,10 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False, frame=Fa
                  "upper": Box(outer_left, finger - height, outer_right, finger)}
     else:
         split = snap(finger / 2 - BAND_GAP / 2)
-        bands = {"lower": Box(outer_left, 0, outer_right, split),
-                 "upper": Box(outer_left, split + BAND_GAP, outer_right, finger)}
+        # bands over 5 um wide keep 0.6 um from the gate frame (M2.f, M3.f)
+        inset = WIDE_SPACE - 0.26 if frame and split > WIDE else 0.0
+        bands = {"lower": Box(outer_left, inset, outer_right, split),
+                 "upper": Box(outer_left, split + BAND_GAP, outer_right, finger - inset)}
     for index, strip in enumerate(strips):
         centre = (strip.left + strip.right) / 2
         band = bands["lower"] if (index % 2 == 0) == (lower == "s") else bands["upper"]
@@ -183,7 +187,8 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False, frame=Fa
     # bulk
     core = active.joined(poly).joined(gate).joined(bands["lower"])
     if frame:
-        core = core.joined(gate_frame(macro, gate, gate_bottom, outer_left, outer_right))
+        gap = WIDE_SPACE if bands["lower"].height > WIDE else FRAME_GAP
+        core = core.joined(gate_frame(macro, gate, gate_bottom, outer_left, outer_right, gap))
     if kind == "nmos":
         outer = core.grown(1.0 + TAP_WIDTH)
         sides = ptap_ring(canvas, outer)
@@ -213,10 +218,10 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False, frame=Fa
     return macro
 
 
-def gate_frame(macro, top, bottom, left, right):
+def gate_frame(macro, top, bottom, left, right, gap=FRAME_GAP):
     """Metal2 and Metal3 around the bands, over both gate straps; returns its outer box."""
     canvas = macro.canvas
-    inner_left, inner_right = left - FRAME_GAP, right + FRAME_GAP
+    inner_left, inner_right = left - gap, right + gap
     outer_left, outer_right = inner_left - FRAME_SIDE, inner_right + FRAME_SIDE
     bars = {"g": Box(outer_left, top.bottom, outer_right, top.bottom + FRAME_TOP),
             "g_bottom": Box(outer_left, bottom.top - FRAME_BOTTOM, outer_right, bottom.top)}

@@ -18,7 +18,9 @@ The parts of the flow are listed below.
 | equations (1) to (3), gm/ID tables, extended model, NF floor and proof bench | not built |
 | optimiser for least active area, tank trim on the extraction | not built; design/lna.toml is trimmed by hand |
 | RF path report (`biarx paths`) and the low-resistance redraw of the RF paths | built |
-| local decoupling (cdec), supply study, pins at the cell edge, committed path resistances | not built |
+| cdec under cf2, the supply study (`biarx supply`), committed path resistances checked by `make test` | built; cdec holds the peak gain but not the peak frequency within 1 % |
+| in, out, tank, vdd and vss at lna_core's edge | built |
+| tune1, tune2 and lg at the cell's edge, and every pin at lna's edge | not built |
 | own spiral and guard-ring check | not built |
 | LEF, Verilog-A model, datasheet | not built |
 | corner crossings and the 200-sample mismatch score | not built |
@@ -51,7 +53,8 @@ The commands of biarx itself are listed below. `make` runs the first five.
 | `biarx spiral` | writes build/models/spiral.lib, the spiral subcircuits lna_spiral and inductor2 |
 | `biarx layout` | draws build/gds/lna_core.gds and lna.gds |
 | `biarx pex` | composes build/pex/lna.spice from signoff's extraction of lna_core and the spiral |
-| `biarx paths` | writes doc/paths.rst, the wire resistance of each RF path of lna_core from signoff's extraction |
+| `biarx paths` | writes doc/paths.rst, the wire resistance of each RF path of lna_core from signoff's extraction, and with `--check` fails where it strays from design/lna.toml |
+| `biarx supply` | `make supply`, after `make test`: the rf figures at tt with vdd, and then also vss, through 1 nH, added to doc/paths.rst |
 | `biarx gate` | prints the gate resistance of mcg in the schematic and in the extraction at 2 GHz |
 | `biarx noise` | splits the output noise of signoff's rf runs by device into doc/noise_split.rst |
 
