@@ -51,12 +51,14 @@ def parser():
     paths.add_argument("--schematic", default="build/netlist/lna_core.spice")
     paths.add_argument("--out", default="doc/paths.rst")
     paths.add_argument("--check", help="a sizing file whose [paths] the built resistances must hold")
+    paths.add_argument("--name", help="the run named in the report, by default the commit of the tree")
 
     supply = commands.add_parser("supply", help="rf figures with vdd and vss through 1 nH, into the path report")
     supply.add_argument("--design", default=design.DEFAULT)
     supply.add_argument("--signoff", default="build/signoff/lna/spec/rf/tt")
     supply.add_argument("--run", default="build/supply")
     supply.add_argument("--out", default="doc/paths.rst")
+    supply.add_argument("--name", help="the run named in the report, by default signoff's run at this commit")
     return top
 
 

@@ -298,7 +298,7 @@ def report(results, made_from, extracted, schematic_path):
         "RF path resistance",
         "==================",
         "",
-        f"The resistances below were computed by `biarx paths` at {made_from}, from signoff's extraction of "
+        f"The resistances below were computed by `biarx paths` for {made_from}, from signoff's extraction of "
         f"lna_core with wire resistance ({shown(extracted)}) and the schematic {shown(schematic_path)}. Each is "
         "the resistance of the wires of one net between two groups of terminals, with the terminals of a group "
         "shorted together and every other node of the net left floating. A pin group is the port node where "
@@ -345,7 +345,19 @@ def compare(results, committed, source):
 
 def main(args):
     results = measure(args.extracted, args.schematic)
-    text = report(results, revision(), args.extracted, args.schematic)
+    for (name, _, _, _, target), ohms in results:
+        print(f"{name}: {ohms:.3f} ohm ({status(ohms, target)})")
+
+    # a check leaves the report as the build wrote it, so the report keeps naming a clean tree
+    if args.check:
+        strays = compare(results, design.load(args.check).get("paths"), args.check)
+        if strays:
+            listed = ", ".join(f"{name} {ohms:.3f} against {value:.3f}" for name, ohms, value in strays)
+            raise PathError(f"built paths stray from {args.check} by more than {TOLERANCE:.0%} or "
+                            f"{FLOOR_OHM:g} ohm: {listed}")
+        return None
+
+    text = report(results, args.name or revision(), args.extracted, args.schematic)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
 
@@ -353,12 +365,4 @@ def main(args):
     if out.is_file() and SUPPLY_MARK in out.read_text():
         text += "\n" + SUPPLY_MARK + out.read_text().split(SUPPLY_MARK, 1)[1]
     out.write_text(text)
-    for (name, _, _, _, target), ohms in results:
-        print(f"{name}: {ohms:.3f} ohm ({status(ohms, target)})")
-    if args.check:
-        strays = compare(results, design.load(args.check).get("paths"), args.check)
-        if strays:
-            listed = ", ".join(f"{name} {ohms:.3f} against {value:.3f}" for name, ohms, value in strays)
-            raise PathError(f"built paths stray from {args.check} by more than {TOLERANCE:.0%} or "
-                            f"{FLOOR_OHM:g} ohm: {listed}")
     return text

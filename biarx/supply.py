@@ -180,7 +180,7 @@ def described(data):
 
 def main(args):
     results = simulate(args.signoff, args.run)
-    attach(args.out, section(results, revision(), described(design.load(args.design))))
+    attach(args.out, section(results, args.name or revision(), described(design.load(args.design))))
     verdict = held(results)
     for band, (shift, drop, ok) in verdict.items():
         print(f"band {band}: peak shift {shift:.2%}, peak gain change {drop:.2f} dB ({'held' if ok else 'not held'})")

@@ -29,7 +29,7 @@ Every figure below names one of the runs in this table. A figure without a run n
    * - NOISE_B
      - `biarx noise` on the rf runs of RUN_B, written to doc/noise_split.rst.
    * - SUPPLY_C
-     - `biarx supply` on signoff's rf run at tt of the change that added cdec (`signoff sim signoff/lna.toml rf --corner tt`), written to doc/paths.rst.
+     - `biarx supply` on signoff's rf run at tt in the clean-clone CI run of 2f4c19d, the change that added cdec, written to doc/paths.rst.
    * - PATHS_B
      - `biarx paths` on the extraction of RUN_B, written to doc/paths.rst, and on the extraction of 1e41e58, the first cut's layout.
 
@@ -85,7 +85,7 @@ The plan review raised nine findings, DR1 to DR9. Each row below gives the case 
    * - DR8
      - gds Zload supplies most of the match, so opening cf1 or halving mcg can leave S11 inside its limit.
      - Medium
-     - The design is kept as sized, and a fault that does not catch is listed as a lna:faults row with its figures. In RUN_B s11_b21 read -10.01 dB at ff_cold with mcg halved and -11.64 dB with cf1 open.
+     - The design is kept as sized, and a fault that does not catch is listed as a lna:faults row with its figures. In the clean-clone CI run of 2f4c19d s11_b21 read -10.15 dB at ff_cold with mcg halved and -11.82 dB with cf1 open.
      - The faults check of signoff/lna.toml. The predictions beside the sizing are not built.
    * - DR9
      - With nothing feasible, design/lna.toml has no defined content.

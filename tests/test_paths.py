@@ -213,7 +213,10 @@ def test_command_fails_where_a_path_strays(tmp_path, capsys):
     text = design.DEFAULT.read_text().split("[paths]")[0]
     committed = "\n".join(f'"{name}" = {value}' for name, value in figures.items())
     sizing.write_text(text + "[paths]\n" + committed + "\n")
+    written = out.read_text()
+    out.write_text(written + "kept\n")
     assert cli.main(arguments + ["--check", str(sizing)]) == 0
+    assert out.read_text() == written + "kept\n"
     sizing.write_text(text + "[paths]\n" + committed.replace(f'"gate" = {figures["gate"]}', '"gate" = 9.0') + "\n")
     assert cli.main(arguments + ["--check", str(sizing)]) == 1
     assert "gate" in capsys.readouterr().err
