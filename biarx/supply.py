@@ -6,10 +6,10 @@ import shutil
 from pathlib import Path
 
 from . import design, spice
-from .noise import revision
+from .noise import BANDS as SETTINGS, revision
 from .paths import SUPPLY_MARK as MARK
 
-BANDS = ("18", "21", "24")
+BANDS = tuple(SETTINGS)
 BOND = "1n"
 
 # case: what it adds to signoff's rf deck
@@ -26,34 +26,6 @@ PEAK_GAIN_DB = 0.5
 
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
-# the gain peak of each band, over a wide sweep
-PEAK_SWEEP = """\
-foreach band 18 21 24
-  if $band = 18
-    alterparam t1=1
-    alterparam t2=1
-    alterparam fband=1.8e9
-  end
-  if $band = 21
-    alterparam t1=1
-    alterparam t2=0
-    alterparam fband=2.1e9
-  end
-  if $band = 24
-    alterparam t1=0
-    alterparam t2=0
-    alterparam fband=2.4e9
-  end
-  alterparam low=0
-  reset
-  alter rs dtemp = $dtemp_source
-  destroy all
-  ac lin 1301 1.5e9 2.8e9
-  let g = db(v(out) / v(in))
-  meas ac peak_b$band max g
-  let slope = deriv(g)
-  meas ac fpeak_b$band when slope=0 fall=1
-end"""
 
 
 class SupplyError(RuntimeError):
@@ -68,6 +40,17 @@ def swap(lines, old, new, source):
         raise SupplyError(f"{source}: the line '{old}' is not there exactly once")
     index = lines.index(old)
     return lines[:index] + new + lines[index + 1:]
+
+
+def peak_sweep():
+    """The gain peak of each band, over a wide sweep."""
+    lines = []
+    for band, (t1, t2, frequency) in SETTINGS.items():
+        lines += [f"alterparam t1={t1}", f"alterparam t2={t2}", f"alterparam fband={frequency:g}",
+                  "alterparam low=0", "reset", "alter rs dtemp = $dtemp_source", "destroy all",
+                  "ac lin 1301 1.5e9 2.8e9", "let g = db(v(out) / v(in))", f"meas ac peak_b{band} max g",
+                  "let slope = deriv(g)", f"meas ac fpeak_b{band} when slope=0 fall=1"]
+    return lines
 
 
 def deck(run, case):
@@ -87,7 +70,7 @@ def deck(run, case):
     ends = [index for index, line in enumerate(lines) if line.strip() == ".endc"]
     if len(ends) != 1:
         raise SupplyError(f"{source}: no single .endc")
-    return "\n".join(lines[:ends[0]] + PEAK_SWEEP.splitlines() + lines[ends[0]:]) + "\n"
+    return "\n".join(lines[:ends[0]] + peak_sweep() + lines[ends[0]:]) + "\n"
 
 
 def parse(output, label):
