@@ -70,6 +70,7 @@ doc/paths.rst: build/extracted/lna_core.spice build/netlist/lna_core.spice biarx
 # ----------------------------------------------------------------------------
 test: all
 	$(BIARX) paths --check $(DESIGN) > /dev/null
+	$(BIARX) pins $(LAYOUTS)
 	@start=$$(date +%s); $(SIGNOFF) run signoff/lna.toml; status=$$?; \
 	echo "stage signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \

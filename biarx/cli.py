@@ -9,6 +9,7 @@ from . import design, kit
 from .gate import GateError
 from .noise import CORNERS, NoiseError
 from .paths import PathError
+from .pins import PinError
 from .pex import ExtractionError
 from .spiral import SpiralError
 from .supply import SupplyError
@@ -53,6 +54,9 @@ def parser():
     paths.add_argument("--check", help="a sizing file whose [paths] the built resistances must hold")
     paths.add_argument("--name", help="the run named in the report, by default the commit of the tree")
 
+    pins = commands.add_parser("pins", help="check that every pin is at its cell's edge on wide metal")
+    pins.add_argument("gds", nargs="+")
+
     supply = commands.add_parser("supply", help="rf figures with vdd and vss through 1 nH, into the path report")
     supply.add_argument("--design", default=design.DEFAULT)
     supply.add_argument("--signoff", default="build/signoff/lna/spec/rf/tt")
@@ -79,7 +83,7 @@ def main(argv=None):
         kit.root()
         run(args)
     except (kit.KitError, design.DesignError, ExtractionError, GateError, NoiseError, PathError,
-            SpiralError, SupplyError) as error:
+            PinError, SpiralError, SupplyError) as error:
         print(f"biarx: {error}", file=sys.stderr)
         return 1
     return 0

@@ -30,6 +30,9 @@ COLUMN = 5.0                    # TopMetal2 column from the vdd strap down to cd
 COLUMN_GAP = 1.0                # column to the substrate ring
 STRAP = 8.0                     # height of the TopMetal2 vdd strap over the row
 PIN = 4.0                       # side of a pin shape at the cell's edge
+CONTROL = 2.0                   # Metal5 width of a control line at the cell's edge
+CONTROL_SPACE = 0.6             # between two control lines
+CONTROL_BASE = 0.25             # switch ring's top side to the lowest control line, as the lg wire
 
 
 def mim_units(layout, name, entry, columns=None):
@@ -188,6 +191,7 @@ class Core:
         self.switches()
         self.supply()
         self.decoupling()
+        self.controls()
         _cf1_to_gate(self, self.placed["cf1"], self.mcg)
         self.pins()
 
@@ -391,6 +395,35 @@ class Core:
             ends.append(landing)
         self.rect("Metal3", Box(ends[0].left, level.bottom, ends[1].right, level.top))
 
+    def controls(self):
+        """lg, tune2 and tune1 on Metal5 lines over the vss bus to the cell's left edge.
+
+        Each switch's gate strap rises in Metal3 to a landing above its ring, left of its
+        source riser, and a Metal5 stub runs up from the landing to the switch's own line.
+        The line of the switch further right lies higher, so no stub crosses another line.
+        """
+        placed = self.placed
+        base = max(placed[name].box("ring").top for name in ("mlg", "mt2", "mt1"))
+        left = self.outer.left - COLUMN_GAP - COLUMN
+        self.lines = {}
+        bottom = base + CONTROL_BASE
+        for pin, name in (("lg", "mlg"), ("tune2", "mt2"), ("tune1", "mt1")):
+            strap, ring = placed[name].box("g"), placed[name].box("ring")
+            landing = Box(ring.left + 0.2, base + CONTROL_BASE, ring.left + 1.2, base + 0.75)
+            rise = Box(strap.left + 0.3, strap.bottom, strap.left + 0.8, strap.top)
+            if name != "mlg":
+                # mlg's strap already rises to this level for the lg wire to mhg
+                self.canvas.cuts("Via2", 0.19, 0.22, rise)
+                self.rect("Metal3", Box(rise.left, rise.bottom, rise.right, landing.top))
+            self.rect("Metal3", Box(landing.left, landing.bottom, rise.right, landing.top))
+            self.stack("Metal3", "Metal5", landing)
+            line = Box(left, bottom, landing.right, bottom + CONTROL)
+            self.rect("Metal5", Box(landing.left, landing.bottom, landing.right, line.top))
+            self.rect("Metal5", line)
+            self.lines[pin] = line
+            bottom = line.top + CONTROL_SPACE
+        self.top_edge = max(self.vss_top.top, max(line.top for line in self.lines.values()))
+
     def supply(self):
         """vdd bus in Metal3 under the row, the resistors, mhg's tap and the pad."""
         placed = self.placed
@@ -430,7 +463,7 @@ class Core:
             pins[name] = (metal, self.canvas.pin(metal, name, box))
 
         # in, out, tank, vdd and vss run out to the cell's edge
-        left, top = self.column.left, self.vss_top.top
+        left, top = self.column.left, self.top_edge
         plate = self.cin.box("top")
         self.rect("TopMetal1", Box(left, plate.top - PIN, plate.left + 1.0, plate.top))
         pin("in", "TopMetal1", Box(left, plate.top - PIN, left + PIN, plate.top))
@@ -443,10 +476,9 @@ class Core:
         bus = self.vss_top
         pin("vss", "Metal4", Box(bus.right - 2 * PIN, bus.bottom, bus.right - PIN, top))
 
-        # the controls stay on the switches' gate straps
-        pin("tune1", "Metal2", placed["mt1"].box("g"))
-        pin("tune2", "Metal2", placed["mt2"].box("g"))
-        pin("lg", "Metal2", placed["mlg"].box("g"))
+        # the controls at the left edge, on their Metal5 lines
+        for name, line in self.lines.items():
+            pin(name, "Metal5", Box(line.left, line.bottom, line.left + PIN, line.top))
         self.pins = pins
 
 

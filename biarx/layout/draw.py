@@ -165,8 +165,9 @@ class Canvas:
         self.cell.shapes(self.layer(metal, TEXT)).insert(db.Text(text, db.Trans(dbu(x), dbu(y))))
 
     def pin(self, metal, text, box):
-        """A port: label at the centre of a metal shape that is drawn here too."""
+        """A port: the metal shape, the same box on the metal's pin layer, and the label at its centre."""
         self.rect(metal, box)
+        self.cell.shapes(self.layer(metal, PIN)).insert(box.to_db())
         self.label(metal, text, *box.center)
         return box
 

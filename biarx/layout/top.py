@@ -13,6 +13,7 @@ GUARD_WIDTH = 2.0
 GUARD_GAP = 4.0                 # the one cut through the ring
 CORE_SPACE = 2.0                # lna_core to the spiral ring
 FEED = 6.0                      # TopMetal1 tail under each spiral terminal
+PIN = 4.0                       # side of a pin shape at the cell's edge
 
 
 class Top:
@@ -73,9 +74,27 @@ class Top:
         canvas.rect("TopMetal2", Box(min(terminal.left, pad.left), pad.bottom, max(terminal.right, pad.right), pad.top))
 
     def pins(self):
-        for name in ("in", "out", "tune1", "tune2", "lg", "vdd", "vss"):
-            metal, box = self.inner.pins[name]
-            self.canvas.pin(metal, name, box)
+        """Every pin at lna's left or bottom edge, which lna_core shares."""
+        canvas, inner = self.canvas, self.inner
+        core = Box.from_db(inner.canvas.cell.bbox())
+        # in and the controls are at lna_core's left edge already
+        for name in ("in", "tune1", "tune2", "lg"):
+            metal, box = inner.pins[name]
+            canvas.pin(metal, name, box)
+
+        # out: TopMetal1 from lna_core's top edge over to the left edge, clear of the spiral's ring
+        metal, box = inner.pins["out"]
+        canvas.rect(metal, Box(box.left, box.bottom, box.right, core.top + PIN))
+        canvas.rect(metal, Box(core.left, core.top, box.right, core.top + PIN))
+        canvas.pin(metal, "out", Box(core.left, core.top, core.left + PIN, core.top + PIN))
+
+        # vdd on the top of lna_core's TopMetal2 column at the left edge
+        column = inner.column
+        canvas.pin("TopMetal2", "vdd", Box(column.left, column.top - PIN, column.right, column.top))
+
+        # vss on the foot of the bus down lna_core's right side, at the bottom edge
+        bus = inner.vss_right
+        canvas.pin("Metal4", "vss", Box(bus.right - PIN, core.bottom, bus.right, core.bottom + PIN))
 
 
 def draw(layout, data, inner):

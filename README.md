@@ -19,8 +19,7 @@ The parts of the flow are listed below.
 | optimiser for least active area, tank trim on the extraction | not built; design/lna.toml is trimmed by hand |
 | RF path report (`biarx paths`) and the low-resistance redraw of the RF paths | built |
 | cdec under cf2, the supply study (`biarx supply`), committed path resistances checked by `make test` | built; cdec holds the peak gain but not the peak frequency within 1 % |
-| in, out, tank, vdd and vss at lna_core's edge | built |
-| tune1, tune2 and lg at the cell's edge, and every pin at lna's edge | not built |
+| every pin of lna_core and lna at its cell's edge on metal 2 um wide or more, with a pin shape (`biarx pins`, run by `make test`) | built |
 | own spiral and guard-ring check | not built |
 | LEF, Verilog-A model, datasheet | not built |
 | corner crossings and the 200-sample mismatch score | not built |
@@ -32,7 +31,7 @@ Two commands are run from the project's root, and they do all of the set-up on a
 | command     | what it does |
 |-------------|--------------|
 | `make`      | makes the virtual environment .venv from $PYTHON_EXE and installs the package into it where it is missing, then builds every netlist, the spiral model, both layouts and lna's extracted netlist from the committed sizing, into build/ |
-| `make test` | the test command: builds as `make` does, runs `signoff run signoff/lna.toml` whole and stops when it fails, and then runs pytest |
+| `make test` | the test command: builds as `make` does, checks the path resistances against design/lna.toml and the pins of both cells, runs `signoff run signoff/lna.toml` whole and stops when it fails, and then runs pytest |
 
 `make PYTHON=/path/to/python` uses another Python, which must already hold the packages. The project needs the tools below on the PATH, with the IHP SG13G2 kit under $PDK_ROOT. Every biarx command stops with one line that names the kit when $PDK_ROOT does not hold ihp-sg13g2.
 
@@ -54,6 +53,7 @@ The commands of biarx itself are listed below. `make` runs the first five.
 | `biarx layout` | draws build/gds/lna_core.gds and lna.gds |
 | `biarx pex` | composes build/pex/lna.spice from signoff's extraction of lna_core and the spiral |
 | `biarx paths` | writes doc/paths.rst, the wire resistance of each RF path of lna_core from signoff's extraction, and with `--check` fails where it strays from design/lna.toml |
+| `biarx pins` | fails unless every pin of lna_core and lna is a label over a pin shape on drawn metal, 2 um wide or more, at its cell's edge |
 | `biarx supply` | `make supply`, after `make test`: the rf figures at tt with vdd, and then also vss, through 1 nH, added to doc/paths.rst |
 | `biarx gate` | prints the gate resistance of mcg in the schematic and in the extraction at 2 GHz |
 | `biarx noise` | splits the output noise of signoff's rf runs by device into doc/noise_split.rst |
