@@ -71,8 +71,11 @@ doc/paths.rst: build/extracted/lna_core.spice build/netlist/lna_core.spice biarx
 test: all
 	$(BIARX) paths --check $(DESIGN) > /dev/null
 	$(BIARX) pins $(LAYOUTS)
+	@start=$$(date +%s); $(BIARX) tables --check --run build/tables; status=$$?; \
+	echo "stage tables: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(SIGNOFF) run signoff/lna.toml; status=$$?; \
 	echo "stage signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
+	$(BIARX) model --check --out build/model/model.rst
 	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
 	echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 

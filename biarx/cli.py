@@ -6,8 +6,11 @@ import sys
 from pathlib import Path
 
 from . import design, kit
+from .devices import DeviceError
 from .gate import GateError
 from .noise import CORNERS, NoiseError
+from .model import ModelError
+from .passives import PassiveError
 from .paths import PathError
 from .pins import PinError
 from .pex import ExtractionError
@@ -54,6 +57,22 @@ def parser():
     paths.add_argument("--check", help="a sizing file whose [paths] the built resistances must hold")
     paths.add_argument("--name", help="the run named in the report, by default the commit of the tree")
 
+    tables = commands.add_parser("tables", help="write the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos")
+    tables.add_argument("--out", default="tables")
+    tables.add_argument("--run", default="build/tables")
+    tables.add_argument("--jobs", type=int, default=2)
+    tables.add_argument("--check", action="store_true", help="fail unless a fresh generation equals the tables")
+
+    model = commands.add_parser("model", help="the extended model's figures against signoff's, into doc/model.rst")
+    model.add_argument("--design", default=design.DEFAULT)
+    model.add_argument("--extracted", default="build/extracted/lna_core.spice")
+    model.add_argument("--signoff", default="build/signoff/lna/spec")
+    model.add_argument("--corners", nargs="+", default=list(CORNERS))
+    model.add_argument("--run", default="build/model")
+    model.add_argument("--out", default="doc/model.rst")
+    model.add_argument("--name", help="the run named in the report, by default signoff's run at this commit")
+    model.add_argument("--check", action="store_true", help="fail where a figure is outside its tolerance")
+
     pins = commands.add_parser("pins", help="check that every pin is at its cell's edge on wide metal")
     pins.add_argument("gds", nargs="+")
 
@@ -73,7 +92,8 @@ def run(args):
             ohms = gate.resistance(getattr(args, name), Path(args.run) / name)
             print(f"rg_{name} = {ohms:.4g}")
         return
-    module = __import__(f"biarx.{args.command}", fromlist=["main"])
+    name = {"tables": "devices"}.get(args.command, args.command)
+    module = __import__(f"biarx.{name}", fromlist=["main"])
     module.main(args)
 
 
@@ -82,8 +102,8 @@ def main(argv=None):
     try:
         kit.root()
         run(args)
-    except (kit.KitError, design.DesignError, ExtractionError, GateError, NoiseError, PathError,
-            PinError, SpiralError, SupplyError) as error:
+    except (kit.KitError, design.DesignError, DeviceError, ExtractionError, GateError, ModelError, NoiseError,
+            PassiveError, PathError, PinError, SpiralError, SupplyError) as error:
         print(f"biarx: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,733 @@
+# ============================================================================
+# model.py  Extended small-signal model of lna_core
+# ============================================================================
+import functools
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import ROOT, design, devices, equations, noise, passives, spice, spiral
+from .noise import BANDS
+from .paths import number
+from .spice import base
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+KELVIN = 273.15
+RS = 50.0
+LOAD = 100e-15                  # F on out, as in every testbench
+SPAN = 25e6                     # Hz either side of f0 for a band figure
+POINTS = 11                     # frequencies over a band, as the rf bench
+SIGNAL = ("in", "src", "gate", "tank", "out", "sw1", "sw2", "swg")
+SHORT = 1e-6                   # ohm, a link between two nodes that have no path resistance
+
+# table of each switch
+SWITCHES = {"mt1": "nmos", "mt2": "nmos", "mlg": "nmos", "mhg": "pmos"}
+
+
+class ModelError(Exception):
+    pass
+
+
+@functools.lru_cache(maxsize=None)
+def table(kind, corner):
+    try:
+        return devices.load(kind, corner, ROOT / "tables")
+    except devices.DeviceError as error:
+        raise ModelError(str(error)) from None
+
+
+def clamped(value, axis):
+    return min(max(value, axis[0]), axis[-1])
+
+
+# ----------------------------------------------------------------------------
+# Nodal analysis
+# ----------------------------------------------------------------------------
+class Circuit:
+    """Linear small-signal network; node 0 is AC ground (vdd and vss)."""
+
+    def __init__(self):
+        self.nodes = {"0": None}
+        self.branches = []          # (a, b, admittance(omega))
+        self.sources = []           # (group, a, b, current density A^2/Hz)
+        self.controlled = []        # (out+, out-, in+, in-, g)
+
+    def node(self, name):
+        if name not in self.nodes:
+            self.nodes[name] = len(self.nodes) - 1
+        return name
+
+    def admittance(self, a, b, function):
+        self.branches.append((self.node(a), self.node(b), function))
+
+    def resistor(self, a, b, ohms, group=None, kelvin=None):
+        if not ohms > 0:
+            raise ModelError(f"resistor {a}-{b} of {ohms} ohm")
+        self.admittance(a, b, lambda omega, g=1.0 / ohms: g)
+        if group is not None:
+            self.sources.append((group, a, b, 4 * BOLTZMANN * kelvin / ohms))
+
+    def capacitor(self, a, b, farads):
+        if farads < 0:
+            raise ModelError(f"capacitor {a}-{b} of {farads} F")
+        if farads > 0:
+            self.admittance(a, b, lambda omega, c=farads: 1j * omega * c)
+
+    def inductor(self, a, b, henry):
+        self.admittance(a, b, lambda omega, l=henry: 1 / (1j * omega * l))
+
+    def vccs(self, plus, minus, control_plus, control_minus, g):
+        """Current g (v(control_plus) - v(control_minus)) from plus through the element to minus."""
+        self.controlled.append((self.node(plus), self.node(minus), self.node(control_plus),
+                                self.node(control_minus), g))
+
+    def noise(self, group, a, b, density):
+        self.sources.append((group, self.node(a), self.node(b), density))
+
+    def matrix(self, omega):
+        size = len(self.nodes) - 1
+        index = {name: number for name, number in self.nodes.items()}
+        y = np.zeros((size, size), dtype=complex)
+
+        def add(row, column, value):
+            if index[row] is not None and index[column] is not None:
+                y[index[row], index[column]] += value
+
+        for a, b, function in self.branches:
+            value = function(omega)
+            add(a, a, value)
+            add(b, b, value)
+            add(a, b, -value)
+            add(b, a, -value)
+        for plus, minus, control_plus, control_minus, g in self.controlled:
+            add(plus, control_plus, g)
+            add(plus, control_minus, -g)
+            add(minus, control_plus, -g)
+            add(minus, control_minus, g)
+        return y, index
+
+
+def solve(circuit, omega, inject):
+    """Node voltages for currents injected into nodes (name: amps)."""
+    y, index = circuit.matrix(omega)
+    current = np.zeros(len(y), dtype=complex)
+    for name, amps in inject.items():
+        current[index[name]] += amps
+    try:
+        voltages = np.linalg.solve(y, current)
+    except np.linalg.LinAlgError:
+        raise ModelError("the network is singular") from None
+    return {name: (0.0 if number is None else voltages[number]) for name, number in index.items()}
+
+
+def transfer(circuit, omega, output):
+    """Voltage at output per unit current injected into each node (reciprocity through the transpose)."""
+    y, index = circuit.matrix(omega)
+    unit = np.zeros(len(y), dtype=complex)
+    unit[index[output]] = 1.0
+    try:
+        z = np.linalg.solve(y.T, unit)
+    except np.linalg.LinAlgError:
+        raise ModelError("the network is singular") from None
+    return {name: (0.0 if number is None else z[number]) for name, number in index.items()}
+
+
+# ----------------------------------------------------------------------------
+# Wiring capacitance of the extraction
+# ----------------------------------------------------------------------------
+def wiring(path):
+    """Capacitance (F) between each pair of lna_core's nets in an extraction, ground nets merged."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no extracted netlist")
+    pairs = {}
+    found = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() != "c":
+            continue
+        if len(words) < 4:
+            raise ModelError(f"{path}: garbled line '{line}'")
+        farads = number(words[3])
+        if farads is None or not farads >= 0:
+            raise ModelError(f"{path}: garbled line '{line}'")
+        ends = []
+        for node in words[1:3]:
+            net = base(node)
+            ends.append(net if net in SIGNAL else "0")
+        a, b = sorted(ends)
+        if a != b:
+            pairs[(a, b)] = pairs.get((a, b), 0.0) + farads
+        found = True
+    if not found:
+        raise ModelError(f"{path}: no wiring capacitance")
+    return pairs
+
+
+# ----------------------------------------------------------------------------
+# Devices at their bias
+# ----------------------------------------------------------------------------
+def scaled(point, count, ratio=1.0):
+    """Per-finger table values for count fingers, each ratio times the table's finger width."""
+    width = count * ratio
+    values = {key: value * width for key, value in point.items() if key not in ("gamma", "rg", "rgate")}
+    values["gamma"] = point["gamma"]
+    for key in ("rg", "rgate"):
+        values[key] = point[key] / width
+    return values
+
+
+def bias(data, corner, paths):
+    """DC point of mcg: the source voltage and the small-signal values of all fingers."""
+    vdd = passives.CORNERS[corner].vdd
+    entry = data["mcg"]
+    nmos = table("nmos", corner)
+    fingers = int(entry["ng"])
+    ratio = entry["w"] / fingers * 1e-6 / nmos.finger
+    rb = passives.resistor("rppd", data["rb"]["w"], data["rb"]["l"], corner) + paths.get("rb return", 0.0)
+    length = entry["l"] * 1e-6
+
+    def excess(vs):
+        current = nmos.at(length, vdd - vs, vdd - vs, vs)["id"] * fingers * ratio
+        return current - vs / rb
+
+    # the source between the grid's edges in vgs, vds (both vdd - vs) and vsb
+    low = max(vdd - devices.GATES[-1], vdd - devices.DRAINS[-1], devices.BULKS[0])
+    high = min(vdd - devices.GATES[0], devices.BULKS[-1])
+    if excess(low) * excess(high) > 0:
+        raise ModelError(f"{corner}: no bias point of mcg between {low} and {high} V at the source")
+    vs = brentq(excess, low, high, xtol=1e-7)
+    point = nmos.at(length, vdd - vs, vdd - vs, vs)
+    values = scaled(point, fingers, ratio)
+    values.update(vs=vs, vgs=vdd - vs, rb=rb - paths.get("rb return", 0.0))
+    return values
+
+
+def switch(data, name, corner, on):
+    """Small-signal values of a switch: on, a resistance; off, its capacitances at the table's edge."""
+    entry = data[name]
+    device = table(SWITCHES[name], corner)
+    fingers = int(entry["ng"])
+    ratio = entry["w"] / fingers * 1e-6 / device.finger
+    vdd = passives.CORNERS[corner].vdd
+    length = entry["l"] * 1e-6
+    if on:
+        point = device.at(length, clamped(vdd, devices.GATES), devices.DRAINS[0], 0.0)
+    else:
+        # off, the gate at 0 and the drain at vdd lie past the grid, so its nearest edge stands in
+        point = device.at(length, devices.GATES[0], devices.DRAINS[-1], 0.0)
+    return scaled(point, fingers, ratio)
+
+
+# ----------------------------------------------------------------------------
+# The circuit of one band and mode
+# ----------------------------------------------------------------------------
+def circuit(data, corner, band, low=False, paths=None, parasitics=None, rb_sink=False, bare=False):
+    """lna_core with the spiral, the 50 ohm source and the 100 fF load; returns (circuit, bias).
+
+    bare leaves out mcg but for its drain junction, so the tank node shows the device's load.
+    """
+    paths = dict(data.get("paths", {}) if paths is None else paths)
+    kelvin = passives.CORNERS[corner].temperature + KELVIN
+    t1, t2, f0 = BANDS[band]
+    net = Circuit()
+
+    def path(name, a, b):
+        """A committed path resistance from a to a new node b; without one, a itself."""
+        ohms = paths.get(name, 0.0)
+        if ohms > 0:
+            net.resistor(a, b, ohms, "wiring", kelvin)
+            return b
+        return a
+
+    def link(name, a, b):
+        """A committed path resistance between two nodes that must stay apart; without one, a short."""
+        ohms = paths.get(name, 0.0)
+        if ohms > 0:
+            net.resistor(a, b, ohms, "wiring", kelvin)
+        else:
+            net.resistor(a, b, SHORT)
+
+    def mim(name, a, b):
+        capacitance, series = passives.mim(data[name], corner)
+        inner = f"{name}_plate"
+        net.resistor(a, inner, series, "mim", kelvin)
+        net.capacitor(inner, b, capacitance)
+
+    def rhigh(name, a, b):
+        net.resistor(a, b, passives.resistor("rhigh", data[name]["w"], data[name]["l"], corner), name, kelvin)
+
+    # source and input
+    net.resistor("in", "0", RS, "source", T0)
+    mim("cin", "in", "src")
+    device = bias(data, corner, paths)
+    source = "mcg_s"
+    link("source", "src", source)
+    if not rb_sink:
+        net.resistor(path("rb return", source, "rb_foot"), "0", device["rb"], "rb", kelvin)
+
+    # mcg
+    drain, gate, inner = "mcg_d", "mcg_g", "mcg_gi"
+    link("drain", "tank", drain)
+    link("gate", "gate", gate)
+    # rg is the gate's real part at 2 GHz, which holds the channel's share; rgate alone is thermal
+    net.resistor(gate, inner, device["rg"])
+    net.noise("mcg", gate, inner, 4 * BOLTZMANN * kelvin * device["rgate"] / device["rg"] ** 2)
+    net.capacitor(drain, "0", device["cdb"])
+    if not bare:
+        net.vccs(drain, source, inner, source, device["gm"])
+        net.vccs(drain, source, "0", source, device["gmb"])
+        net.resistor(drain, source, 1.0 / device["gds"])
+        net.capacitor(inner, source, device["cgs"])
+        net.capacitor(inner, drain, device["cgd"])
+        net.capacitor(inner, "0", device["cgb"])
+        net.capacitor(source, "0", device["csb"])
+        net.noise("mcg", drain, source, 4 * BOLTZMANN * kelvin * device["gamma"] * device["gm"])
+
+    # gate bias and feedback divider
+    rhigh("rg", "gate", "0")
+    mim("cf1", path("feedback", "gate", "cf1_foot"), "tank")
+    mim("cf2", path("cf2 return", "gate", "cf2_foot"), "0")
+
+    # spiral from vdd to tank
+    model = spiral.model(data)
+    series = spiral.series(model["metal"], model["spiral"]["w"], model["inductance"], f0, kelvin - KELVIN)
+    net.inductor("0", "spiral_mid", model["inductance"])
+    net.resistor("spiral_mid", "tank", series, "spiral", kelvin)
+    net.capacitor("tank", "0", model["to_substrate"] / 2 + model["between"])
+
+    # tank bank
+    mim("ct0", path("tank bank ct0", "tank", "ct0_top"), "0")
+    for name, cap, bias_resistor, code in (("mt1", "ct1", "rt1", t1), ("mt2", "ct2", "rt2", t2)):
+        node = "sw1" if name == "mt1" else "sw2"
+        mim(cap, path(f"tank bank {cap}", "tank", f"{cap}_top"), node)
+        add_switch(net, data, name, corner, node, bool(code), paths.get(f"switch return {name}", 0.0), kelvin)
+        rhigh(bias_resistor, node, "0")
+
+    # gain step: c1 with mhg across it, c2 to mlg
+    top = path("tank bank c1", "tank", "c1_top")
+    mim("c1", top, "out")
+    hg = path("tank bank mhg", "tank", "mhg_s")
+    add_pmos(net, data, corner, hg, "mhg_d", not low, kelvin)
+    link("out", "mhg_d", "out")
+    rhigh("rout", "out", "0")
+    mim("c2", "out", "swg")
+    add_switch(net, data, "mlg", corner, "swg", low, paths.get("switch return mlg", 0.0), kelvin)
+    rhigh("rlg", "swg", "0")
+    net.capacitor("out", "0", LOAD)
+
+    # wiring capacitance of the extraction
+    for (a, b), farads in (parasitics or {}).items():
+        net.capacitor(a, b, farads)
+    return net, device
+
+
+def add_switch(net, data, name, corner, drain, on, ret, kelvin):
+    """An nmos switch from drain to vss: on, its channel with the drain noise of the tables; off, capacitance."""
+    values = switch(data, name, corner, on)
+    if on:
+        node = f"{name}_s"
+        channel(net, drain, node, values, name, kelvin)
+        if ret > 0:
+            net.resistor(node, "0", ret, "wiring", kelvin)
+        else:
+            net.resistor(node, "0", SHORT)
+        net.capacitor(node, "0", values["csb"] + values["cgs"])
+    net.capacitor(drain, "0", values["cdb"] + values["cgd"])
+
+
+def add_pmos(net, data, corner, source, drain, on, kelvin):
+    values = switch(data, "mhg", corner, on)
+    if on:
+        channel(net, source, drain, values, "mhg", kelvin)
+    net.capacitor(source, "0", values["csb"] + values["cgs"])
+    net.capacitor(drain, "0", values["cdb"] + values["cgd"])
+
+
+def channel(net, a, b, values, name, kelvin):
+    """A switch's channel at vds near 0: 1/gds, and Sid = 4 k T gamma gm as the tables give it.
+
+    The kit's model puts more drain noise into a channel at rest than 4 k T gds,
+    about 1.9 times at tt for sg13_lv_pmos, so the table's Sid is used as it stands.
+    """
+    net.resistor(a, b, 1.0 / values["gds"])
+    net.noise(name, a, b, 4 * BOLTZMANN * kelvin * values["gamma"] * values["gm"])
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def point(net, frequency):
+    """Gain, S11 (dB), noise factor and each group's share of the output noise at one frequency."""
+    omega = 2 * math.pi * frequency
+    driven = solve(net, omega, {"in": 1.0 / RS})
+    gain = abs(driven["out"] / driven["in"])
+
+    # the port alone: the source resistor's admittance taken back out
+    probe = Circuit()
+    probe.nodes, probe.branches, probe.controlled = net.nodes, list(net.branches), net.controlled
+    probe.admittance("in", "0", lambda omega: -1.0 / RS)
+    zin = solve(probe, omega, {"in": 1.0})["in"]
+    s11 = abs((zin - RS) / (zin + RS))
+
+    z = transfer(net, omega, "out")
+    powers = {}
+    for group, a, b, density in net.sources:
+        powers[group] = powers.get(group, 0.0) + abs(z[a] - z[b]) ** 2 * density
+    total = sum(powers.values())
+    if not powers.get("source", 0.0) > 0:
+        raise ModelError("the source gives no output noise")
+    return {"gain": 20 * math.log10(gain), "s11": 20 * math.log10(s11), "f": total / powers["source"],
+            "shares": {group: power / total for group, power in powers.items()}, "zin": zin}
+
+
+def band(data, corner, name, low=False, paths=None, parasitics=None, rb_sink=False):
+    """Band figures: the worst over f0 +- 25 MHz, and the point at f0."""
+    net, device = circuit(data, corner, name, low, paths, parasitics, rb_sink)
+    f0 = BANDS[name][2]
+    points = [point(net, frequency) for frequency in np.linspace(f0 - SPAN, f0 + SPAN, POINTS)]
+    centre = points[POINTS // 2]
+    return {"gain": min(item["gain"] for item in points), "s11": max(item["s11"] for item in points),
+            "nf": 10 * math.log10(max(item["f"] for item in points)), "centre": centre, "bias": device}
+
+
+def idd(data, corner, name, paths=None):
+    """Supply current (A) of one band in high-gain mode: mcg and the pull-ups of the switches turned on."""
+    paths = dict(data.get("paths", {}) if paths is None else paths)
+    vdd = passives.CORNERS[corner].vdd
+    current = bias(data, corner, paths)["id"]
+    t1, t2, _ = BANDS[name]
+    for resistor, code in (("rt1", t1), ("rt2", t2)):
+        if code:
+            current += vdd / passives.resistor("rhigh", data[resistor]["w"], data[resistor]["l"], corner)
+    return current
+
+
+def evaluate(data, corners, parasitics=None):
+    """Every rf figure per corner: gain_b*, nf_b*, s11_b*, s11_low_b*, step_b* and idd_ma."""
+    figures = {}
+    for corner in corners:
+        values = {}
+        worst = -math.inf
+        for name in BANDS:
+            high = band(data, corner, name, parasitics=parasitics)
+            low = band(data, corner, name, low=True, parasitics=parasitics)
+            values[f"gain_b{name}"] = high["gain"]
+            values[f"nf_b{name}"] = high["nf"]
+            values[f"s11_b{name}"] = high["s11"]
+            values[f"s11_low_b{name}"] = low["s11"]
+            values[f"step_b{name}"] = high["centre"]["gain"] - low["centre"]["gain"]
+            worst = max(worst, idd(data, corner, name))
+        values["idd_ma"] = worst * 1e3
+        figures[corner] = values
+    return figures
+
+
+def load(path=design.DEFAULT):
+    return design.load(path)
+
+
+# ----------------------------------------------------------------------------
+# Closed forms of section 3
+# ----------------------------------------------------------------------------
+def feedback_factor(cf1, cgd, cf2, cgs, cgb):
+    """alpha = (cf1 + Cgd) / (cf1 + Cgd + cf2 + Cgs + Cgb)."""
+    return (cf1 + cgd) / (cf1 + cgd + cf2 + cgs + cgb)
+
+
+def device_impedance(gm, gmb, gds, alpha, zload):
+    """Zdev = (1 + (alpha gm + gds) Zload) / (gm + gmb + gds), the device branch seen from the source."""
+    return (1 + (alpha * gm + gds) * zload) / (gm + gmb + gds)
+
+
+def load_impedance(data, corner, name, paths=None, parasitics=None):
+    """Impedance at the tank node at f0 with mcg left out but for its drain junction, as (ohm, frequency)."""
+    net, _ = circuit(data, corner, name, paths=paths, parasitics=parasitics, bare=True)
+    f0 = BANDS[name][2]
+    return solve(net, 2 * math.pi * f0, {"tank": 1.0})["tank"], f0
+
+
+def closed_form(data, corner, name, paths=None, parasitics=None):
+    """alpha, Zload, Zdev, the input impedance rb || Zdev and F of section 3 at f0, without the extra terms."""
+    paths = dict(data.get("paths", {}) if paths is None else paths)
+    device = bias(data, corner, paths)
+    cf1, _ = passives.mim(data["cf1"], corner)
+    cf2, _ = passives.mim(data["cf2"], corner)
+    alpha = feedback_factor(cf1, device["cgd"], cf2, device["cgs"], device["cgb"])
+    zload, _ = load_impedance(data, corner, name, paths, parasitics)
+    zdev = device_impedance(device["gm"], device["gmb"], device["gds"], alpha, zload)
+    zin = 1 / (1 / device["rb"] + 1 / zdev)
+    kelvin = passives.CORNERS[corner].temperature + KELVIN
+    factor = equations.extended_noise_factor(RS, device["rb"], device["gm"], device["gmb"], device["gds"],
+                                             device["gamma"], kelvin, T0)
+    return {"alpha": alpha, "zload": zload, "zdev": zdev, "zin": zin, "f": float(factor), "bias": device}
+
+
+# ----------------------------------------------------------------------------
+# Second simulations
+# ----------------------------------------------------------------------------
+TOLERANCE = {"gain": 0.5, "s11": 2.0}       # dB, model against ngspice at tt
+SHARE_TOLERANCE = 0.05                      # of the output noise power, at tt in the 1.8 GHz band
+SINK_TOLERANCE = 0.05                       # relative, the rb loading of mcg's noise
+NOISE_BAND = "18"
+
+
+def measured(path):
+    """signoff's figures as {row: {where: value}} from spec/values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no figures of signoff")
+    rows = {}
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+        raise ModelError(f"{path}: not signoff's values.csv")
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) < 3:
+            raise ModelError(f"{path}: garbled line '{line}'")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise ModelError(f"{path}: garbled line '{line}'") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path}: garbled line '{line}'")
+        rows.setdefault(fields[0], {})[fields[1]] = value
+    return rows
+
+
+def agreement(model, ngspice, corner="tt"):
+    """(row, model, ngspice, difference, tolerance, held) of every gain and S11 row at the corner."""
+    results = []
+    for kind, tolerance in TOLERANCE.items():
+        for name in BANDS:
+            row = f"{kind}_b{name}"
+            if row not in model or corner not in ngspice.get(row, {}):
+                raise ModelError(f"no {row} at {corner} to compare")
+            difference = model[row] - ngspice[row][corner]
+            results.append((row, model[row], ngspice[row][corner], difference, tolerance,
+                            abs(difference) <= tolerance))
+    return results
+
+
+def share_agreement(model, ngspice):
+    """(group, model share, ngspice share, difference, held) over every group either side names."""
+    results = []
+    for group in sorted(set(model) | set(ngspice), key=lambda name: -max(model.get(name, 0), ngspice.get(name, 0))):
+        ours, theirs = model.get(group, 0.0), ngspice.get(group, 0.0)
+        results.append((group, ours, theirs, ours - theirs, abs(ours - theirs) <= SHARE_TOLERANCE))
+    return results
+
+
+def sink_held(model_ratio, ngspice_ratio):
+    """The model's rb loading of mcg's noise within SINK_TOLERANCE of ngspice's."""
+    if not (model_ratio > 0 and ngspice_ratio > 0):
+        raise ModelError(f"rb loading ratios of {model_ratio} and {ngspice_ratio}")
+    return abs(model_ratio / ngspice_ratio - 1) <= SINK_TOLERANCE
+
+
+def _rb_line(lines):
+    """Index of the rppd between src and vss in lna_core's extracted netlist."""
+    found = []
+    for index, line in enumerate(lines):
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) >= 5 and words[0][0].lower() == "x" and words[-1].lower() == "rppd":
+            if {base(words[1]), base(words[2])} == {"src", "vss"}:
+                found.append(index)
+    if len(found) != 1:
+        raise ModelError(f"the extraction holds {len(found)} rppd between src and vss, not one")
+    return found[0]
+
+
+def _band_control(name, body):
+    t1, t2, frequency = BANDS[name]
+    return [".control", "set noaskquit", "op", "let tsource = 16.85 - @rs[temp]", 'set dtemp_source = "$&tsource"',
+            f"alterparam t1={t1}", f"alterparam t2={t2}", f"alterparam fband={frequency:g}", "alterparam low=0",
+            "reset", "alter rs dtemp = $dtemp_source", *body, ".endc", ".end", ""]
+
+
+def _run(run, folder, name, cells, body, band):
+    source, _ = noise.inputs(run)
+    lines = source.read_text().splitlines()
+    if ".control" not in lines:
+        raise ModelError(f"{source}: no control block")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells)
+    text = "\n".join(lines[:lines.index(".control")] + _band_control(band, body))
+    return spice.run(folder, name, text, ModelError)
+
+
+def ngspice_noise(run, folder, band=NOISE_BAND, sink=False):
+    """Each group's output noise power at f0 of the band, from signoff's rf run; sink puts an ideal
+    current source carrying rb's current in its place. Returns (powers, total, rb's current)."""
+    _, cells_path = noise.inputs(run)
+    lines = cells_path.read_text().splitlines()
+    index = _rb_line(lines)
+    words = lines[index].split()
+    plus, minus = words[1], words[2]
+    sensed = list(lines)
+    sensed[index] = " ".join([words[0], plus + "_rbsense", *words[2:]])
+    sensed.insert(index, f"vrbsense {plus} {plus}_rbsense 0")
+    output = _run(run, Path(folder) / "sense", "sense.sp", "\n".join(sensed) + "\n",
+                  ["let irb = i(v.xdut.vrbsense)", "print irb"], band)
+    match = re.search(r"^irb\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)
+    if not match:
+        raise ModelError(f"{folder}: no current of rb in the output")
+    current = float(match.group(1))
+    if not current > 0:
+        raise ModelError(f"{folder}: rb carries {current} A")
+    if sink:
+        lines = list(lines)
+        lines[index] = f"irbsink {plus} {minus} dc {current:.9e}"
+    cells = "\n".join(lines) + "\n"
+    output = _run(run, Path(folder) / ("sink" if sink else "rb"), "noise.sp", cells,
+                  ["noise v(out) vs lin 1 {0:g} {0:g} 1".format(BANDS[band][2]),
+                   f"let band_mark = {BANDS[band][2]:g}", "print band_mark", "print all"], band)
+    bands = noise.parse(output)
+    if band not in bands:
+        raise ModelError(f"{folder}: no noise in band {band}")
+    powers, total = noise.split(bands[band], noise.roles(cells))
+    return powers, total, current
+
+
+def sink_ratio(data, corner="tt", band_name=NOISE_BAND, parasitics=None):
+    """mcg's noise over the source's at f0, with rb over with an ideal sink at the same bias: (model, closed form)."""
+    ratios = []
+    for rb_sink in (False, True):
+        net, device = circuit(data, corner, band_name, parasitics=parasitics, rb_sink=rb_sink)
+        shares = point(net, BANDS[band_name][2])["shares"]
+        ratios.append(shares["mcg"] / shares["source"])
+    return ratios[0] / ratios[1], (1 + RS / device["rb"]) ** 2
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+ROWS = ("gain", "s11", "nf", "s11_low", "step")
+
+
+def rst_table(caption, header, rows):
+    lines = [caption, "", ".. list-table::", "   :header-rows: 1", ""]
+    for index, row in enumerate([header] + rows):
+        for column, cell in enumerate(row):
+            lines.append(("   * - " if column == 0 else "     - ") + str(cell))
+    return lines + [""]
+
+
+def report(figures, ngspice, rows, shares, sink, closed, made_from):
+    lines = [
+        ".. " + "=" * 75,
+        "..  model.rst  Extended model of lna_core against ngspice",
+        ".. " + "=" * 75,
+        ".. Generated by biarx model; do not edit.",
+        "",
+        "Extended model",
+        "==============",
+        "",
+        "The extended model solves lna_core's small-signal network at each frequency of a band: the 50 ohm "
+        "source, cin, rb, mcg from the device tables with its gate resistance, the feedback divider, the spiral "
+        "with its series resistance, the tank bank with its switches, c1 with mhg, c2 with mlg, the 100 fF load, "
+        "the path resistances of design/lna.toml and the wiring capacitance of the extraction. Every internal "
+        "noise source sits at the corner's temperature and the source at 290 K. A band figure is the worst of "
+        f"{POINTS} points over f0 +- 25 MHz, as in the rf bench. The ngspice figures are those of {made_from}.",
+        "",
+        "1. Figures against ngspice",
+        "--------------------------",
+        "",
+    ]
+    header = ["Corner", "Band"] + [f"{name} model / ngspice (dB)" for name in ROWS] + ["IDD model / ngspice (mA)"]
+    table = []
+    for corner, values in figures.items():
+        for name in BANDS:
+            cells = [corner, f"{int(name) / 10:.1f} GHz"]
+            for kind in ROWS:
+                row = f"{kind}_b{name}"
+                theirs = ngspice.get(row, {}).get(corner)
+                cells.append(f"{values[row]:.2f} / " + ("none" if theirs is None else f"{theirs:.2f}"))
+            theirs = ngspice.get("idd", {}).get(corner)
+            cells.append(f"{values['idd_ma']:.2f} / " + ("none" if theirs is None else f"{theirs:.2f}"))
+            table.append(cells)
+    lines += rst_table("The model's figures beside signoff's are listed in the table below.", header, table)
+    lines += rst_table(
+        f"The gain must hold within {TOLERANCE['gain']:g} dB and S11 within {TOLERANCE['s11']:g} dB at tt.",
+        ["Row", "Model (dB)", "ngspice (dB)", "Difference (dB)", "Held"],
+        [[row, f"{ours:.2f}", f"{theirs:.2f}", f"{difference:+.2f}", "yes" if held else "no"]
+         for row, ours, theirs, difference, _, held in rows])
+    lines += [
+        "2. Noise split",
+        "--------------",
+        "",
+    ]
+    lines += rst_table(
+        f"Each group's share of the output noise power at tt and f0 of the {int(NOISE_BAND) / 10:.1f} GHz band "
+        f"must hold within {100 * SHARE_TOLERANCE:g} points of ngspice's, as listed below.",
+        ["Group", "Model (%)", "ngspice (%)", "Difference (points)", "Held"],
+        [[group, f"{100 * ours:.1f}", f"{100 * theirs:.1f}", f"{100 * difference:+.1f}", "yes" if held else "no"]
+         for group, ours, theirs, difference, held in shares])
+    model_ratio, closed_ratio, ngspice_ratio, held = sink
+    lines += [
+        "3. Loading of mcg's noise by rb",
+        "-------------------------------",
+        "",
+        "rb in parallel with the source raises mcg's noise referred to the input by about (1 + Rs/rb)^2. "
+        "The ratio of mcg's noise to the source's with rb, over the same with an ideal current sink carrying "
+        f"rb's current, is {model_ratio:.3f} in the model and {ngspice_ratio:.3f} in ngspice "
+        f"({100 * (model_ratio / ngspice_ratio - 1):+.1f} %, tolerance {100 * SINK_TOLERANCE:g} %, "
+        f"{'held' if held else 'not held'}), against {closed_ratio:.3f} from (1 + Rs/rb)^2.",
+        "",
+        "4. Closed forms at f0",
+        "---------------------",
+        "",
+    ]
+    lines += rst_table(
+        "alpha, Zload, Zdev, rb || Zdev and F of section 3 without the tank, rg and switch terms are listed "
+        "below, at tt.",
+        ["Band", "alpha", "Zload (ohm)", "Zdev (ohm)", "rb || Zdev (ohm)", "F without extra terms"],
+        [[f"{int(name) / 10:.1f} GHz", f"{value['alpha']:.4f}", _complex(value["zload"]), _complex(value["zdev"]),
+          _complex(value["zin"]), f"{value['f']:.3f}"] for name, value in closed.items()])
+    return "\n".join(lines)
+
+
+def _complex(value):
+    return f"{value.real:.1f} {'+' if value.imag >= 0 else '-'} j{abs(value.imag):.1f}"
+
+
+def main(args):
+    data = design.load(args.design)
+    parasitics = wiring(args.extracted)
+    figures = evaluate(data, args.corners, parasitics)
+    ngspice = measured(Path(args.signoff) / "values.csv")
+    rows = agreement(figures["tt"], ngspice)
+    run = Path(args.signoff) / "rf" / "tt"
+    loaded, total, _ = ngspice_noise(run, Path(args.run) / "noise")
+    model_shares = band(data, "tt", NOISE_BAND, parasitics=parasitics)["centre"]["shares"]
+    shares = share_agreement(model_shares, {group: power / total for group, power in loaded.items()})
+    sunk, _, _ = ngspice_noise(run, Path(args.run) / "sink", sink=True)
+    ngspice_ratio = (loaded["mcg"] / loaded["source"]) / (sunk["mcg"] / sunk["source"])
+    model_ratio, closed_ratio = sink_ratio(data, parasitics=parasitics)
+    sink = (model_ratio, closed_ratio, ngspice_ratio, sink_held(model_ratio, ngspice_ratio))
+    closed = {name: closed_form(data, "tt", name, parasitics=parasitics) for name in BANDS}
+    made_from = args.name or f"`signoff run signoff/lna.toml` at {noise.revision()}"
+    text = report(figures, ngspice, rows, shares, sink, closed, made_from)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    misses = [f"{row} at tt: model {ours:.2f} dB against ngspice {theirs:.2f} dB, {difference:+.2f} dB"
+              for row, ours, theirs, difference, _, held in rows if not held]
+    misses += [f"noise share of {group}: model {100 * ours:.1f} % against ngspice {100 * theirs:.1f} %"
+               for group, ours, theirs, _, held in shares if not held]
+    if not sink[3]:
+        misses.append(f"rb loading of mcg's noise: model {model_ratio:.3f} against ngspice {ngspice_ratio:.3f}")
+    for row, ours, theirs, difference, _, held in rows:
+        print(f"{row} tt: model {ours:.2f} dB, ngspice {theirs:.2f} dB ({difference:+.2f})")
+    for group, ours, theirs, difference, held in shares:
+        print(f"share {group}: model {100 * ours:.1f} %, ngspice {100 * theirs:.1f} %")
+    print(f"rb loading: model {model_ratio:.3f}, ngspice {ngspice_ratio:.3f}, (1 + Rs/rb)^2 {closed_ratio:.3f}")
+    for miss in misses:
+        print(f"miss: {miss}")
+    if args.check and misses:
+        raise ModelError(f"{len(misses)} figure(s) of the model outside their tolerance")
+    return text

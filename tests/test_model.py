@@ -1,0 +1,234 @@
+# ============================================================================
+# test_model.py  Extended small-signal model of lna_core
+# ============================================================================
+import math
+
+import pytest
+
+from biarx import design, model
+from conftest import CASES
+
+KT0 = 4 * model.BOLTZMANN * model.T0
+
+
+# ----------------------------------------------------------------------------
+# Nodal analysis against hand figures
+# ----------------------------------------------------------------------------
+def divider():
+    """Rs into R1 (100 ohm) to out, R2 (100 ohm) from out to ground, every resistor at 290 K."""
+    net = model.Circuit()
+    net.resistor("in", "0", model.RS, "source", model.T0)
+    net.resistor("in", "out", 100.0, "r1", model.T0)
+    net.resistor("out", "0", 100.0, "r2", model.T0)
+    return net
+
+
+def test_divider_gain_reflection_and_noise_by_hand():
+    figures = model.point(divider(), 1e9)
+    # v(out)/v(in) = 100/200; Zin = 200 ohm, S11 = 150/250
+    assert figures["gain"] == pytest.approx(20 * math.log10(0.5), abs=1e-9)
+    assert figures["s11"] == pytest.approx(20 * math.log10(0.6), abs=1e-9)
+    assert figures["zin"] == pytest.approx(200.0, rel=1e-9)
+    # at out: the source 50 x (100/250)^2 = 8, R1 100 x 0.16 = 16, R2 seen across 100 || 150 = 60: 60^2/100 = 36
+    assert figures["f"] == pytest.approx((8 + 16 + 36) / 8, rel=1e-9)
+    assert figures["shares"]["r2"] == pytest.approx(36 / 60, rel=1e-9)
+
+
+def common_gate(rb=None, load=400.0, gm=0.04, gmb=0.004, gds=0.002, gamma=0.9, alpha=None):
+    """Rs into the source of a CG device with a resistive drain load, and rb to ground where given."""
+    net = model.Circuit()
+    net.resistor("in", "0", model.RS, "source", model.T0)
+    if rb is not None:
+        net.resistor("in", "0", rb, "rb", model.T0)
+    gate = "0"
+    if alpha is not None:
+        # an ideal divider from the drain through a voltage-controlled source at the gate
+        gate = "g"
+        net.vccs("0", "g", "out", "0", alpha)
+        net.resistor("g", "0", 1.0)
+    net.vccs("out", "in", gate, "in", gm)
+    net.vccs("out", "in", "0", "in", gmb)
+    net.resistor("out", "in", 1 / gds)
+    net.noise("mcg", "out", "in", KT0 * gamma * gm)
+    net.resistor("out", "0", load)
+    return net
+
+
+def test_input_impedance_follows_zdev():
+    for alpha in (0.0, 0.05):
+        zin = model.point(common_gate(alpha=alpha), 1e9)["zin"]
+        expected = model.device_impedance(0.04, 0.004, 0.002, alpha, 400.0)
+        assert zin == pytest.approx(expected, rel=1e-9)
+    # by hand: (1 + (0.05 x 0.04 + 0.002) 400) / 0.046 = 2.6 / 0.046
+    assert model.device_impedance(0.04, 0.004, 0.002, 0.05, 400.0) == pytest.approx(2.6 / 0.046, rel=1e-12)
+
+
+def test_feedback_factor_by_hand():
+    # (37.5 + 3) / (37.5 + 3 + 11274 + 200 + 10) fF
+    assert model.feedback_factor(37.5, 3.0, 11274.0, 200.0, 10.0) == pytest.approx(40.5 / 11524.5, rel=1e-12)
+
+
+def test_rb_loads_the_device_noise_by_one_plus_rs_over_rb_squared():
+    ratios = []
+    for rb in (200.0, None):
+        shares = model.point(common_gate(rb=rb), 1e9)["shares"]
+        ratios.append(shares["mcg"] / shares["source"])
+    assert ratios[0] / ratios[1] == pytest.approx((1 + model.RS / 200.0) ** 2, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Wiring capacitance
+# ----------------------------------------------------------------------------
+def test_wiring_merges_pieces_and_ground_nets(tmp_path):
+    path = tmp_path / "a.spice"
+    path.write_text("* case\nC1 tank__a1 vss__b2 1e-15\nC2 vdd__x tank 2e-15\nC3 gate__q tank__r 3e-15\n"
+                    "C4 tank gate 4e-15\nC5 vdd vss 9e-15\nR1 tank__a1 tank 1\n")
+    pairs = model.wiring(path)
+    assert pairs[("0", "tank")] == pytest.approx(3e-15)
+    assert pairs[("gate", "tank")] == pytest.approx(7e-15)
+    assert len(pairs) == 2
+
+
+@pytest.mark.parametrize("text", ["C1 tank vss\n", "C1 tank vss 1x\n", "C1 tank vss -1e-15\n", "R1 tank vss 1\n"])
+def test_wiring_fails_on_a_garbled_or_empty_extraction(tmp_path, text):
+    path = tmp_path / "a.spice"
+    path.write_text(text)
+    with pytest.raises(model.ModelError):
+        model.wiring(path)
+
+
+def test_wiring_fails_on_a_missing_extraction(tmp_path):
+    with pytest.raises(model.ModelError, match="no extracted netlist"):
+        model.wiring(tmp_path / "missing.spice")
+
+
+# ----------------------------------------------------------------------------
+# signoff's figures and the tolerances
+# ----------------------------------------------------------------------------
+def values(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return path
+
+
+def test_measured_reads_signoff_values(tmp_path):
+    rows = model.measured(values(tmp_path, "row,where,value,unit,netlist\ngain_b18,tt,15.2,dB,layout\n"
+                                           "gain_b18,ss_hot,13.1,dB,layout\n"))
+    assert rows == {"gain_b18": {"tt": 15.2, "ss_hot": 13.1}}
+
+
+@pytest.mark.parametrize("text", ["", "name,corner,value\ngain_b18,tt,1\n", "row,where,value\ngain_b18,tt,abc\n",
+                                  "row,where,value\ngain_b18\n", "row,where,value\ngain_b18,tt,nan\n"])
+def test_measured_fails_on_a_garbled_file(tmp_path, text):
+    with pytest.raises(model.ModelError):
+        model.measured(values(tmp_path, text))
+
+
+def test_measured_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(model.ModelError, match="no figures"):
+        model.measured(tmp_path / "values.csv")
+
+
+def rows(gain=0.0, s11=0.0):
+    ours = {f"{kind}_b{band}": 10.0 for kind in ("gain", "s11") for band in model.BANDS}
+    theirs = {row: {"tt": value} for row, value in ours.items()}
+    ours["gain_b21"] += gain
+    ours["s11_b24"] += s11
+    return ours, theirs
+
+
+@pytest.mark.parametrize("offset, held", [(0.49, True), (0.51, False), (-0.49, True), (-0.51, False)])
+def test_gain_tolerance_either_side(offset, held):
+    result = {row: ok for row, *_, ok in model.agreement(*rows(gain=offset))}
+    assert result["gain_b21"] is held
+    assert all(ok for row, ok in result.items() if row != "gain_b21")
+
+
+@pytest.mark.parametrize("offset, held", [(1.99, True), (2.01, False), (-1.99, True), (-2.01, False)])
+def test_s11_tolerance_either_side(offset, held):
+    result = {row: ok for row, *_, ok in model.agreement(*rows(s11=offset))}
+    assert result["s11_b24"] is held
+
+
+def test_agreement_fails_where_a_row_is_missing():
+    ours, theirs = rows()
+    del theirs["s11_b18"]["tt"]
+    with pytest.raises(model.ModelError, match="s11_b18"):
+        model.agreement(ours, theirs)
+
+
+@pytest.mark.parametrize("ours, theirs, held", [(0.30, 0.249, False), (0.249, 0.30, False),
+                                                 (0.30, 0.251, True), (0.251, 0.30, True)])
+def test_share_tolerance_in_both_orders(ours, theirs, held):
+    [(group, *_, ok)] = [item for item in model.share_agreement({"mcg": ours}, {"mcg": theirs})]
+    assert group == "mcg" and ok is held
+
+
+def test_share_of_a_group_that_one_side_lacks():
+    result = {group: ok for group, *_, ok in model.share_agreement({"mcg": 0.2}, {"mcg": 0.2, "wiring": 0.06})}
+    assert result == {"mcg": True, "wiring": False}
+
+
+# ----------------------------------------------------------------------------
+# Worst picks
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("rising", [True, False])
+def test_band_takes_the_worst_point_in_either_order(monkeypatch, rising):
+    steps = list(range(model.POINTS)) if rising else list(range(model.POINTS))[::-1]
+    figures = iter([{"gain": 10.0 + step, "s11": -20.0 + step, "f": 2.0 + step, "shares": {}, "zin": 50.0}
+                    for step in steps])
+    monkeypatch.setattr(model, "circuit", lambda *args, **kwargs: (None, {}))
+    monkeypatch.setattr(model, "point", lambda net, frequency: next(figures))
+    result = model.band(design.load(), "tt", "21")
+    assert result["gain"] == 10.0
+    assert result["s11"] == -20.0 + model.POINTS - 1
+    assert result["nf"] == pytest.approx(10 * math.log10(2.0 + model.POINTS - 1))
+
+
+@pytest.mark.parametrize("order", [("18", "21", "24"), ("24", "21", "18")])
+def test_idd_takes_the_greatest_band_in_either_order(monkeypatch, order):
+    currents = {band: 1e-3 * (index + 1) for index, band in enumerate(order)}
+    monkeypatch.setattr(model, "band", lambda data, corner, name, **kwargs: {
+        "gain": 0.0, "nf": 0.0, "s11": 0.0, "centre": {"gain": 0.0}})
+    monkeypatch.setattr(model, "idd", lambda data, corner, name: currents[name])
+    figures = model.evaluate(design.load(), ["tt"])
+    assert figures["tt"]["idd_ma"] == pytest.approx(3.0)
+
+
+# ----------------------------------------------------------------------------
+# The committed design
+# ----------------------------------------------------------------------------
+def test_bias_carries_the_current_that_rb_sets():
+    data = design.load()
+    device = model.bias(data, "tt", data["paths"])
+    rb = device["rb"] + data["paths"]["rb return"]
+    assert device["id"] == pytest.approx(device["vs"] / rb, rel=1e-5)
+    assert 0.3 < device["vs"] < 0.9
+
+
+def test_design_figures_are_plausible():
+    data = design.load()
+    parasitics = model.wiring(CASES / "extracted_lna_core_rc.spice")
+    result = model.band(data, "tt", "21", parasitics=parasitics)
+    assert 10 < result["gain"] < 25 and result["s11"] < -5 and 1 < result["nf"] < 8
+
+
+@pytest.mark.parametrize("ratio, held", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
+def test_sink_tolerance_either_side(ratio, held):
+    assert model.sink_held(1.6 * ratio, 1.6) is held
+
+
+def test_sink_fails_on_a_ratio_that_is_not_positive():
+    with pytest.raises(model.ModelError):
+        model.sink_held(0.0, 1.6)
+
+
+@pytest.mark.parametrize("lines", [["xr1 src__a vss__b vss rppd w=10u l=6u"] * 2, ["xr1 src tank vss rppd w=1u l=1u"],
+                                   ["xr1 src vss vss rhigh w=1u l=1u"]])
+def test_rb_must_be_one_rppd_between_src_and_vss(lines):
+    with pytest.raises(model.ModelError, match="rppd between src and vss"):
+        model._rb_line(lines)
+
+
+def test_rb_line_is_found():
+    assert model._rb_line(["* x", "xr1 src__a vss__b vss rppd w=10u l=6u b=0", "xr2 gate vdd vss rhigh w=1u l=1u"]) == 1

@@ -4,7 +4,7 @@ biarx is an equation-first sizing tool and the low-noise amplifier that it signs
 
 ## 1. State of the project
 
-The block is a hand first cut. It is drawn, clean in DRC and LVS, and simulated after extraction with wire resistance (`parasitics = "rc"`), with mcg in the kit's RF model and with a spiral model whose series resistor makes thermal noise. Measured that way it does not yet meet its specification. The rows that fail are listed, each with its figure and the run that made it, in signoff/pending, which CI prints. doc/noise_split.rst gives the split of the output noise by device, and doc/paths.rst the wire resistance of each RF path.
+The block is a hand first cut. It is drawn, clean in DRC and LVS, and simulated after extraction with wire resistance (`parasitics = "rc"`), with mcg in the kit's RF model and with a spiral model whose series resistor makes thermal noise. Measured that way it does not yet meet its specification. The rows that fail are listed, each with its figure and the run that made it, in signoff/pending, which CI prints. doc/noise_split.rst gives the split of the output noise by device, doc/paths.rst the wire resistance of each RF path, and doc/model.rst the extended model's figures beside ngspice's.
 
 The parts of the flow are listed below.
 
@@ -15,7 +15,8 @@ The parts of the flow are listed below.
 | gate resistance of mcg against the extraction (`biarx gate`) | built |
 | noise split by device from signoff's rf runs (`biarx noise`) | built |
 | two-tone ip3 bench | not built |
-| equations (1) to (3), gm/ID tables, extended model, NF floor and proof bench | not built |
+| equations (1) to (3) (biarx/equations.py), gm/ID tables (`biarx tables`), kit passives (biarx/passives.py), extended model against ngspice (`biarx model`, doc/model.rst) | built |
+| NF floor study and proof bench | not built |
 | optimiser for least active area, tank trim on the extraction | not built; design/lna.toml is trimmed by hand |
 | RF path report (`biarx paths`) and the low-resistance redraw of the RF paths | built |
 | cdec under cf2, the supply study (`biarx supply`), committed path resistances checked by `make test` | built; cdec holds the peak gain but not the peak frequency within 1 % |
@@ -31,7 +32,7 @@ Two commands are run from the project's root, and they do all of the set-up on a
 | command     | what it does |
 |-------------|--------------|
 | `make`      | makes the virtual environment .venv from $PYTHON_EXE and installs the package into it where it is missing, then builds every netlist, the spiral model, both layouts and lna's extracted netlist from the committed sizing, into build/ |
-| `make test` | the test command: builds as `make` does, checks the path resistances against design/lna.toml and the pins of both cells, runs `signoff run signoff/lna.toml` whole and stops when it fails, and then runs pytest |
+| `make test` | the test command: builds as `make` does, checks the path resistances against design/lna.toml, the pins of both cells and the device tables, runs `signoff run signoff/lna.toml` whole and stops when it fails, holds the extended model to signoff's figures, and then runs pytest |
 
 `make PYTHON=/path/to/python` uses another Python, which must already hold the packages. The project needs the tools below on the PATH, with the IHP SG13G2 kit under $PDK_ROOT. Every biarx command stops with one line that names the kit when $PDK_ROOT does not hold ihp-sg13g2.
 
@@ -55,6 +56,8 @@ The commands of biarx itself are listed below. `make` runs the first five.
 | `biarx paths` | writes doc/paths.rst, the wire resistance of each RF path of lna_core from signoff's extraction, and with `--check` fails where it strays from design/lna.toml |
 | `biarx pins` | fails unless every pin of lna_core and lna is a label over a pin shape on drawn metal, 2 um wide or more, at its cell's edge |
 | `biarx supply` | `make supply`, after `make test`: the rf figures at tt with vdd, and then also vss, through 1 nH, added to doc/paths.rst |
+| `biarx tables` | writes tables/sg13_lv_nmos.csv and tables/sg13_lv_pmos.csv, one finger of each at every corner swept in ngspice; with `--check` (run by `make test`) fails unless a fresh generation equals them |
+| `biarx model` | the extended model's figures at every corner beside signoff's, its noise split and rb's loading of mcg's noise against ngspice, into doc/model.rst; with `--check` (run by `make test` after sign-off) fails where gain at tt is off by more than 0.5 dB, S11 by more than 2 dB, a noise share by more than 5 points or the rb loading by more than 5 % |
 | `biarx gate` | prints the gate resistance of mcg in the schematic and in the extraction at 2 GHz |
 | `biarx noise` | splits the output noise of signoff's rf runs by device into doc/noise_split.rst |
 
@@ -68,11 +71,12 @@ The folders are listed below.
 
 | path | contents |
 |------|----------|
-| biarx/ | sizing file reader, netlists, spiral model, layout generators, extraction, gate resistance, noise split, path resistance |
+| biarx/ | sizing file reader, netlists, spiral model, layout generators, extraction, gate resistance, noise split, path resistance, pin check, equations (1) to (3), device tables, kit passives, extended model |
+| tables/ | gm/ID tables of one sg13_lv_nmos and one sg13_lv_pmos finger, generated by `biarx tables` |
 | templates/ | netlist templates |
 | models/ | the spiral model's template |
 | benches/ | ngspice decks for signoff |
 | design/ | the committed sizing |
 | signoff/ | configuration, the locked limits, pending |
-| doc/ | design review table, noise split, RF path report |
+| doc/ | design review table, noise split, RF path report, extended model against ngspice |
 | tests/ | pytest tests, known-answer cases (tests/cases/), the design's planted faults (tests/faults/) and the rf bench's planted breaks (tests/faults/rf_bench/) |
