@@ -9,9 +9,9 @@ import pytest
 
 from biarx import kit, spice
 from biarx.passives import CORNERS, PassiveError, mim, mos_cap, resistor, _psp
-from conftest import CASES, FIGURE, ROOT
+from conftest import FIGURE, ROOT
 
-CASE = CASES / "passives"
+CASE = ROOT / "tests" / "fixtures" / "passives"
 CIN = {"w": 50.0, "l": 50.0, "count": 2}
 CDEC = {"w": 1300.0, "l": 4.0, "ng": 26}
 OMEGA = 2 * math.pi * 2e9
