@@ -181,8 +181,12 @@ def scaled(point, count, ratio=1.0):
     return values
 
 
-def bias(data, corner, paths):
-    """DC point of mcg: the source voltage and the small-signal values of all fingers."""
+def bias(data, corner, paths, current=None):
+    """DC point of mcg: the source voltage and the small-signal values of all fingers.
+
+    With the gate at vdd, rb sets the current. A current given in A stands for a
+    replica bias that holds mcg's current, and the gate then sits at vs + vgs.
+    """
     vdd = passives.CORNERS[corner].vdd
     entry = data["mcg"]
     nmos = table("nmos", corner)
@@ -191,19 +195,31 @@ def bias(data, corner, paths):
     rb = passives.resistor("rppd", data["rb"]["w"], data["rb"]["l"], corner) + paths.get("rb return", 0.0)
     length = entry["l"] * 1e-6
 
-    def excess(vs):
-        current = nmos.at(length, vdd - vs, vdd - vs, vs)["id"] * fingers * ratio
-        return current - vs / rb
+    if current is None:
+        def excess(vs):
+            return nmos.at(length, vdd - vs, vdd - vs, vs)["id"] * fingers * ratio - vs / rb
 
-    # the source between the grid's edges in vgs, vds (both vdd - vs) and vsb
-    low = max(vdd - devices.GATES[-1], vdd - devices.DRAINS[-1], devices.BULKS[0])
-    high = min(vdd - devices.GATES[0], devices.BULKS[-1])
-    if excess(low) * excess(high) > 0:
-        raise ModelError(f"{corner}: no bias point of mcg between {low} and {high} V at the source")
-    vs = brentq(excess, low, high, xtol=1e-7)
-    point = nmos.at(length, vdd - vs, vdd - vs, vs)
+        # the source between the grid's edges in vgs, vds (both vdd - vs) and vsb
+        low = max(vdd - devices.GATES[-1], vdd - devices.DRAINS[-1], devices.BULKS[0])
+        high = min(vdd - devices.GATES[0], devices.BULKS[-1])
+        if excess(low) * excess(high) > 0:
+            raise ModelError(f"{corner}: no bias point of mcg between {low} and {high} V at the source")
+        vs = brentq(excess, low, high, xtol=1e-7)
+        vgs = vdd - vs
+    else:
+        vs = current * rb
+        if not devices.BULKS[0] <= vs <= devices.BULKS[-1] or vdd - vs < devices.DRAINS[0]:
+            raise ModelError(f"{corner}: {current * 1e3:.3g} mA through rb puts the source at {vs:.3g} V")
+        vds = clamped(vdd - vs, devices.DRAINS)
+        try:
+            vgs = nmos.vgs_for(length, current / (fingers * ratio), vds, vs)
+        except devices.DeviceError as error:
+            raise ModelError(f"{corner}: {error}") from None
+        if vs + vgs > vdd:
+            raise ModelError(f"{corner}: the gate would sit at {vs + vgs:.3g} V, above vdd")
+    point = nmos.at(length, vgs, clamped(vdd - vs, devices.DRAINS), vs)
     values = scaled(point, fingers, ratio)
-    values.update(vs=vs, vgs=vdd - vs, rb=rb - paths.get("rb return", 0.0))
+    values.update(vs=vs, vgs=vgs, rb=rb - paths.get("rb return", 0.0))
     return values
 
 
@@ -226,10 +242,13 @@ def switch(data, name, corner, on):
 # ----------------------------------------------------------------------------
 # The circuit of one band and mode
 # ----------------------------------------------------------------------------
-def circuit(data, corner, band, low=False, paths=None, parasitics=None, rb_sink=False, bare=False):
+def circuit(data, corner, band, low=False, paths=None, parasitics=None, rb_sink=False, bare=False, device=None,
+            current=None):
     """lna_core with the spiral, the 50 ohm source and the 100 fF load; returns (circuit, bias).
 
     bare leaves out mcg but for its drain junction, so the tank node shows the device's load.
+    device replaces mcg's values from the tables (every finger together, with rb); current holds
+    mcg's current as a replica bias does.
     """
     paths = dict(data.get("paths", {}) if paths is None else paths)
     kelvin = passives.CORNERS[corner].temperature + KELVIN
@@ -264,7 +283,7 @@ def circuit(data, corner, band, low=False, paths=None, parasitics=None, rb_sink=
     # source and input
     net.resistor("in", "0", RS, "source", T0)
     mim("cin", "in", "src")
-    device = bias(data, corner, paths)
+    device = bias(data, corner, paths, current) if device is None else device
     source = "mcg_s"
     link("source", "src", source)
     if not rb_sink:
@@ -651,7 +670,9 @@ def report(figures, ngspice, rows, shares, sink, closed, made_from):
             theirs = ngspice.get("idd", {}).get(corner)
             cells.append(f"{values['idd_ma']:.2f} / " + ("none" if theirs is None else f"{theirs:.2f}"))
             table.append(cells)
-    lines += rst_table("The model's figures beside signoff's are listed in the table below.", header, table)
+    lines += rst_table("The model's figures beside signoff's are listed in the table below. signoff measures the "
+                       "gain step over its mismatch samples only, so no nominal figure stands beside the model's.",
+                       header, table)
     lines += rst_table(
         f"The gain must hold within {TOLERANCE['gain']:g} dB and S11 within {TOLERANCE['s11']:g} dB at tt.",
         ["Row", "Model (dB)", "ngspice (dB)", "Difference (dB)", "Held"],
