@@ -13,6 +13,7 @@ from .model import ModelError
 from .passives import PassiveError
 from .paths import PathError
 from .pins import PinError
+from .proof import ProofError
 from .pex import ExtractionError
 from .spiral import SpiralError
 from .supply import SupplyError
@@ -73,6 +74,9 @@ def parser():
     model.add_argument("--name", help="the run named in the report, by default signoff's run at this commit")
     model.add_argument("--check", action="store_true", help="fail where a figure is outside its tolerance")
 
+    proof = commands.add_parser("proof", help="signoff's proof bench: the model's NF against .noise at one corner")
+    proof.add_argument("--design", default=design.DEFAULT)
+
     pins = commands.add_parser("pins", help="check that every pin is at its cell's edge on wide metal")
     pins.add_argument("gds", nargs="+")
 
@@ -103,7 +107,7 @@ def main(argv=None):
         kit.root()
         run(args)
     except (kit.KitError, design.DesignError, DeviceError, ExtractionError, GateError, ModelError, NoiseError,
-            PassiveError, PathError, PinError, SpiralError, SupplyError) as error:
+            PassiveError, PathError, PinError, ProofError, SpiralError, SupplyError) as error:
         print(f"biarx: {error}", file=sys.stderr)
         return 1
     return 0

@@ -33,7 +33,7 @@ class Kind:
         return f"{self.device}.csv"
 
     def instance(self, name, length):
-        return (f"{name} {self.device} w={self.finger * 1e6:g}u l={length * 1e6:g}u ng=1 "
+        return (f"{name} {self.device} w={self.finger * 1e6:g}u l={digits(length * 1e6)}u ng=1 "
                 f"rfmode={self.rfmode} pre_layout=0")
 
     def internal(self, name):
@@ -50,6 +50,7 @@ CORNERS = {
     "ss_hot":  ("mos_ss", 85.0),
     "ff_cold": ("mos_ff", -40.0),
 }
+MODELS = Path("libs.tech", "ngspice", "models", "cornerMOSlv.lib")
 
 # ----------------------------------------------------------------------------
 # Grid
@@ -72,6 +73,10 @@ CAPACITANCE_FREQUENCY = 1e7
 GATE_FREQUENCY = 2e9
 NOISE_FREQUENCY = 1e9
 
+# limits of one bias point, the lengths those of the kit's sg13_lv PCells
+BIAS_RANGE = (0.0, 1.3)
+LENGTH_RANGE = (0.13e-6, 10e-6)
+
 # copies of each bias point, named by the terminal that the AC analysis drives
 COPIES = "gsdb"
 OPERATING = ("ids", "gm", "gds", "gmb", "rg", "sfl", "lp_ef")
@@ -91,53 +96,79 @@ def corner_of(name):
     return CORNERS[name]
 
 
-def points():
-    """Tags and (length, drain, bulk) of every bias line of one corner, in table order."""
-    lines = []
-    for first, length in enumerate(LENGTHS):
-        for second, drain in enumerate(DRAINS):
-            for third, bulk in enumerate(BULKS):
-                lines.append((f"{first}{second}{third}", length, drain, bulk))
-    return lines
+def digits(value):
+    return f"{value:.15g}"
+
+
+@dataclass(frozen=True)
+class Plan:
+    """Bias lines of one run, and its sweep of vgs holding every gate from FIRST on, STRIDE steps apart."""
+    lengths: tuple
+    drains: tuple
+    bulks: tuple
+    gates: tuple
+    start: float
+    count: int
+
+    def lines(self):
+        """Tags and (length, drain, bulk) of every bias line, in table order."""
+        lines = []
+        for first, length in enumerate(self.lengths):
+            for second, drain in enumerate(self.drains):
+                for third, bulk in enumerate(self.bulks):
+                    lines.append((f"{first}{second}{third}", length, drain, bulk))
+        return lines
+
+
+GRID = Plan(LENGTHS, DRAINS, BULKS, GATES, SWEEP_FROM, SWEEP_POINTS)
+
+
+def point_plan(l, vgs, vds, vsb):
+    """One bias line and one gate, the sweep of vgs centred on it."""
+    if not (math.isfinite(l) and LENGTH_RANGE[0] <= l <= LENGTH_RANGE[1]):
+        raise DeviceError(f"l = {l:g} m is outside {LENGTH_RANGE[0]:g} to {LENGTH_RANGE[1]:g} m")
+    for name, volts in (("vgs", vgs), ("vds", vds), ("vsb", vsb)):
+        if not (math.isfinite(volts) and BIAS_RANGE[0] <= volts <= BIAS_RANGE[1]):
+            raise DeviceError(f"{name} = {volts:g} V is outside {BIAS_RANGE[0]:g} to {BIAS_RANGE[1]:g} V")
+    return Plan((l,), (vds,), (vsb,), (vgs,), vgs - FIRST * STEP, 2 * FIRST + 1)
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def deck(kind, corner):
-    """One deck for every length, drain and bulk voltage of one device at one corner."""
+def deck(kind, corner, plan, file_name, title):
+    """One deck for every bias line of plan, of one device at one corner."""
     library, celsius = CORNERS[corner]
-    root = kit.root()
     sign = kind.polarity
     lines = [
-        f"* gm/ID table of {kind.device} at {corner}",
+        f"* {title}",
         "* " + "=" * 76,
-        f"* {kind.device}_{corner}.sp  Operating point, AC and noise of one finger",
+        f"* {file_name}  Operating point, AC and noise of one finger",
         "* " + "=" * 76,
-        f".lib {root / 'libs.tech' / 'ngspice' / 'models' / 'cornerMOSlv.lib'} {library}",
+        f".lib {kit.root() / MODELS} {library}",
         f".temp {celsius:g}",
-        f"vgate gate 0 dc {sign * GATES[0]:g}",
-        *(f"vdrain{index} drain{index} 0 dc {sign * volts:g}" for index, volts in enumerate(DRAINS)),
-        *(f"vbulk{index} bulk{index} 0 dc {-sign * volts:g}" for index, volts in enumerate(BULKS)),
+        f"vgate gate 0 dc {digits(sign * plan.gates[0])}",
+        *(f"vdrain{index} drain{index} 0 dc {digits(sign * volts)}" for index, volts in enumerate(plan.drains)),
+        *(f"vbulk{index} bulk{index} 0 dc {digits(-sign * volts)}" for index, volts in enumerate(plan.bulks)),
     ]
 
     # Every bias line holds four copies of the finger, each with its own 0 V
     # source per terminal, so one AC run drives a different terminal of each
     # copy. The shared sources are AC grounds, so the copies do not see each other.
-    for tag, length, _, _ in points():
+    for tag, length, _, _ in plan.lines():
         for copy in COPIES:
-            name = f"{copy}{tag}"
+            label = f"{copy}{tag}"
             drive = {terminal: " ac 1" if terminal == copy else "" for terminal in "gdsb"}
             lines += [
-                f"vd{name} d{name} drain{tag[1]} dc 0{drive['d']}",
-                f"vg{name} g{name} gate dc 0{drive['g']}",
-                f"vs{name} s{name} 0 dc 0{drive['s']}",
-                f"vb{name} b{name} bulk{tag[2]} dc 0{drive['b']}",
-                kind.instance(f"x{name} d{name} g{name} s{name} b{name}", length),
+                f"vd{label} d{label} drain{tag[1]} dc 0{drive['d']}",
+                f"vg{label} g{label} gate dc 0{drive['g']}",
+                f"vs{label} s{label} 0 dc 0{drive['s']}",
+                f"vb{label} b{label} bulk{tag[2]} dc 0{drive['b']}",
+                kind.instance(f"x{label} d{label} g{label} s{label} b{label}", length),
             ]
 
     # the drain currents of the g copies summed into one noise output, 1 V per A
-    tags = [tag for tag, *_ in points()]
+    tags = [tag for tag, *_ in plan.lines()]
     previous = "0"
     for index, tag in enumerate(tags):
         lines.append(f"hsum{tag} sum{index + 1} {previous} vdg{tag} 1")
@@ -147,8 +178,8 @@ def deck(kind, corner):
     currents = [f"i(v{terminal}{copy}{tag})" for tag in tags
                 for copy, terminal in [("g", "g")] + [(copy, terminal) for copy, terminal, _ in CAPACITANCES]]
     noises = [f"onoise_{kind.internal('xg' + tag)}" for tag in tags]
-    start = sign * SWEEP_FROM
-    stop = sign * (SWEEP_FROM + STEP * (SWEEP_POINTS - 1))
+    start = sign * plan.start
+    stop = sign * (plan.start + STEP * (plan.count - 1))
     lines += [
         ".control",
         "set numdgt=12",
@@ -156,10 +187,10 @@ def deck(kind, corner):
         "set wr_vecnames",
         "set appendwrite",
         "save " + " ".join(operating + currents + noises),
-        f"dc vgate {start:g} {stop:g} {sign * STEP:g}",
+        f"dc vgate {digits(start)} {digits(stop)} {sign * STEP:g}",
         "wrdata sweep.txt " + " ".join(operating),
         "destroy all",
-        "foreach volts " + " ".join(f"{sign * volts:g}" for volts in GATES),
+        "foreach volts " + " ".join(digits(sign * volts) for volts in plan.gates),
         "alter vgate dc = $volts",
         # a linear step of two points runs one frequency only, so a third sits between
         f"ac lin 3 {CAPACITANCE_FREQUENCY:g} {GATE_FREQUENCY:g}",
@@ -207,31 +238,33 @@ def blocks(path, names, complex_values):
     return arrays
 
 
-def measure(kind_name, corner, folder):
-    """Every table row of one device at one corner, from one ngspice run in folder."""
-    kind = kind_of(kind_name)
-    celsius = corner_of(corner)[1]
+# ----------------------------------------------------------------------------
+# Reduction
+# ----------------------------------------------------------------------------
+def simulate(kind, corner, plan, folder, file_name, title):
+    """(length, gate, drain, bulk, values by column) of every point of plan, from one ngspice run in folder."""
+    celsius = CORNERS[corner][1]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("sweep.txt", "ac.txt", "noise.txt"):
         (folder / stale).unlink(missing_ok=True)
-    text, operating, currents, noises = deck(kind, corner)
-    spice.run(folder, f"{kind.device}_{corner}.sp", text, DeviceError)
+    text, operating, currents, noises = deck(kind, corner, plan, file_name, title)
+    spice.run(folder, file_name, text, DeviceError)
 
     # operating point sweep
     sweep = blocks(folder / "sweep.txt", operating, False)
-    if len(sweep) != 1 or sweep[0].shape[0] != SWEEP_POINTS:
-        raise DeviceError(f"{folder}: the sweep of vgs is not {SWEEP_POINTS} points long")
+    if len(sweep) != 1 or sweep[0].shape[0] != plan.count:
+        raise DeviceError(f"{folder}: the sweep of vgs is not {plan.count} points long")
     sweep = sweep[0]
-    gates = numpy.abs(sweep[FIRST:FIRST + STRIDE * len(GATES):STRIDE, 0])
-    if len(gates) != len(GATES) or numpy.max(numpy.abs(gates - GATES)) > 1e-9:
-        raise DeviceError(f"{folder}: the sweep of vgs misses the table's points")
+    gates = numpy.abs(sweep[FIRST:FIRST + STRIDE * len(plan.gates):STRIDE, 0])
+    if len(gates) != len(plan.gates) or numpy.max(numpy.abs(gates - plan.gates)) > 1e-9:
+        raise DeviceError(f"{folder}: the sweep of vgs misses the points of vgs")
 
-    # AC and noise, one block per table vgs
+    # AC and noise, one block per vgs
     alternating = blocks(folder / "ac.txt", currents, True)
     noise = blocks(folder / "noise.txt", noises, False)
-    if len(alternating) != len(GATES) or len(noise) != len(GATES):
-        raise DeviceError(f"{folder}: {len(alternating)} AC and {len(noise)} noise runs, not {len(GATES)}")
+    if len(alternating) != len(plan.gates) or len(noise) != len(plan.gates):
+        raise DeviceError(f"{folder}: {len(alternating)} AC and {len(noise)} noise runs, not {len(plan.gates)}")
     for array in alternating:
         if array.shape[0] != 3 or abs(array[0, 0] - CAPACITANCE_FREQUENCY) > 1 or \
                 abs(array[2, 0] - GATE_FREQUENCY) > 1:
@@ -243,11 +276,11 @@ def measure(kind_name, corner, folder):
     omega = 2 * math.pi * CAPACITANCE_FREQUENCY
     thermal = 4 * BOLTZMANN * (celsius + KELVIN)
     per_tag = 1 + len(CAPACITANCES)
-    rows = []
-    for line, (tag, length, drain, bulk) in enumerate(points()):
+    found = []
+    for line, (tag, length, drain, bulk) in enumerate(plan.lines()):
         columns = {name: sweep[:, 1 + line * len(OPERATING) + index] for index, name in enumerate(OPERATING)}
         current = numpy.abs(columns["ids"])
-        for step, gate in enumerate(GATES):
+        for step, gate in enumerate(plan.gates):
             at = FIRST + STRIDE * step
             # third derivative by the five-point central difference
             third = (current[at + 2] - 2 * current[at + 1] + 2 * current[at - 1] - current[at - 2]) / (2 * STEP ** 3)
@@ -268,6 +301,10 @@ def measure(kind_name, corner, folder):
             for position, (_, _, name) in enumerate(CAPACITANCES, 1):
                 values[name] = branch(position, 0).imag / omega
 
+            if not values["gm"] > 0:
+                raise DeviceError(f"{folder}: gm = {values['gm']:g} S at l = {length:g}, vgs = {gate:g}, "
+                                  f"vds = {drain:g}, vsb = {bulk:g}, so gamma has no meaning")
+
             # The noise of the model's own gate resistance and its flicker noise
             # are taken out of the drain noise before it is scaled to gamma.
             density = noise[step][0, 1 + line] ** 2
@@ -277,8 +314,28 @@ def measure(kind_name, corner, folder):
             if not all(math.isfinite(value) for value in values.values()):
                 raise DeviceError(f"{folder}: a value that is not finite at l = {length:g}, vgs = {gate:g}, "
                                   f"vds = {drain:g}, vsb = {bulk:g}")
-            rows.append((corner, length, gate, drain, bulk, *(values[name] for name in COLUMNS)))
-    return rows
+            found.append((length, gate, drain, bulk, values))
+    return found
+
+
+def measure(kind_name, corner, folder):
+    """Every table row of one device at one corner, from one ngspice run in folder."""
+    kind = kind_of(kind_name)
+    corner_of(corner)
+    found = simulate(kind, corner, GRID, folder, f"{kind.device}_{corner}.sp",
+                     f"gm/ID table of {kind.device} at {corner}")
+    return [(corner, length, gate, drain, bulk, *(values[name] for name in COLUMNS))
+            for length, gate, drain, bulk, values in found]
+
+
+def single(kind, corner, l, vgs, vds, vsb, folder):
+    """Every column for one finger at one bias point (l in m, magnitudes in V), from one ngspice run in folder."""
+    device = kind_of(kind)
+    corner_of(corner)
+    plan = point_plan(l, vgs, vds, vsb)
+    [(_, _, _, _, values)] = simulate(device, corner, plan, folder, f"{device.device}_{corner}_point.sp",
+                                    f"one bias point of {device.device} at {corner}")
+    return {name: float(values[name]) for name in COLUMNS}
 
 
 # ----------------------------------------------------------------------------

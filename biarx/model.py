@@ -243,12 +243,13 @@ def switch(data, name, corner, on):
 # The circuit of one band and mode
 # ----------------------------------------------------------------------------
 def circuit(data, corner, band, low=False, paths=None, parasitics=None, rb_sink=False, bare=False, device=None,
-            current=None):
+            current=None, supply=0.0):
     """lna_core with the spiral, the 50 ohm source and the 100 fF load; returns (circuit, bias).
 
     bare leaves out mcg but for its drain junction, so the tank node shows the device's load.
     device replaces mcg's values from the tables (every finger together, with rb); current holds
-    mcg's current as a replica bias does.
+    mcg's current as a replica bias does. supply (H) feeds vdd through an inductance, with cdec
+    from vdd to vss; without it vdd is an AC ground, as in the rf bench.
     """
     paths = dict(data.get("paths", {}) if paths is None else paths)
     kelvin = passives.CORNERS[corner].temperature + KELVIN
@@ -280,6 +281,15 @@ def circuit(data, corner, band, low=False, paths=None, parasitics=None, rb_sink=
     def rhigh(name, a, b):
         net.resistor(a, b, passives.resistor("rhigh", data[name]["w"], data[name]["l"], corner), name, kelvin)
 
+    # supply: vdd through the feed's inductance, held by cdec
+    vdd = "0"
+    if supply > 0:
+        vdd = "vdd"
+        net.inductor("vdd", "0", supply)
+        capacitance, series = passives.mos_cap(data["cdec"], corner, passives.CORNERS[corner].vdd, channel=False)
+        net.resistor("vdd", "cdec_gate", series, "cdec", kelvin)
+        net.capacitor("cdec_gate", "0", capacitance)
+
     # source and input
     net.resistor("in", "0", RS, "source", T0)
     mim("cin", "in", "src")
@@ -308,14 +318,14 @@ def circuit(data, corner, band, low=False, paths=None, parasitics=None, rb_sink=
         net.noise("mcg", drain, source, 4 * BOLTZMANN * kelvin * device["gamma"] * device["gm"])
 
     # gate bias and feedback divider
-    rhigh("rg", "gate", "0")
+    rhigh("rg", "gate", vdd)
     mim("cf1", path("feedback", "gate", "cf1_foot"), "tank")
     mim("cf2", path("cf2 return", "gate", "cf2_foot"), "0")
 
     # spiral from vdd to tank
     model = spiral.model(data)
     series = spiral.series(model["metal"], model["spiral"]["w"], model["inductance"], f0, kelvin - KELVIN)
-    net.inductor("0", "spiral_mid", model["inductance"])
+    net.inductor(vdd, "spiral_mid", model["inductance"])
     net.resistor("spiral_mid", "tank", series, "spiral", kelvin)
     net.capacitor("tank", "0", model["to_substrate"] / 2 + model["between"])
 
@@ -325,7 +335,7 @@ def circuit(data, corner, band, low=False, paths=None, parasitics=None, rb_sink=
         node = "sw1" if name == "mt1" else "sw2"
         mim(cap, path(f"tank bank {cap}", "tank", f"{cap}_top"), node)
         add_switch(net, data, name, corner, node, bool(code), paths.get(f"switch return {name}", 0.0), kelvin)
-        rhigh(bias_resistor, node, "0")
+        rhigh(bias_resistor, node, vdd)
 
     # gain step: c1 with mhg across it, c2 to mlg
     top = path("tank bank c1", "tank", "c1_top")
@@ -333,10 +343,10 @@ def circuit(data, corner, band, low=False, paths=None, parasitics=None, rb_sink=
     hg = path("tank bank mhg", "tank", "mhg_s")
     add_pmos(net, data, corner, hg, "mhg_d", not low, kelvin)
     link("out", "mhg_d", "out")
-    rhigh("rout", "out", "0")
+    rhigh("rout", "out", vdd)
     mim("c2", "out", "swg")
     add_switch(net, data, "mlg", corner, "swg", low, paths.get("switch return mlg", 0.0), kelvin)
-    rhigh("rlg", "swg", "0")
+    rhigh("rlg", "swg", vdd)
     net.capacitor("out", "0", LOAD)
 
     # wiring capacitance of the extraction
@@ -404,9 +414,11 @@ def point(net, frequency):
             "shares": {group: power / total for group, power in powers.items()}, "zin": zin}
 
 
-def band(data, corner, name, low=False, paths=None, parasitics=None, rb_sink=False):
+def band(data, corner, name, low=False, paths=None, parasitics=None, rb_sink=False, device=None, current=None,
+         supply=0.0):
     """Band figures: the worst over f0 +- 25 MHz, and the point at f0."""
-    net, device = circuit(data, corner, name, low, paths, parasitics, rb_sink)
+    net, device = circuit(data, corner, name, low, paths, parasitics, rb_sink, device=device, current=current,
+                          supply=supply)
     f0 = BANDS[name][2]
     points = [point(net, frequency) for frequency in np.linspace(f0 - SPAN, f0 + SPAN, POINTS)]
     centre = points[POINTS // 2]
@@ -623,6 +635,18 @@ def sink_ratio(data, corner="tt", band_name=NOISE_BAND, parasitics=None):
     return ratios[0] / ratios[1], (1 + RS / device["rb"]) ** 2
 
 
+def peak(data, corner, name, parasitics=None, supply=0.0, reach=0.06, step=1e6):
+    """Frequency (Hz) and gain (dB) of the gain peak within f0 +- reach, on a step grid."""
+    net, _ = circuit(data, corner, name, parasitics=parasitics, supply=supply)
+    f0 = BANDS[name][2]
+    best = None
+    for frequency in np.arange(f0 * (1 - reach), f0 * (1 + reach), step):
+        gain = point(net, frequency)["gain"]
+        if best is None or gain > best[1]:
+            best = (frequency, gain)
+    return best
+
+
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
@@ -637,7 +661,7 @@ def rst_table(caption, header, rows):
     return lines + [""]
 
 
-def report(figures, ngspice, rows, shares, sink, closed, made_from):
+def report(figures, ngspice, rows, shares, sink, closed, made_from, peaks=None):
     lines = [
         ".. " + "=" * 75,
         "..  model.rst  Extended model of lna_core against ngspice",
@@ -710,6 +734,24 @@ def report(figures, ngspice, rows, shares, sink, closed, made_from):
         ["Band", "alpha", "Zload (ohm)", "Zdev (ohm)", "rb || Zdev (ohm)", "F without extra terms"],
         [[f"{int(name) / 10:.1f} GHz", f"{value['alpha']:.4f}", _complex(value["zload"]), _complex(value["zdev"]),
           _complex(value["zin"]), f"{value['f']:.3f}"] for name, value in closed.items()])
+    if peaks:
+        lines += [
+            "5. Tank peaks",
+            "-------------",
+            "",
+            "The tank bank was trimmed in ngspice on the extraction, so ngspice's gain peaks sit at f0. The "
+            "model's peaks at tt are listed below, with the ideal supply and with vdd fed through 1 nH and held by "
+            "cdec, as in the supply study of doc/paths.rst. The device tables carry the kit model's own junction "
+            "areas, larger than the drawn ones that the extraction gives each finger, so the model puts more "
+            "capacitance on the tank and its peaks lower.",
+            "",
+        ]
+        lines += rst_table(
+            "Each band's peak in the model is listed in the table below.",
+            ["Band", "Peak, ideal supply (GHz)", "Below f0 (%)", "Peak, vdd through 1 nH (GHz)", "Shift (%)"],
+            [[f"{int(name) / 10:.1f} GHz", f"{ideal[0] / 1e9:.3f}", f"{100 * (1 - ideal[0] / BANDS[name][2]):.1f}",
+              f"{fed[0] / 1e9:.3f}", f"{100 * (fed[0] / ideal[0] - 1):+.2f}"]
+             for name, (ideal, fed) in peaks.items()])
     return "\n".join(lines)
 
 
@@ -732,8 +774,10 @@ def main(args):
     model_ratio, closed_ratio = sink_ratio(data, parasitics=parasitics)
     sink = (model_ratio, closed_ratio, ngspice_ratio, sink_held(model_ratio, ngspice_ratio))
     closed = {name: closed_form(data, "tt", name, parasitics=parasitics) for name in BANDS}
+    peaks = {name: (peak(data, "tt", name, parasitics), peak(data, "tt", name, parasitics, supply=1e-9))
+             for name in BANDS}
     made_from = args.name or f"`signoff run signoff/lna.toml` at {noise.revision()}"
-    text = report(figures, ngspice, rows, shares, sink, closed, made_from)
+    text = report(figures, ngspice, rows, shares, sink, closed, made_from, peaks)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     misses = [f"{row} at tt: model {ours:.2f} dB against ngspice {theirs:.2f} dB, {difference:+.2f} dB"

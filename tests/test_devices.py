@@ -198,6 +198,180 @@ def test_gamma_in_strong_inversion_and_its_trend_with_length():
 
 
 # ----------------------------------------------------------------------------
+# One bias point anywhere
+# ----------------------------------------------------------------------------
+# between grid points in vgs only, and in every axis
+OFF_GATE = ((0.13e-6, 0.675, 0.6, 0.6), (0.2e-6, 0.6123, 0.3, 0.3))
+OFF_GRID = (0.165e-6, 0.675, 0.45, 0.15)
+
+
+def share(found, expected):
+    return 100 * (found / expected - 1)
+
+
+@pytest.mark.parametrize("kind", devices.KINDS)
+@pytest.mark.parametrize("corner", devices.CORNERS)
+@pytest.mark.parametrize("point", [REFERENCE, (0.35e-6, 0.4, 0.9, 0.0)])
+def test_point_equals_the_table_on_the_grid(kind, corner, point, tmp_path):
+    table = committed(kind, corner).at(*point)
+    found = devices.single(kind, corner, *point, tmp_path)
+    assert sorted(found) == sorted(devices.COLUMNS)
+    print(kind, corner, point, " ".join(f"{name} {share(found[name], table[name]):+.4f}%" for name in devices.COLUMNS))
+    for name in ("id", "gm", "gds", "gmb", "cgs", "cgd", "cgb", "csb", "cdb", "rg", "rgate"):
+        assert found[name] == pytest.approx(table[name], rel=0.005), name
+    for name in ("gamma", "gm3"):
+        assert found[name] == pytest.approx(table[name], rel=0.02), name
+
+
+@pytest.mark.parametrize("kind", devices.KINDS)
+@pytest.mark.parametrize("point", OFF_GATE)
+def test_point_between_gates_holds_the_interpolation(kind, point, tmp_path):
+    table = committed(kind, "tt").at(*point)
+    found = devices.single(kind, "tt", *point, tmp_path)
+    print(kind, point, f"id {share(found['id'], table['id']):+.2f}%, gm {share(found['gm'], table['gm']):+.2f}%")
+    for name in ("id", "gm"):
+        assert found[name] == pytest.approx(table[name], rel=0.03), name
+
+
+def between(kind, figures):
+    return pytest.param(kind, marks=pytest.mark.xfail(strict=True, reason=(
+        f"a fresh {kind} point at tt, l = 0.165 um, vgs = 0.675 V, vds = 0.45 V, vsb = 0.15 V differs from the "
+        f"table, linear in l, vds and vsb, by {figures}")))
+
+
+@pytest.mark.parametrize("kind", [between("nmos", "id +5.33 %, gm +5.30 %"), between("pmos", "id -7.81 %, gm -6.95 %")])
+def test_point_between_every_axis_holds_the_interpolation(kind, tmp_path):
+    table = committed(kind, "tt").at(*OFF_GRID)
+    found = devices.single(kind, "tt", *OFF_GRID, tmp_path)
+    print(kind, OFF_GRID, f"id {share(found['id'], table['id']):+.2f}%, gm {share(found['gm'], table['gm']):+.2f}%")
+    for name in ("id", "gm"):
+        assert found[name] == pytest.approx(table[name], rel=0.03), name
+
+
+@pytest.mark.parametrize("kind", devices.KINDS)
+def test_point_between_every_axis_against_a_fresh_run(kind, tmp_path):
+    found = devices.single(kind, "tt", *OFF_GRID, tmp_path / "point")
+    figures = single(kind, "tt", OFF_GRID, tmp_path / "fresh")
+    fresh = {
+        "id": abs(figures["op_ids"]), "gm": figures["op_gm"], "gds": figures["op_gds"], "gmb": figures["op_gmb"],
+        "cgs": figures["c_gs"], "cgd": figures["c_gd"], "cgb": figures["c_gb"], "csb": figures["c_sb"],
+        "cdb": figures["c_db"], "rg": figures["zin_re"], "rgate": figures["op_rg"], "gamma": gamma_of(figures, "tt"),
+    }
+    print(kind, OFF_GRID, " ".join(f"{name} {share(found[name], value):+.4f}%" for name, value in fresh.items()))
+    for name in ("id", "gm", "gds", "gmb", "rg", "rgate"):
+        assert found[name] == pytest.approx(fresh[name], rel=0.01), name
+    for name in ("cgs", "cgd", "cgb", "csb", "cdb"):
+        assert found[name] == pytest.approx(fresh[name], rel=0.02), name
+    assert found["gamma"] == pytest.approx(fresh["gamma"], rel=0.05)
+
+
+@pytest.mark.parametrize("kind", devices.KINDS)
+def test_point_gm3_against_a_fine_sweep(kind, tmp_path):
+    l, vgs, vds, vsb = OFF_GRID
+    found = devices.single(kind, "tt", *OFF_GRID, tmp_path / "point")["gm3"]
+    # the first points of a sweep converge less tightly, so the sweep starts 20 mV early
+    single(kind, "tt", OFF_GRID, tmp_path / "fresh", sweep=(vgs - 0.02, vgs + 0.02, 0.001))
+    rows = numpy.loadtxt(tmp_path / "fresh" / "sweep.txt")
+    volts, current = numpy.abs(rows[:, 0]), numpy.abs(rows[:, 1])
+    middle = int(numpy.argmin(abs(volts - vgs)))
+    assert volts[middle] == pytest.approx(vgs, abs=1e-9)
+    for step in (1, 2):
+        h = 0.001 * step
+        third = (current[middle + 2 * step] - 2 * current[middle + step] + 2 * current[middle - step]
+                 - current[middle - 2 * step]) / (2 * h ** 3)
+        print(f"{kind} gm3 at {h * 1e3:g} mV steps {third:.5g}, single {found:.5g} A/V^3")
+        assert found == pytest.approx(third, rel=0.02)
+    window = slice(middle - 10, middle + 11)
+    fit = numpy.polynomial.Polynomial.fit(volts[window] - vgs, current[window], 7).convert().deriv(3)(0.0)
+    print(f"{kind} gm3 of a polynomial fit {fit:.5g}, single {found:.5g} A/V^3")
+    assert found == pytest.approx(fit, rel=0.02)
+
+
+@pytest.mark.parametrize("kind", devices.KINDS)
+def test_point_at_the_edges_of_the_bias_range(kind, tmp_path):
+    for point in ((0.13e-6, 1.3, 1.3, 1.3), (0.13e-6, 0.0, 0.6, 0.0)):
+        found = devices.single(kind, "ff_cold", *point, tmp_path)
+        print(kind, point, f"id {found['id']:.4g} A, gm {found['gm']:.4g} S")
+        assert found["id"] > 0 and found["gm"] > 0
+
+
+def test_point_of_full_precision(tmp_path):
+    # a deck with vgs in 12 digits ended this sweep one point short
+    point = (8.521310531486645e-07, 0.970305566414071, 0.429210638666147, 0.7638547879866273)
+    assert devices.single("pmos", "ff_cold", *point, tmp_path)["id"] > 0
+    assert "0.970305566414071" in (tmp_path / "sg13_lv_pmos_ff_cold_point.sp").read_text()
+
+
+@pytest.mark.parametrize("place, value", [(0, 0.1299e-6), (0, 10.001e-6), (1, -0.001), (1, 1.301),
+                                          (2, -0.001), (2, 1.301), (3, -0.001), (3, 1.301), (1, float("nan"))])
+def test_point_just_outside_the_range(place, value, tmp_path):
+    point = list(REFERENCE)
+    point[place] = value
+    with pytest.raises(devices.DeviceError, match="is outside"):
+        devices.single("nmos", "tt", *point, tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+def test_point_of_an_unknown_kind_or_corner(tmp_path):
+    with pytest.raises(devices.DeviceError, match="no device kind"):
+        devices.single("npn", "tt", *REFERENCE, tmp_path)
+    with pytest.raises(devices.DeviceError, match="no corner"):
+        devices.single("nmos", "hot", *REFERENCE, tmp_path)
+
+
+def test_point_with_a_broken_model_path(tmp_path, monkeypatch):
+    monkeypatch.setattr(devices, "MODELS", devices.MODELS.with_name("missing.lib"))
+    with pytest.raises(devices.DeviceError, match="ngspice failed"):
+        devices.single("nmos", "tt", *REFERENCE, tmp_path)
+
+
+def spoiled(tmp_path, monkeypatch, spoil):
+    """A run whose output files are those of a good run, changed by spoil before they are read."""
+    devices.single("nmos", "tt", *REFERENCE, tmp_path / "good")
+
+    def run(folder, name, text, error):
+        for output in ("sweep.txt", "ac.txt", "noise.txt"):
+            shutil.copy(tmp_path / "good" / output, folder / output)
+        spoil(folder)
+        return ""
+
+    monkeypatch.setattr(devices.spice, "run", run)
+    return tmp_path / "spoiled"
+
+
+def test_point_reads_copied_output(tmp_path, monkeypatch):
+    table = committed().at(*REFERENCE)
+    found = devices.single("nmos", "tt", *REFERENCE, spoiled(tmp_path, monkeypatch, lambda folder: None))
+    for name in devices.COLUMNS:
+        assert found[name] == pytest.approx(table[name], rel=1e-4), name
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda folder: (folder / "noise.txt").unlink(), "wrote no"),
+    (lambda folder: (folder / "ac.txt").write_text(""), "0 AC and 1 noise runs"),
+    (lambda folder: (folder / "sweep.txt").write_text(
+        "".join((folder / "sweep.txt").read_text().splitlines(keepends=True)[:-1])), "not 21 points long"),
+    (lambda folder: (folder / "sweep.txt").write_text((folder / "sweep.txt").read_text().replace("e-", "x-", 1)),
+     "not a number"),
+])
+def test_point_with_unreadable_output(spoil, message, tmp_path, monkeypatch):
+    folder = spoiled(tmp_path, monkeypatch, spoil)
+    with pytest.raises(devices.DeviceError, match=message):
+        devices.single("nmos", "tt", *REFERENCE, folder)
+
+
+def test_point_without_gm(tmp_path, monkeypatch):
+    def spoil(folder):
+        lines = (folder / "sweep.txt").read_text().splitlines()
+        rows = [lines[0]] + [" ".join(words[:2] + ["0"] + words[3:]) for words in map(str.split, lines[1:])]
+        (folder / "sweep.txt").write_text("\n".join(rows) + "\n")
+
+    folder = spoiled(tmp_path, monkeypatch, spoil)
+    with pytest.raises(devices.DeviceError, match="gamma has no meaning"):
+        devices.single("nmos", "tt", *REFERENCE, folder)
+
+
+# ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------
 def test_missing_table(tmp_path):

@@ -232,3 +232,16 @@ def test_rb_must_be_one_rppd_between_src_and_vss(lines):
 
 def test_rb_line_is_found():
     assert model._rb_line(["* x", "xr1 src__a vss__b vss rppd w=10u l=6u b=0", "xr2 gate vdd vss rhigh w=1u l=1u"]) == 1
+
+
+def test_peak_of_a_parallel_tank_by_hand(monkeypatch):
+    # 5 nH with 1.5 pF peaks at 1 / (2 pi sqrt(7.5e-21)) = 1.8378 GHz
+    net = model.Circuit()
+    net.resistor("in", "0", model.RS, "source", model.T0)
+    net.resistor("in", "out", 1000.0)
+    net.inductor("out", "0", 5e-9)
+    net.capacitor("out", "0", 1.5e-12)
+    net.resistor("out", "0", 2000.0)
+    monkeypatch.setattr(model, "circuit", lambda *args, **kwargs: (net, {}))
+    frequency, _ = model.peak(design.load(), "tt", "18", step=0.5e6)
+    assert frequency == pytest.approx(1 / (2 * math.pi * math.sqrt(7.5e-21)), abs=1e6)

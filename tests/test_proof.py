@@ -1,0 +1,88 @@
+# ============================================================================
+# test_proof.py  Proof bench: the model's NF against .noise
+# ============================================================================
+import pytest
+
+from biarx import proof
+
+SPICE = {"18": 4.0, "21": 3.5, "24": 3.2}
+
+
+def value(text, name):
+    [line] = [line for line in text if line.startswith(f"{name} = ")]
+    return float(line.split("=")[1])
+
+
+@pytest.mark.parametrize("offset", [0.2, -0.2])
+def test_error_is_the_magnitude_in_either_sign(offset):
+    model = {band: nf + offset for band, nf in SPICE.items()}
+    assert proof.errors(model, SPICE) == pytest.approx({band: 0.2 for band in SPICE})
+
+
+def test_a_miss_just_past_half_a_db_is_printed_past_it():
+    model = dict(SPICE, **{"21": SPICE["21"] - 0.5004})
+    text = proof.lines(model, SPICE)
+    assert value(text, "nf_error_b21") > 0.5
+    assert value(text, "nf_error_b18") == 0.0
+    assert value(text, "nf_equation_b21") == pytest.approx(2.9996)
+
+
+def test_a_missing_band_or_a_nan_fails():
+    with pytest.raises(proof.ProofError):
+        proof.errors({"18": 4.0, "21": 3.5}, SPICE)
+    with pytest.raises(proof.ProofError):
+        proof.errors(dict(SPICE, **{"24": float("nan")}), SPICE)
+
+
+OUTPUT = """
+bias_vg = 1.199953e+00
+bias_vs = 6.267347e-01
+bias_vd = 1.149116e+00
+nf_spice_b18 = 4.469224e+00
+nf_spice_b21 = 4.123771e+00
+nf_spice_b24 = 3.918798e+00
+"""
+
+
+def test_figures_of_the_output():
+    found = proof.figures(OUTPUT)
+    assert found["bias_vs"] == pytest.approx(0.6267347)
+    assert found["nf_spice_b21"] == pytest.approx(4.123771)
+
+
+@pytest.mark.parametrize("text", [OUTPUT.replace("nf_spice_b24 = 3.918798e+00", ""),
+                                  OUTPUT.replace("bias_vs = 6.267347e-01", "bias_vs = nan"),
+                                  OUTPUT + "nf_spice_b18 = 4.4\n", ""])
+def test_a_missing_repeated_or_garbled_figure_fails(text):
+    with pytest.raises(proof.ProofError):
+        proof.figures(text)
+
+
+def test_the_deck_reads_the_bias_once_and_every_band(tmp_path):
+    text = proof.deck(tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert text.count("print bias_") == 3
+    for band in SPICE:
+        assert f"print nf_spice_b{band}" in text
+    assert "noise v(out) vs lin 11 1.775e+09 1.825e+09" in text
+
+
+def test_outside_signoff_it_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(proof.ProofError, match="runs under signoff"):
+        proof.environment()
+
+
+def test_an_unknown_corner_or_missing_netlist_fails(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(proof.ProofError, match="does not exist"):
+        proof.environment()
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
+    with pytest.raises(proof.ProofError, match="no corner"):
+        proof.environment()

@@ -16,7 +16,8 @@ The parts of the flow are listed below.
 | noise split by device from signoff's rf runs (`biarx noise`) | built |
 | two-tone ip3 bench | not built |
 | equations (1) to (3) (biarx/equations.py), gm/ID tables (`biarx tables`), kit passives (biarx/passives.py), extended model against ngspice (`biarx model`, doc/model.rst) | built |
-| NF floor study and proof bench | not built |
+| proof bench (signoff's bench proof, `biarx proof`): the model's NF with mcg's finger simulated at the extracted circuit's bias, against .noise | built |
+| NF floor study | not built |
 | optimiser for least active area, tank trim on the extraction | not built; design/lna.toml is trimmed by hand |
 | RF path report (`biarx paths`) and the low-resistance redraw of the RF paths | built |
 | cdec under cf2, the supply study (`biarx supply`), committed path resistances checked by `make test` | built; cdec holds the peak gain but not the peak frequency within 1 % |
@@ -58,6 +59,7 @@ The commands of biarx itself are listed below. `make` runs the first five.
 | `biarx supply` | `make supply`, after `make test`: the rf figures at tt with vdd, and then also vss, through 1 nH, added to doc/paths.rst |
 | `biarx tables` | writes tables/sg13_lv_nmos.csv and tables/sg13_lv_pmos.csv, one finger of each at every corner swept in ngspice; with `--check` (run by `make test`) fails unless a fresh generation equals them |
 | `biarx model` | the extended model's figures at every corner beside signoff's, its noise split and rb's loading of mcg's noise against ngspice, into doc/model.rst; with `--check` (run by `make test` after sign-off) fails where gain at tt is off by more than 0.5 dB, S11 by more than 2 dB, a noise share by more than 5 points or the rb loading by more than 5 % |
+| `biarx proof` | signoff's proof bench, run by `signoff run` at each corner: reads mcg's bias from the extracted lna_core, simulates one finger there, and prints nf_error_b18, nf_error_b21 and nf_error_b24, the model's NF against .noise |
 | `biarx gate` | prints the gate resistance of mcg in the schematic and in the extraction at 2 GHz |
 | `biarx noise` | splits the output noise of signoff's rf runs by device into doc/noise_split.rst |
 
