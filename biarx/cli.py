@@ -74,6 +74,13 @@ def parser():
     model.add_argument("--name", help="the run named in the report, by default signoff's run at this commit")
     model.add_argument("--check", action="store_true", help="fail where a figure is outside its tolerance")
 
+    floor = commands.add_parser("floor", help="the NF floor of each bias variant, into doc/noise_floor.rst")
+    floor.add_argument("--design", default=design.DEFAULT)
+    floor.add_argument("--extracted", default="build/extracted/lna_core.spice")
+    floor.add_argument("--out", default="doc/noise_floor.rst")
+    floor.add_argument("--name", help="the run named in the report, by default `biarx floor` at this commit")
+    floor.add_argument("--jobs", type=int, default=2)
+
     proof = commands.add_parser("proof", help="signoff's proof bench: the model's NF against .noise at one corner")
     proof.add_argument("--design", default=design.DEFAULT)
 

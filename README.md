@@ -4,7 +4,7 @@ biarx is an equation-first sizing tool and the low-noise amplifier that it signs
 
 ## 1. State of the project
 
-The block is a hand first cut. It is drawn, clean in DRC and LVS, and simulated after extraction with wire resistance (`parasitics = "rc"`), with mcg in the kit's RF model and with a spiral model whose series resistor makes thermal noise. Measured that way it does not yet meet its specification. The rows that fail are listed, each with its figure and the run that made it, in signoff/pending, which CI prints. doc/noise_split.rst gives the split of the output noise by device, doc/paths.rst the wire resistance of each RF path, and doc/model.rst the extended model's figures beside ngspice's.
+The block is a hand first cut. It is drawn, clean in DRC and LVS, and simulated after extraction with wire resistance (`parasitics = "rc"`), with mcg in the kit's RF model and with a spiral model whose series resistor makes thermal noise. Measured that way it does not yet meet its specification. The rows that fail are listed, each with its figure and the run that made it, in signoff/pending, which CI prints. doc/noise_split.rst gives the split of the output noise by device, doc/paths.rst the wire resistance of each RF path, and doc/model.rst the extended model's figures beside ngspice's, and doc/noise_floor.rst the NF floor that the model finds over bias variants.
 
 The parts of the flow are listed below.
 
@@ -17,7 +17,7 @@ The parts of the flow are listed below.
 | two-tone ip3 bench | not built |
 | equations (1) to (3) (biarx/equations.py), gm/ID tables (`biarx tables`), kit passives (biarx/passives.py), extended model against ngspice (`biarx model`, doc/model.rst) | built |
 | proof bench (signoff's bench proof, `biarx proof`): the model's NF with mcg's finger simulated at the extracted circuit's bias, against .noise | built |
-| NF floor study | not built |
+| NF floor study over bias variants and spiral track widths (`biarx floor`, doc/noise_floor.rst) | built, run outside CI |
 | optimiser for least active area, tank trim on the extraction | not built; design/lna.toml is trimmed by hand |
 | RF path report (`biarx paths`) and the low-resistance redraw of the RF paths | built |
 | cdec under cf2, the supply study (`biarx supply`), committed path resistances checked by `make test` | built; cdec holds the peak gain but not the peak frequency within 1 % |
@@ -59,6 +59,7 @@ The commands of biarx itself are listed below. `make` runs the first five.
 | `biarx supply` | `make supply`, after `make test`: the rf figures at tt with vdd, and then also vss, through 1 nH, added to doc/paths.rst |
 | `biarx tables` | writes tables/sg13_lv_nmos.csv and tables/sg13_lv_pmos.csv, one finger of each at every corner swept in ngspice; with `--check` (run by `make test`) fails unless a fresh generation equals them |
 | `biarx model` | the extended model's figures at every corner beside signoff's, its noise split and rb's loading of mcg's noise against ngspice, into doc/model.rst; with `--check` (run by `make test` after sign-off) fails where gain at tt is off by more than 0.5 dB, S11 by more than 2 dB, a noise share by more than 5 points or the rb loading by more than 5 % |
+| `biarx floor` | run outside CI, about a minute on 2 cores: the lowest NF that the extended model finds for each bias variant and spiral track width with gain, S11 and IDD held at every corner, into doc/noise_floor.rst |
 | `biarx proof` | signoff's proof bench, run by `signoff run` at each corner: reads mcg's bias from the extracted lna_core, simulates one finger there, and prints nf_error_b18, nf_error_b21 and nf_error_b24, the model's NF against .noise |
 | `biarx gate` | prints the gate resistance of mcg in the schematic and in the extraction at 2 GHz |
 | `biarx noise` | splits the output noise of signoff's rf runs by device into doc/noise_split.rst |
@@ -80,5 +81,5 @@ The folders are listed below.
 | benches/ | ngspice decks for signoff |
 | design/ | the committed sizing |
 | signoff/ | configuration, the locked limits, pending |
-| doc/ | design review table, noise split, RF path report, extended model against ngspice |
+| doc/ | design review table, noise split, RF path report, extended model against ngspice, NF floor |
 | tests/ | pytest tests, known-answer cases (tests/cases/), the design's planted faults (tests/faults/) and the rf bench's planted breaks (tests/faults/rf_bench/) |
