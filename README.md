@@ -4,7 +4,7 @@ biarx is an equation-first sizing tool and the low-noise amplifier that it signs
 
 ## 1. State of the project
 
-The block is a hand first cut. It is drawn, clean in DRC and LVS, and simulated after extraction with wire resistance (`parasitics = "rc"`), with mcg in the kit's RF model and with a spiral model whose series resistor makes thermal noise. Measured that way it does not yet meet its specification. The rows that fail are listed, each with its figure and the run that made it, in signoff/pending, which CI prints. doc/noise_split.rst gives the split of the output noise by device, doc/paths.rst the wire resistance of each RF path, and doc/model.rst the extended model's figures beside ngspice's, and doc/noise_floor.rst the NF floor that the model finds over bias variants.
+The block is a hand first cut. It is drawn, clean in DRC and LVS, and simulated after extraction with wire resistance (`parasitics = "rc"`), with mcg in the kit's RF model and with a spiral model whose series resistor makes thermal noise. Measured that way it does not yet meet its specification. The rows that fail are listed, each with its figure and the run that made it, in signoff/pending, which CI prints. doc/noise_split.rst gives the split of the output noise by device, doc/paths.rst the wire resistance of each RF path, doc/model.rst the extended model's figures beside ngspice's, and doc/noise_floor.rst the NF floor that the model finds over bias variants.
 
 The parts of the flow are listed below.
 
