@@ -74,6 +74,14 @@ def parser():
     model.add_argument("--name", help="the run named in the report, by default signoff's run at this commit")
     model.add_argument("--check", action="store_true", help="fail where a figure is outside its tolerance")
 
+    size = commands.add_parser("size", help="the equation stage: optuna over the extended model, into a sizing file")
+    size.add_argument("--config", default="design/sizing.toml")
+    size.add_argument("--design", default=design.DEFAULT)
+    size.add_argument("--extracted", default="build/extracted/lna_core.spice")
+    size.add_argument("--out", default="build/sizing/lna.toml")
+    size.add_argument("--storage", default="sqlite:///build/sizing/study.db")
+    size.add_argument("--check", help="a written sizing whose [equation] point the re-run must land on")
+
     floor = commands.add_parser("floor", help="the NF floor of each bias variant, into doc/noise_floor.rst")
     floor.add_argument("--design", default=design.DEFAULT)
     floor.add_argument("--extracted", default="build/extracted/lna_core.spice")
@@ -105,19 +113,21 @@ def run(args):
         return
     name = {"tables": "devices"}.get(args.command, args.command)
     module = __import__(f"biarx.{name}", fromlist=["main"])
-    module.main(args)
+    result = module.main(args)
+    # sizing returns its own status, 3 when it wrote the least-violating point
+    return result if args.command == "size" else None
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
         kit.root()
-        run(args)
+        status = run(args)
     except (kit.KitError, design.DesignError, DeviceError, ExtractionError, GateError, ModelError, NoiseError,
             PassiveError, PathError, PinError, ProofError, SpiralError, SupplyError) as error:
         print(f"biarx: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

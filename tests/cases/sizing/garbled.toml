@@ -1,0 +1,5 @@
+# ============================================================================
+# garbled.toml  A sizing configuration that is not TOML
+# ============================================================================
+[study
+seed = = 1

@@ -18,7 +18,8 @@ The parts of the flow are listed below.
 | equations (1) to (3) (biarx/equations.py), gm/ID tables (`biarx tables`), kit passives (biarx/passives.py), extended model against ngspice (`biarx model`, doc/model.rst) | built |
 | proof bench (signoff's bench proof, `biarx proof`): the model's NF with mcg's finger simulated at the extracted circuit's bias, against .noise | built |
 | NF floor study over bias variants and spiral track widths (`biarx floor`, doc/noise_floor.rst) | built, run outside CI |
-| optimiser for least active area, tank trim on the extraction | not built; design/lna.toml is trimmed by hand |
+| optimiser for least active area: equation stage (`biarx size`, design/sizing.toml) and area estimate (biarx/area.py) | built; it finds no feasible point on the locked limits and writes the least-violating one to build/sizing/ |
+| ngspice verification of the candidates, tank trim on the extraction, the optimised design/lna.toml and doc/sizing.rst | not built; design/lna.toml is still the hand first cut |
 | RF path report (`biarx paths`) and the low-resistance redraw of the RF paths | built |
 | cdec under cf2, the supply study (`biarx supply`), committed path resistances checked by `make test` | built; cdec holds the peak gain but not the peak frequency within 1 % |
 | every pin of lna_core and lna at its cell's edge on metal 2 um wide or more, with a pin shape (`biarx pins`, run by `make test`) | built |
@@ -59,6 +60,7 @@ The commands of biarx itself are listed below. `make` runs the first five.
 | `biarx supply` | `make supply`, after `make test`: the rf figures at tt with vdd, and then also vss, through 1 nH, added to doc/paths.rst |
 | `biarx tables` | writes tables/sg13_lv_nmos.csv and tables/sg13_lv_pmos.csv, one finger of each at every corner swept in ngspice; with `--check` (run by `make test`) fails unless a fresh generation equals them |
 | `biarx model` | the extended model's figures at every corner beside signoff's, its noise split and rb's loading of mcg's noise against ngspice, into doc/model.rst; with `--check` (run by `make test` after sign-off) fails where gain at tt is off by more than 0.5 dB, S11 by more than 2 dB, a noise share by more than 5 points or the rb loading by more than 5 % |
+| `biarx size` | run outside CI, about 100 s on 2 cores: optuna's TPE sampler over the extended model at every corner for least area with the margins of design/sizing.toml; writes build/sizing/lna.toml and exits 3 when it writes the least-violating point |
 | `biarx floor` | run outside CI, about a minute on 2 cores: the lowest NF that the extended model finds for each bias variant and spiral track width with gain, S11 and IDD held at every corner, into doc/noise_floor.rst |
 | `python -m biarx.ip3` | the ip3 bench's post script: IIP3 per band from the FFT of each level's window, failing when the two levels differ by more than 1 dB; `--estimate` gives the model's IIP3 from gm3 at tt in the 2.1 GHz band |
 | `biarx proof` | signoff's proof bench, run by `signoff run` at each corner: reads mcg's bias from the extracted lna_core, simulates one finger there, and prints nf_error_b18, nf_error_b21 and nf_error_b24, the model's NF against .noise |
