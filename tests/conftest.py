@@ -31,9 +31,14 @@ def run_ngspice(deck, folder, name="deck.sp"):
                             timeout=600, env={"PATH": "/usr/bin:/bin:" + str(Path(ngspice_path()).parent),
                                               "OMP_NUM_THREADS": "1"})
     output = result.stdout + result.stderr
+    return result.returncode, output, figures_of(output)
+
+
+def figures_of(output):
+    """Every value printed as 'name = number', in order, by name."""
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line)
         if match:
             figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return result.returncode, output, figures
+    return figures

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from biarx import ip3, model
-from conftest import CASES, FIGURE, ROOT, run_ngspice
+from conftest import CASES, ROOT, figures_of, run_ngspice
 
 BENCH = ROOT / "benches" / "ip3.sp"
 LEVELS = (-36.0, -30.0)
@@ -34,12 +34,7 @@ def run_post(folder):
     result = subprocess.run([sys.executable, "-m", "biarx.ip3", str(folder)], cwd=ROOT, capture_output=True,
                             text=True, timeout=300)
     output = result.stdout + result.stderr
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return result.returncode, output, figures
+    return result.returncode, output, figures_of(output)
 
 
 def assert_fails(folder, message):
