@@ -15,26 +15,31 @@ NETLISTS := build/netlist/lna_core.spice build/netlist/lna.spice
 MODELS   := build/models/spiral.lib
 LAYOUTS  := build/gds/lna_core.gds build/gds/lna.gds
 PEX      := build/pex/lna.spice
+REPORT   := build/report/paths.rst
 
-.PHONY: all python views netlist models layout pex paths test supply clean
+.PHONY: all python views netlist models layout pex report paths test supply clean
 
-all: views pex paths
+# a build writes under build/ only; the committed reports in doc/ are
+# refreshed by their own targets
+all: views pex report
 
 # ----------------------------------------------------------------------------
 # Python environment
 # ----------------------------------------------------------------------------
 # The virtual environment is made from $(PYTHON_EXE), the Python 3.11 that
-# holds the klayout module, and gets the package only where one is missing.
+# holds the klayout module. The package is installed editable, so the
+# commands always run this tree's sources; an install that imports biarx
+# from anywhere else is replaced.
 python:
-	@if ! $(PYTHON) -c "import importlib.metadata as m; [m.version(p) for p in '$(PACKAGES)'.split()]" \
-	    2>/dev/null; then \
+	@if ! $(PYTHON) -c "import importlib.metadata as m, sys, biarx; [m.version(p) for p in '$(PACKAGES)'.split()]; \
+	    sys.exit(str(biarx.ROOT) != '$(CURDIR)')" 2>/dev/null; then \
 	  if [ "$(PYTHON)" != "$(CURDIR)/$(VENV)/bin/python" ]; then \
-	    echo "make: $(PYTHON) lacks some of $(PACKAGES)"; exit 1; fi; \
+	    echo "make: $(PYTHON) lacks some of $(PACKAGES), or imports biarx from another tree"; exit 1; fi; \
 	  if [ -z "$(PYTHON_EXE)" ] || ! "$(PYTHON_EXE)" -c "import klayout.db" 2>/dev/null; then \
 	    echo "make: PYTHON_EXE must name a Python 3.11 with the klayout module"; exit 1; fi; \
 	  echo "making $(VENV) from $(PYTHON_EXE)"; \
 	  "$(PYTHON_EXE)" -m venv --system-site-packages $(VENV) && \
-	  $(VENV)/bin/python -m pip install --quiet --disable-pip-version-check . || exit 1; \
+	  $(VENV)/bin/python -m pip install --quiet --disable-pip-version-check --editable . || exit 1; \
 	fi
 
 # generators only, as a fault's build runs them
@@ -44,7 +49,7 @@ netlist: $(NETLISTS)
 models: $(MODELS)
 layout: $(LAYOUTS)
 pex: $(PEX)
-paths: doc/paths.rst
+report: $(REPORT)
 
 $(NETLISTS) &: $(DESIGN) $(wildcard templates/*.j2) biarx/netlist.py biarx/design.py | python
 	$(BIARX) netlist --design $(DESIGN)
@@ -61,9 +66,13 @@ build/extracted/lna_core.spice: build/gds/lna_core.gds build/netlist/lna_core.sp
 $(PEX): build/extracted/lna_core.spice $(MODELS) biarx/pex.py biarx/spice.py | python
 	$(BIARX) pex --design $(DESIGN)
 
-doc/paths.rst: build/extracted/lna_core.spice build/netlist/lna_core.spice biarx/paths.py biarx/pex.py \
-               biarx/spice.py | python
+$(REPORT): build/extracted/lna_core.spice build/netlist/lna_core.spice biarx/paths.py biarx/pex.py \
+           biarx/spice.py | python
 	$(BIARX) paths --extracted $< --schematic build/netlist/lna_core.spice --out $@
+
+# the committed path report, with the supply study kept below it
+paths: build/extracted/lna_core.spice build/netlist/lna_core.spice | python
+	$(BIARX) paths --extracted $< --schematic build/netlist/lna_core.spice --out doc/paths.rst
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

@@ -33,10 +33,25 @@ Two commands are run from the project's root, and they do all of the set-up on a
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | makes the virtual environment .venv from $PYTHON_EXE and installs the package into it where it is missing, then builds every netlist, the spiral model, both layouts and lna's extracted netlist from the committed sizing, into build/ |
+| `make`      | makes the virtual environment .venv from $PYTHON_EXE where it is missing, with the package installed editable, then builds every netlist, the spiral model, both layouts, lna_core's extraction, lna's extracted netlist and the path report from the committed sizing, into build/ |
 | `make test` | the test command: builds as `make` does, checks the path resistances against design/lna.toml, the pins of both cells and the device tables, runs `signoff run signoff/lna.toml` whole and stops when it fails, holds the extended model to signoff's figures, and then runs pytest |
 
-`make PYTHON=/path/to/python` uses another Python, which must already hold the packages. The project needs the tools below on the PATH, with the IHP SG13G2 kit under $PDK_ROOT. Every biarx command stops with one line that names the kit when $PDK_ROOT does not hold ihp-sg13g2.
+`make` writes the files below and nothing else. Every one of them is hidden by .gitignore, so a fresh clone stays clean after `make` and `make test`.
+
+| path | written by |
+|------|------------|
+| .venv/ | `make python`, where .venv is missing or imports biarx from another tree: a virtual environment of $PYTHON_EXE with its site packages, and biarx installed editable from this tree |
+| biarx.egg-info/ | pip, as the metadata of the editable install |
+| build/netlist/lna_core.spice, build/netlist/lna.spice | `biarx netlist` |
+| build/models/spiral.lib | `biarx spiral` |
+| build/gds/lna_core.gds, build/gds/lna.gds | `biarx layout` |
+| build/extracted/lna_core.spice, build/signoff/lna.extract.lna_core/ | `signoff extract signoff/lna.toml lna_core`, with its logs |
+| build/pex/lna.spice | `biarx pex` |
+| build/report/paths.rst | `biarx paths`, the path report of this build |
+
+`make test` adds build/tables/ (the fresh sweep of the device tables), build/signoff/lna/ (signoff's report.json, scripts and logs), build/model/ and pytest's .pytest_cache/. The committed reports are rewritten only by their own targets and commands: `make paths` writes doc/paths.rst from the build and keeps the supply study below it, `make supply` (after `make test`) writes the supply study into doc/paths.rst, and `biarx noise`, `biarx model`, `biarx floor` and `biarx tables` write doc/noise_split.rst, doc/model.rst, doc/noise_floor.rst and tables/.
+
+`make PYTHON=/path/to/python` uses another Python, which must already hold the packages and import biarx from this tree. The project needs the tools below on the PATH, with the IHP SG13G2 kit under $PDK_ROOT.
 
 | tool | use |
 |------|-----|
@@ -45,9 +60,14 @@ Two commands are run from the project's root, and they do all of the set-up on a
 | KLayout 0.30 | the klayout Python module of $PYTHON_EXE (Python 3.11) draws the layouts |
 | Magic, Netgen | used by signoff for extraction and LVS |
 
-The Python packages are listed in pyproject.toml (numpy, scipy, sympy, optuna, jinja2, spicelib and pytest), and every one of them is served by the package index as named. `.ci/run` installs make and patch from Debian where they are missing, checks the tools, and runs `make python` and `make test` on a fresh tree with an empty HOME. It prints signoff/pending and the time of each stage.
+The Python packages are listed in pyproject.toml (numpy, scipy, sympy, optuna, jinja2, spicelib and pytest), and every one of them is served by the package index as named. `.ci/run` installs make, patch and git from Debian where they are missing, checks the tools, runs `make python` and `make test` on a fresh tree with an empty HOME, and fails when `make test` has left `git status` unclean, printing what changed. It prints signoff/pending and the time of each stage.
 
-The commands of biarx itself are listed below. `make` runs the first five.
+After `make`, every command of biarx is run from the project's root, in either of two equal forms:
+
+    .venv/bin/biarx COMMAND [OPTIONS]
+    .venv/bin/python -m biarx.cli COMMAND [OPTIONS]
+
+`COMMAND --help` lists a command's options, and their defaults are paths relative to the root. The ip3 bench's post script is run as `.venv/bin/python -m biarx.ip3`. Every command stops with one line on stderr that names the kit when $PDK_ROOT does not hold ihp-sg13g2, and with one line that names the file when an input is missing, binary or garbled; both exit with status 1 (the ip3 script prints its line, which starts with "Error:", on stdout). The commands are listed below. `make` runs netlist, spiral, layout, pex and paths.
 
 | command | what it does |
 |---------|--------------|
@@ -55,12 +75,12 @@ The commands of biarx itself are listed below. `make` runs the first five.
 | `biarx spiral` | writes build/models/spiral.lib, the spiral subcircuits lna_spiral and inductor2 |
 | `biarx layout` | draws build/gds/lna_core.gds and lna.gds |
 | `biarx pex` | composes build/pex/lna.spice from signoff's extraction of lna_core and the spiral |
-| `biarx paths` | writes doc/paths.rst, the wire resistance of each RF path of lna_core from signoff's extraction, and with `--check` fails where it strays from design/lna.toml |
+| `biarx paths` | the wire resistance of each RF path of lna_core from signoff's extraction, into the report named by `--out` (doc/paths.rst by default, build/report/paths.rst from `make`); with `--check FILE` it writes nothing and fails where a path strays from FILE's [paths] or a committed resistance is not a finite number above 0 ohm |
 | `biarx pins` | fails unless every pin of lna_core and lna is a label over a pin shape on drawn metal, 2 um wide or more, at its cell's edge |
 | `biarx supply` | `make supply`, after `make test`: the rf figures at tt with vdd, and then also vss, through 1 nH, added to doc/paths.rst |
 | `biarx tables` | writes tables/sg13_lv_nmos.csv and tables/sg13_lv_pmos.csv, one finger of each at every corner swept in ngspice; with `--check` (run by `make test`) fails unless a fresh generation equals them |
-| `biarx model` | the extended model's figures at every corner beside signoff's, its noise split and rb's loading of mcg's noise against ngspice, into doc/model.rst; with `--check` (run by `make test` after sign-off) fails where gain at tt is off by more than 0.5 dB, S11 by more than 2 dB, a noise share by more than 5 points or the rb loading by more than 5 % |
-| `biarx size` | run outside CI, about 100 s on 2 cores: optuna's TPE sampler over the extended model at every corner for least area with the margins of design/sizing.toml; writes build/sizing/lna.toml and exits 3 when it writes the least-violating point |
+| `biarx model` | the extended model's figures at every corner beside signoff's, its noise split and rb's loading of mcg's noise against ngspice, into doc/model.rst; with `--check` (run by `make test` after sign-off, into build/model/) fails where gain at tt is off by more than 0.5 dB, S11 by more than 2 dB, a noise share by more than 5 points or the rb loading by more than 5 % |
+| `biarx size` | run outside CI, about 100 s on 2 cores: optuna's TPE sampler over the extended model at every corner for least area with the margins of design/sizing.toml; writes build/sizing/lna.toml and exits 3 when it writes the least-violating point. With `--check FILE` it writes nothing, exits 0 when the re-run lands on FILE's [equation] point and 1 when it does not, and prints whether the point is feasible |
 | `biarx floor` | run outside CI, about a minute on 2 cores: the lowest NF that the extended model finds for each bias variant and spiral track width with gain, S11 and IDD held at every corner, into doc/noise_floor.rst |
 | `python -m biarx.ip3` | the ip3 bench's post script: IIP3 per band from the FFT of each level's window, failing when the two levels differ by more than 1 dB; `--estimate` gives the model's IIP3 from gm3 at tt in the 2.1 GHz band |
 | `biarx proof` | signoff's proof bench, run by `signoff run` at each corner: reads mcg's bias from the extracted lna_core, simulates one finger there, and prints nf_error_b18, nf_error_b21 and nf_error_b24, the model's NF against .noise |
@@ -85,4 +105,4 @@ The folders are listed below.
 | design/ | the committed sizing |
 | signoff/ | configuration, the locked limits, pending |
 | doc/ | design review table, noise split, RF path report, extended model against ngspice, NF floor |
-| tests/ | pytest tests, known-answer cases (tests/cases/), the design's planted faults (tests/faults/) and the rf bench's planted breaks (tests/faults/rf_bench/) |
+| tests/ | pytest tests, known-answer cases (tests/cases/), the design's planted faults (tests/faults/), the rf bench's planted breaks (tests/faults/rf_bench/) and the planted bugs of the project's own checks (tests/faults/checks/) |
