@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import design, kit
 from .devices import DeviceError
+from .floor import FloorError
 from .gate import GateError
 from .noise import CORNERS, NoiseError
 from .model import ModelError
@@ -17,6 +18,10 @@ from .proof import ProofError
 from .pex import ExtractionError
 from .spiral import SpiralError
 from .supply import SupplyError
+
+
+# commands whose module has another name
+MODULES = {"tables": "devices", "size": "sizing"}
 
 
 def parser():
@@ -111,8 +116,7 @@ def run(args):
             ohms = gate.resistance(getattr(args, name), Path(args.run) / name)
             print(f"rg_{name} = {ohms:.4g}")
         return
-    name = {"tables": "devices"}.get(args.command, args.command)
-    module = __import__(f"biarx.{name}", fromlist=["main"])
+    module = __import__(f"biarx.{MODULES.get(args.command, args.command)}", fromlist=["main"])
     result = module.main(args)
     # sizing returns its own status, 3 when it wrote the least-violating point
     return result if args.command == "size" else None
@@ -123,8 +127,8 @@ def main(argv=None):
     try:
         kit.root()
         status = run(args)
-    except (kit.KitError, design.DesignError, DeviceError, ExtractionError, GateError, ModelError, NoiseError,
-            PassiveError, PathError, PinError, ProofError, SpiralError, SupplyError) as error:
+    except (kit.KitError, design.DesignError, DeviceError, ExtractionError, FloorError, GateError, ModelError,
+            NoiseError, PassiveError, PathError, PinError, ProofError, SpiralError, SupplyError, OSError) as error:
         print(f"biarx: {error}", file=sys.stderr)
         return 1
     return status or 0

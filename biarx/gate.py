@@ -5,7 +5,7 @@ import cmath
 import re
 from pathlib import Path
 
-from . import kit, spice
+from . import kit, read_text, spice
 from .spice import base, joined_lines
 
 FREQUENCY = 2e9
@@ -68,7 +68,7 @@ def measure(instances, folder):
     for line in output.splitlines():
         match = FIGURE.match(line)
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            figures[match.group(1)] = spice.figure(match.group(2), GateError, line)
     if set(figures) != {"zre", "zim"}:
         raise GateError(f"no gate impedance in the output of {folder}")
     return complex(figures["zre"], figures["zim"])
@@ -77,9 +77,7 @@ def measure(instances, folder):
 def resistance(path, folder):
     """Gate resistance (ohm) of the mcg fingers in a netlist file."""
     path = Path(path)
-    if not path.is_file():
-        raise GateError(f"{path}: no netlist")
-    impedance = measure(fingers(path.read_text()), folder)
+    impedance = measure(fingers(read_text(path, GateError, "netlist")), folder)
     if impedance.imag >= 0 or cmath.isnan(impedance):
         raise GateError(f"{path}: the gate does not look capacitive ({impedance:.4g} ohm)")
     return impedance.real

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import kit, read_text
+
 RS = 50.0
 SPACING = 2e6                   # Hz between the tones, and the FFT's bin
 BANDS = {"18": 1.8e9, "21": 2.1e9, "24": 2.4e9}
@@ -34,10 +36,7 @@ class IP3Error(Exception):
 # ----------------------------------------------------------------------------
 def read(path):
     """Time and v(out) of one wrdata file (header 'time out'); raises IP3Error on a missing, empty or garbled file."""
-    path = Path(path)
-    if not path.is_file():
-        raise IP3Error(f"{path}: no waveform file")
-    lines = path.read_text(errors="replace").split("\n")
+    lines = read_text(path, IP3Error, "waveform file").split("\n")
     rows = [line.split() for line in lines if line.strip()]
     if not rows:
         raise IP3Error(f"{path}: empty waveform file")
@@ -238,6 +237,7 @@ def main(argv=None):
     parser.add_argument("--estimate", action="store_true", help="print the table estimate at tt, 2.1 GHz")
     args = parser.parse_args(argv)
     try:
+        kit.root()
         if args.estimate:
             found = model_estimate()
             print(f"gm = {found['gm']:.6g}")
@@ -249,7 +249,7 @@ def main(argv=None):
             raise IP3Error("no run folder: give one, or run under signoff, which sets SIGNOFF_DIR")
         for line in lines(measure(folder)):
             print(line)
-    except IP3Error as error:
+    except (IP3Error, kit.KitError) as error:
         print(f"Error: {error}")
         return 1
     return 0

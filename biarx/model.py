@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import ROOT, design, devices, equations, noise, passives, spice, spiral
+from . import ROOT, design, devices, equations, noise, passives, read_text, spice, spiral
 from .noise import BANDS
 from .paths import number
 from .spice import base
@@ -141,12 +141,10 @@ def transfer(circuit, omega, output):
 # ----------------------------------------------------------------------------
 def wiring(path):
     """Capacitance (F) between each pair of lna_core's nets in an extraction, ground nets merged."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no extracted netlist")
+    text = read_text(path, ModelError, "extracted netlist")
     pairs = {}
     found = False
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         words = line.split()
         if not words or words[0][0].lower() != "c":
             continue
@@ -509,11 +507,8 @@ NOISE_BAND = "18"
 
 def measured(path):
     """signoff's figures as {row: {where: value}} from spec/values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no figures of signoff")
     rows = {}
-    lines = path.read_text().splitlines()
+    lines = read_text(path, ModelError, "figures of signoff").splitlines()
     if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
         raise ModelError(f"{path}: not signoff's values.csv")
     for line in lines[1:]:
@@ -582,7 +577,7 @@ def _band_control(name, body):
 
 def _run(run, folder, name, cells, body, band):
     source, _ = noise.inputs(run)
-    lines = source.read_text().splitlines()
+    lines = read_text(source, ModelError, "rf deck").splitlines()
     if ".control" not in lines:
         raise ModelError(f"{source}: no control block")
     folder = Path(folder)
@@ -596,7 +591,7 @@ def ngspice_noise(run, folder, band=NOISE_BAND, sink=False):
     """Each group's output noise power at f0 of the band, from signoff's rf run; sink puts an ideal
     current source carrying rb's current in its place. Returns (powers, total, rb's current)."""
     _, cells_path = noise.inputs(run)
-    lines = cells_path.read_text().splitlines()
+    lines = read_text(cells_path, ModelError, "cells of the rf bench").splitlines()
     index = _rb_line(lines)
     words = lines[index].split()
     plus, minus = words[1], words[2]
@@ -608,7 +603,7 @@ def ngspice_noise(run, folder, band=NOISE_BAND, sink=False):
     match = re.search(r"^irb\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)
     if not match:
         raise ModelError(f"{folder}: no current of rb in the output")
-    current = float(match.group(1))
+    current = spice.figure(match.group(1), ModelError, match.group(0))
     if not current > 0:
         raise ModelError(f"{folder}: rb carries {current} A")
     if sink:

@@ -7,7 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import ROOT, spice
+from . import ROOT, read_text, spice
 from .spice import base, joined_lines
 
 BANDS = {"18": (1, 1, 1.8e9), "21": (1, 0, 2.1e9), "24": (0, 0, 2.4e9)}
@@ -138,7 +138,7 @@ def parse(output):
     for line in output.splitlines():
         mark = MARK.match(line)
         if mark:
-            current = f"{float(mark.group(1)) / 1e8:.0f}"
+            current = f"{spice.figure(mark.group(1), NoiseError, line) / 1e8:.0f}"
             if current not in BANDS:
                 raise NoiseError(f"the output marks a band at {mark.group(1)} Hz, which is none of the three")
             bands[current] = {}
@@ -147,10 +147,10 @@ def parse(output):
             continue
         match = VALUE.match(line)
         if match:
-            bands[current][match.group(1).strip()] = float(match.group(2))
+            bands[current][match.group(1).strip()] = spice.figure(match.group(2), NoiseError, line)
         frequency = FREQUENCY.match(line)
         if frequency:
-            bands[current]["@frequency"] = float(frequency.group(1))
+            bands[current]["@frequency"] = spice.figure(frequency.group(1), NoiseError, line)
     for band, values in bands.items():
         if abs(values.pop("@frequency", 0.0) - BANDS[band][2]) > 1.0:
             raise NoiseError(f"the noise printed under band {band} is not at its f0")
@@ -191,7 +191,7 @@ def inputs(run):
 def deck(run):
     """signoff's rf deck of one run folder, its control block replaced."""
     source, _ = inputs(run)
-    lines = source.read_text().splitlines()
+    lines = read_text(source, NoiseError, "rf deck").splitlines()
     if ".control" not in lines:
         raise NoiseError(f"{source}: no control block")
     return "\n".join(lines[:lines.index(".control")] + control())
@@ -206,7 +206,7 @@ def simulate(run, folder):
 
 def study(run, folder, required=("mcg", "rb", "mhg")):
     """Per band: (NF, shares, NF without each group) of one signoff rf run folder."""
-    instances = roles(inputs(run)[1].read_text())
+    instances = roles(read_text(inputs(run)[1], NoiseError, "cells of the rf bench"))
     missing = [name for name in required if name not in instances.values()]
     if missing:
         raise NoiseError(f"{run}: lna_core holds no {', '.join(missing)}")

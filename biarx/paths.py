@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from . import ROOT, design
+from . import ROOT, design, read_text
 from .noise import revision
 from .pex import ExtractionError, core_body
 from .spice import base
@@ -70,11 +70,9 @@ def number(word):
 # ----------------------------------------------------------------------------
 def body(path, kind):
     """Ports and element lines of lna_core in a netlist file."""
-    path = Path(path)
-    if not path.is_file():
-        raise PathError(f"{path}: no {kind} of lna_core")
+    text = read_text(path, PathError, f"{kind} of lna_core")
     try:
-        lines = core_body(path.read_text())
+        lines = core_body(text)
     except ExtractionError as error:
         raise PathError(f"{path}: {error}") from None
     ports = tuple(word.lower() for word in lines[0].split()[2:] if "=" not in word)
@@ -226,7 +224,7 @@ def effective(resistors, first, second, label):
         ohms = float(numpy.linalg.solve(laplacian, current)[index[start]])
     except numpy.linalg.LinAlgError:
         raise PathError(f"{label}: the nodal equations are singular") from None
-    if not math.isfinite(ohms) or ohms < 0:
+    if not math.isfinite(ohms):
         raise PathError(f"{label}: the resistance comes out as {ohms}")
     return ohms
 
@@ -336,8 +334,8 @@ def compare(results, committed, source):
     strays = []
     for name, ohms in built.items():
         value = committed[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
-            raise PathError(f"{source}: [paths] {name} must be a resistance in ohm, not {value!r}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+            raise PathError(f"{source}: [paths] {name} must be a finite resistance above 0 ohm, not {value!r}")
         if abs(ohms - value) > max(TOLERANCE * value, FLOOR_OHM):
             strays.append((name, ohms, value))
     return strays
@@ -362,7 +360,9 @@ def main(args):
     out.parent.mkdir(parents=True, exist_ok=True)
 
     # the supply study, written by biarx supply after signoff, is kept below the paths
-    if out.is_file() and SUPPLY_MARK in out.read_text():
-        text += "\n" + SUPPLY_MARK + out.read_text().split(SUPPLY_MARK, 1)[1]
+    if out.is_file():
+        kept = read_text(out, PathError, "path report")
+        if SUPPLY_MARK in kept:
+            text += "\n" + SUPPLY_MARK + kept.split(SUPPLY_MARK, 1)[1]
     out.write_text(text)
     return text

@@ -4,7 +4,7 @@
 import re
 from pathlib import Path
 
-from . import design, spiral
+from . import design, read_text, spiral
 from .spice import joined_lines
 
 PORTS = ("in", "out", "tank", "tune1", "tune2", "lg", "vdd", "vss")
@@ -38,9 +38,7 @@ def core_body(text):
 
 def compose(data, extracted):
     extracted = Path(extracted)
-    if not extracted.is_file():
-        raise ExtractionError(f"{extracted}: no extraction of lna_core; run signoff extract first")
-    body = core_body(extracted.read_text())
+    body = core_body(read_text(extracted, ExtractionError, "extraction of lna_core; run signoff extract first"))
     model = spiral.model(data)
     l1 = data["l1"]
     lines = [
@@ -65,9 +63,10 @@ def compose(data, extracted):
 
 
 def write(data, extracted, path):
+    text = compose(data, extracted)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(compose(data, extracted))
+    path.write_text(text)
     return path
 
 

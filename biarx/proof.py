@@ -29,6 +29,8 @@ def environment():
     for path in (header, netlist):
         if not Path(path).is_file():
             raise ProofError(f"{path} does not exist")
+    if Path(folder).exists() and not Path(folder).is_dir():
+        raise ProofError(f"SIGNOFF_DIR {folder} is not a folder")
     if corner not in model.passives.CORNERS:
         raise ProofError(f"no corner {corner}; the proof knows {', '.join(model.passives.CORNERS)}")
     return Path(header), Path(netlist), Path(folder), corner
@@ -73,7 +75,7 @@ def figures(output):
         if match:
             if match.group(1) in found:
                 raise ProofError(f"{match.group(1)} printed twice")
-            found[match.group(1)] = float(match.group(2))
+            found[match.group(1)] = model.spice.figure(match.group(2), ProofError, line)
     wanted = [f"bias_{name}" for name in NODES] + [f"nf_spice_b{band}" for band in BANDS]
     missing = [name for name in wanted if name not in found or not math.isfinite(found[name])]
     if missing:
@@ -125,10 +127,10 @@ def lines(model_nf, spice_nf):
 def main(args):
     header, netlist, folder, corner = environment()
     data = design.load(args.design)
+    parasitics = model.wiring(netlist)
     output = model.spice.run(folder / "proof", "proof.sp", deck(header, netlist), ProofError)
     found = figures(output)
     device = finger_device(data, corner, found, folder / "finger")
-    parasitics = model.wiring(netlist)
     model_nf = {band: model.band(data, corner, band, parasitics=parasitics, device=device)["nf"] for band in BANDS}
     spice_nf = {band: found[f"nf_spice_b{band}"] for band in BANDS}
     for name in NODES:

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import optuna
 
-from . import ROOT, area, design, devices, floor, model, passives, spiral
+from . import ROOT, area, design, devices, floor, model, passives, read_text, spiral
 from .model import BANDS
 
 CONFIG = ROOT / "design" / "sizing.toml"
@@ -413,7 +413,7 @@ def patch_changes(path):
     path = ROOT / path
     if not path.is_file():
         raise SizingError(f"{path}: no fault patch")
-    text = path.read_text()
+    text = read_text(path, SizingError, "fault patch")
     targets = re.findall(r"^\+\+\+ b/(\S+)", text, re.M)
     if not targets:
         raise SizingError(f"{path}: not a patch")
@@ -470,7 +470,7 @@ def predict(result, setup, parasitics, limit, signoff=SIGNOFF):
         return []
     try:
         entries = tomllib.loads(Path(signoff).read_text()).get("fault", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"{signoff}: no faults to predict ({error})") from None
     found = []
     by_patch = {}
@@ -616,11 +616,10 @@ def main(args):
     parasitics = model.wiring(args.extracted)
     if args.check:
         path = Path(args.check)
-        if not path.is_file():
-            raise SizingError(f"{path}: no sizing to check")
+        text = read_text(path, SizingError, "sizing to check")
         try:
-            committed = tomllib.loads(path.read_text()).get("equation")
-        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+            committed = tomllib.loads(text).get("equation")
+        except tomllib.TOMLDecodeError as error:
             raise SizingError(f"{path}: not TOML: {error}") from None
         if not isinstance(committed, dict):
             raise SizingError(f"{path}: no [equation] section to check")
@@ -628,22 +627,23 @@ def main(args):
     run = search(data, setup, parasitics, args.storage, CHECK if args.check else STUDY)
     seconds = time.monotonic() - started
     result = run["result"]
-    status = 0 if result["feasible"] else INFEASIBLE
+    feasible = "feasible" if result["feasible"] else "no trial feasible"
 
+    # the check's status says only whether the point was reproduced
     if args.check:
         differ = same(point(run), committed)
         if differ:
             raise SizingError(f"{args.check}: the equation stage lands elsewhere ({', '.join(differ)} differ)")
-        print(f"{args.check}: the equation stage lands on the same point ({seconds:.1f} s)")
-        return status
+        print(f"{args.check}: the equation stage lands on the same point, {feasible} ({seconds:.1f} s)")
+        return 0
 
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(written(run, setup, area.estimate(data), seconds))
-    print(f"wrote {out}: trial {run['number']} of {setup['trials']}, {result['area']:.0f} um2, "
-          f"{'feasible' if result['feasible'] else 'no trial feasible'}, {seconds:.1f} s")
+    print(f"wrote {out}: trial {run['number']} of {setup['trials']}, {result['area']:.0f} um2, {feasible}, "
+          f"{seconds:.1f} s")
     for row, corner, figure, bound, _ in result["violations"]:
         print(f"violated: {row} at {corner}: {figure:.3f} against {bound:.3f}")
     for fault in run["faults"]:
         print(f"fault {fault['name']} ({fault['row']}): {fault['verdict']}")
-    return status
+    return 0 if result["feasible"] else INFEASIBLE

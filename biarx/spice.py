@@ -28,6 +28,14 @@ def base(node):
     return node.split("__", 1)[0].lower()
 
 
+def figure(word, error, line):
+    """A number that ngspice printed; error naming the line where it does not read as one."""
+    try:
+        return float(word)
+    except ValueError:
+        raise error(f"garbled figure '{line.strip()}'") from None
+
+
 def run(folder, name, text, error):
     """Write the deck name into folder and run it on one thread; returns the output, or raises error."""
     ngspice = shutil.which("ngspice")

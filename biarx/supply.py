@@ -5,7 +5,7 @@ import re
 import shutil
 from pathlib import Path
 
-from . import design, spice
+from . import design, read_text, spice
 from .noise import BANDS as SETTINGS, revision
 from .paths import SUPPLY_MARK as MARK
 
@@ -60,7 +60,7 @@ def deck(run, case):
         raise SupplyError(f"{run}: no run.sp and cells.spice of the rf bench")
     if case not in CASES:
         raise SupplyError(f"no supply case {case}")
-    lines = source.read_text().splitlines()
+    lines = read_text(source, SupplyError, "rf deck").splitlines()
     if case in ("vdd", "vdd_vss"):
         lines = swap(lines, "vdd vdd 0 {vdd}", ["vdd board_vdd 0 {vdd}", f"lbond_vdd board_vdd vdd {BOND}"], source)
     if case == "vdd_vss":
@@ -79,7 +79,7 @@ def parse(output, label):
     for line in output.splitlines():
         match = FIGURE.match(line)
         if match and not match.group(1).startswith("gain_at"):
-            found.setdefault(match.group(1), []).append(float(match.group(2)))
+            found.setdefault(match.group(1), []).append(spice.figure(match.group(2), SupplyError, line))
     bands = {}
     for band in BANDS:
         bands[band] = {}
@@ -95,10 +95,11 @@ def simulate(run, folder):
     """Figures of every case, by case and band."""
     results = {}
     for case in CASES:
+        text = deck(run, case)
         where = Path(folder) / case
         where.mkdir(parents=True, exist_ok=True)
         shutil.copy(Path(run) / "cells.spice", where / "cells.spice")
-        output = spice.run(where, "supply.sp", deck(run, case), SupplyError)
+        output = spice.run(where, "supply.sp", text, SupplyError)
         results[case] = parse(output, where)
     return results
 
@@ -146,12 +147,9 @@ def section(results, made_from, cdec):
 
 def attach(out, text):
     """Write the study into out after the path report, in place of an earlier study."""
-    out = Path(out)
-    if not out.is_file():
-        raise SupplyError(f"{out}: no path report to add the study to")
-    report = out.read_text()
+    report = read_text(out, SupplyError, "path report to add the study to")
     head = report.split(MARK, 1)[0].rstrip("\n")
-    out.write_text(head + "\n\n" + text)
+    Path(out).write_text(head + "\n\n" + text)
 
 
 def described(data):
@@ -162,6 +160,7 @@ def described(data):
 
 
 def main(args):
+    read_text(args.out, SupplyError, "path report to add the study to")
     results = simulate(args.signoff, args.run)
     attach(args.out, section(results, args.name or revision(), described(design.load(args.design))))
     verdict = held(results)

@@ -1,9 +1,14 @@
 # ============================================================================
 # test_proof.py  Proof bench: the model's NF against .noise
 # ============================================================================
+import tomllib
+
 import pytest
 
-from biarx import proof
+from biarx import cli, proof
+from conftest import ROOT
+
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
 
 SPICE = {"18": 4.0, "21": 3.5, "24": 3.2}
 
@@ -19,12 +24,14 @@ def test_error_is_the_magnitude_in_either_sign(offset):
     assert proof.errors(model, SPICE) == pytest.approx({band: 0.2 for band in SPICE})
 
 
-def test_a_miss_just_past_half_a_db_is_printed_past_it():
-    model = dict(SPICE, **{"21": SPICE["21"] - 0.5004})
+def test_a_miss_just_past_the_row_is_printed_past_it():
+    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+    bound = rows["nf_model_b21"]["max"]
+    model = dict(SPICE, **{"21": SPICE["21"] - (bound + 0.0004)})
     text = proof.lines(model, SPICE)
-    assert value(text, "nf_error_b21") > 0.5
+    assert value(text, "nf_error_b21") > bound
     assert value(text, "nf_error_b18") == 0.0
-    assert value(text, "nf_equation_b21") == pytest.approx(2.9996)
+    assert value(text, "nf_equation_b21") == pytest.approx(SPICE["21"] - bound - 0.0004, abs=1e-6)
 
 
 def test_a_missing_band_or_a_nan_fails():
@@ -86,3 +93,21 @@ def test_an_unknown_corner_or_missing_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
     with pytest.raises(proof.ProofError, match="no corner"):
         proof.environment()
+
+
+def test_a_garbled_number_fails_with_one_line():
+    with pytest.raises(proof.ProofError, match="garbled figure 'bias_vg = 1.2.3'") as raised:
+        proof.figures(OUTPUT.replace("bias_vg = 1.199953e+00", "bias_vg = 1.2.3"))
+    assert len(str(raised.value).splitlines()) == 1
+
+
+def test_a_run_folder_that_is_a_file_fails_with_one_line(tmp_path, monkeypatch, capsys):
+    header, netlist, folder = tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "run"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+    folder.write_text("not a folder\n")
+    for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": folder,
+                        "SIGNOFF_CORNER": "tt"}.items():
+        monkeypatch.setenv(name, str(value))
+    assert cli.main(["proof"]) == 1
+    assert capsys.readouterr().err.strip().splitlines() == [f"biarx: SIGNOFF_DIR {folder} is not a folder"]
