@@ -518,8 +518,11 @@ def last_digit_changed(path):
     return number + 1
 
 
-def test_check_passes_on_equal_tables(tmp_path):
-    devices.compare(copied(tmp_path / "fresh"), TABLES)
+def test_check_passes_on_equal_tables_and_reads_every_line(tmp_path):
+    compared = devices.compare(copied(tmp_path / "fresh"), TABLES)
+    assert compared == {kind.file: len((TABLES / kind.file).read_text().splitlines())
+                        for kind in devices.KINDS.values()}
+    assert all(count > 1 for count in compared.values())
 
 
 @pytest.mark.parametrize("kind", devices.KINDS)

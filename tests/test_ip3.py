@@ -15,8 +15,7 @@ BENCH = ROOT / "benches" / "ip3.sp"
 LEVELS = (-36.0, -30.0)
 BANDS = {"18": 1.8e9, "21": 2.1e9, "24": 2.4e9}
 
-# polynomial.cir: y = A1 x + A3 x^3, x the voltage at the matched input
-A1, A3 = 4.0, -16.0
+# polynomial.cir: y = 4 x - 16 x^3, x the voltage at the matched input
 POLYNOMIAL_DB = 0.2
 
 # the bench's window: 500 ns on a 10 ps grid, written from 100 ns on
@@ -46,21 +45,6 @@ def assert_fails(folder, message):
 
 
 # ----------------------------------------------------------------------------
-# Hand calculation
-# ----------------------------------------------------------------------------
-def polynomial_intercept(a1, a3):
-    """IIP3 (dBm) of y = a1 x + a3 x^3 behind a matched input, where P_av = x^2 / (2 * 50)."""
-    amplitude = math.sqrt(4 / 3 * abs(a1 / a3))
-    return 10 * math.log10(amplitude ** 2 / (2 * 50) / 1e-3)
-
-
-def test_polynomial_hand_figure():
-    # 4/3 * 4/16 = 1/3 V^2 at the input, so 1/300 W
-    assert polynomial_intercept(A1, A3) == pytest.approx(10 * math.log10(1 / 300 / 1e-3), abs=1e-12)
-    assert polynomial_intercept(A1, A3) == pytest.approx(5.2288, abs=1e-4)
-
-
-# ----------------------------------------------------------------------------
 # Known answer through the bench and the post script
 # ----------------------------------------------------------------------------
 def test_polynomial_known_answer(tmp_path):
@@ -79,7 +63,9 @@ def test_polynomial_known_answer(tmp_path):
 
     status, output, figures = run_post(tmp_path)
     assert status == 0, output
-    expected = polynomial_intercept(A1, A3)
+
+    # A^2 = 4/3 * 4/16 = 1/3 V^2 at the input and P_av = A^2 / (2 * 50), so 1/300 W, 5.2288 dBm
+    expected = 5.2288
     for band in BANDS:
         assert len(figures.get(f"iip3_b{band}", [])) == 1, output
         assert figures[f"iip3_b{band}"][0] == pytest.approx(expected, abs=POLYNOMIAL_DB), band
@@ -97,6 +83,51 @@ def test_missing_block_gives_no_figure(tmp_path):
     assert status != 0, output
     assert not list(tmp_path.glob("ip3_*.dat"))
     assert_fails(tmp_path, "waveform files")
+
+
+# ----------------------------------------------------------------------------
+# Intercepts of tones of unequal amplitude
+# ----------------------------------------------------------------------------
+def test_lower_product_is_taken_against_tone1():
+    # tone1 ten times tone2, the lower product the worse:
+    # lower -32 + 10 log10(0.1 / 1e-3) = -32 + 20 = -12 dBm
+    # upper -32 + 10 log10(0.01 / 1e-5) = -32 + 30 = -2 dBm
+    found = {"tone1": 0.1, "tone2": 0.01, "lower": 1e-3, "upper": 1e-5}
+    lower, upper = ip3.intercepts(-32.0, found)
+    assert lower == pytest.approx(-12.0, abs=1e-9)
+    assert upper == pytest.approx(-2.0, abs=1e-9)
+
+    # 10 dB less per tone: the tones fall by sqrt(10) and the products by 10^1.5,
+    # so tone1 / lower = 1000 and tone2 / upper = 10000
+    # lower -42 + 30 = -12 dBm
+    # upper -42 + 40 = -2 dBm
+    scaled = {"tone1": 0.1 / math.sqrt(10), "tone2": 0.01 / math.sqrt(10), "lower": 1e-3 / 10 ** 1.5,
+              "upper": 1e-5 / 10 ** 1.5}
+    levels = {-32.0: (lower, upper), -42.0: ip3.intercepts(-42.0, scaled)}
+    assert levels[-42.0] == pytest.approx((-12.0, -2.0), abs=1e-9)
+    figure, spread = ip3.band(levels)
+    assert figure == pytest.approx(-12.0, abs=1e-9)
+    assert spread == pytest.approx(0.0, abs=1e-9)
+
+
+def test_upper_product_is_taken_against_tone2():
+    # tone2 ten times tone1, the upper product the worse:
+    # lower -32 + 10 log10(0.01 / 1e-5) = -32 + 30 = -2 dBm
+    # upper -32 + 10 log10(0.1 / 1e-3) = -32 + 20 = -12 dBm
+    found = {"tone1": 0.01, "tone2": 0.1, "lower": 1e-5, "upper": 1e-3}
+    lower, upper = ip3.intercepts(-32.0, found)
+    assert lower == pytest.approx(-2.0, abs=1e-9)
+    assert upper == pytest.approx(-12.0, abs=1e-9)
+
+    # the upper product again the worse at -42 dBm per tone:
+    # lower -42 + 10 log10(0.01 / 1e-7) = -42 + 50 = 8 dBm
+    # upper -42 + 10 log10(0.1 / (1e-4 * 10^0.05)) = -42 + 29.5 = -12.5 dBm
+    other = {"tone1": 0.01, "tone2": 0.1, "lower": 1e-7, "upper": 1e-4 * 10 ** 0.05}
+    levels = {-32.0: (lower, upper), -42.0: ip3.intercepts(-42.0, other)}
+    assert levels[-42.0] == pytest.approx((8.0, -12.5), abs=1e-9)
+    figure, spread = ip3.band(levels)
+    assert figure == pytest.approx(-12.5, abs=1e-9)
+    assert spread == pytest.approx(0.5, abs=1e-9)
 
 
 # ----------------------------------------------------------------------------

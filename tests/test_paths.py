@@ -1,6 +1,7 @@
 # ============================================================================
 # test_paths.py  Wire resistance of the RF paths
 # ============================================================================
+import math
 import re
 
 import pytest
@@ -104,6 +105,30 @@ def test_worst_switch_return(tmp_path, mt1, mt2, switch):
 
 
 # ----------------------------------------------------------------------------
+# Status against a target
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("ohms, target, expected", [
+    (1.001, 1.0, "missed"), (1.0, 1.0, "met"), (0.999, 1.0, "met"),
+    (0.501, 0.5, "missed"), (0.5, 0.5, "met"), (3.0, None, "none")])
+def test_status_just_past_and_at_a_target(ohms, target, expected):
+    assert paths.status(ohms, target) == expected
+
+
+def test_switch_return_just_past_its_target_is_missed(tmp_path):
+    target = {row[0]: row[4] for row in paths.PATHS}["switch return mt2"]
+    ohms = 2 * (target + 0.001)
+    text = valued(CASE.read_text(), {"Rw26": 1.2, "Rw27": 1.2, "Rw29": ohms, "Rw30": ohms})
+    results = paths.measure(edited(tmp_path, text), SCHEMATIC)
+    row, found = paths.worst(results)
+    assert row[0] == "switch return mt2"
+    assert found == pytest.approx(target + 0.001, rel=1e-9)
+    lines = paths.report(results, "commit 0000000", CASE, SCHEMATIC).splitlines()
+    assert lines[lines.index("   * - switch return mt2") + 5] == "     - missed"
+    assert lines[-1] == (f"The worst switch return is that of mt2, {found:.3f} ohm against a target of "
+                         f"{target:g} ohm (missed).")
+
+
+# ----------------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("old, new, message", [
@@ -198,7 +223,9 @@ def test_compare_just_inside_and_past_the_tolerance(built, committed, strays):
 
 
 @pytest.mark.parametrize("committed", [None, {}, {"gate": 1.0}, {"gate": 1.0, "source": 0.4, "drain": 1.0},
-                                       {"gate": "one", "source": 0.4}, {"gate": -1.0, "source": 0.4}])
+                                       {"gate": "one", "source": 0.4}, {"gate": -1.0, "source": 0.4},
+                                       {"gate": 0.0, "source": 0.4}, {"gate": math.nan, "source": 0.4},
+                                       {"gate": math.inf, "source": 0.4}, {"gate": 1.0, "source": -math.inf}])
 def test_compare_with_missing_or_garbled_committed_figures_fails(committed):
     with pytest.raises(paths.PathError):
         paths.compare(results(gate=1.0, source=0.4), committed, "lna.toml")
@@ -220,3 +247,15 @@ def test_command_fails_where_a_path_strays(tmp_path, capsys):
     sizing.write_text(text + "[paths]\n" + committed.replace(f'"gate" = {figures["gate"]}', '"gate" = 9.0') + "\n")
     assert cli.main(arguments + ["--check", str(sizing)]) == 1
     assert "gate" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf", "0.0"])
+def test_command_fails_on_a_committed_resistance_that_is_no_finite_positive_number(tmp_path, capsys, word):
+    sizing = tmp_path / "lna.toml"
+    text = design.DEFAULT.read_text()
+    old = re.search(r'^"gate" += .*$', text, re.M).group(0)
+    sizing.write_text(text.replace(old, f'"gate"               = {word}'))
+    arguments = ["paths", "--extracted", str(CASE), "--schematic", str(SCHEMATIC), "--check", str(sizing)]
+    assert cli.main(arguments) == 1
+    [line] = capsys.readouterr().err.strip().splitlines()
+    assert "[paths] gate must be a finite resistance above 0 ohm" in line

@@ -77,6 +77,13 @@ def test_a_pin_without_its_shape_label_or_metal_fails(tmp_path, skip, words):
     assert "pin vss" in problem and words in problem
 
 
+@pytest.mark.parametrize("pin, label", [("in", "in2"), ("tune1", "tune10")])
+def test_a_label_that_only_begins_with_the_pin_name_fails(tmp_path, pin, label):
+    boxes = default()
+    boxes[label] = boxes.pop(pin)
+    assert pins.check(write(tmp_path / "a.gds", boxes=boxes)) == [f"lna_core: pin {pin} has no label"]
+
+
 def test_a_missing_pin_of_lna_fails(tmp_path):
     boxes = {name: box for name, box in default().items() if name != "tank"}
     assert pins.check(write(tmp_path / "a.gds", cell="lna", boxes=boxes)) == []

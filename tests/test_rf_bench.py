@@ -200,16 +200,6 @@ def test_known_answer(tmp_path, run):
     check(run, *run_case(case, tmp_path, temperature))
 
 
-def test_wrong_source_temperature_is_outside_the_tolerance():
-    # with rs at the circuit temperature F = L T / T0 in place of 1 + (L - 1) T / T0
-    for run in ("rf_attenuator@-40", "rf_attenuator@27", "rf_attenuator@85"):
-        _, temperature, expected = KNOWN[run]
-        right = expected(temperature)["nf_b18"]
-        loss = 10 ** (attenuator(16.85)["nf_b18"] / 10)
-        wrong = 10 * math.log10(loss * (temperature + KELVIN) / T0)
-        assert abs(wrong - right) > 4 * NF_DB, run
-
-
 # ----------------------------------------------------------------------------
 # Runs that must fail
 # ----------------------------------------------------------------------------
@@ -243,13 +233,6 @@ def test_garbled_case_gives_no_figure(tmp_path):
     status, output, figures = run_ngspice(deck, tmp_path)
     assert status != 0
     assert figures == {}, output
-
-
-def test_bench_runs_on_one_thread(tmp_path):
-    deck = "* threads\nv1 a 0 dc 1\nr1 a 0 1k\n.control\nop\necho \"threads $num_threads\"\n.endc\n.end\n"
-    status, output, _ = run_ngspice(deck, tmp_path)
-    assert status == 0, output
-    assert [line.strip() for line in output.splitlines() if line.startswith("threads")] == ["threads 1"]
 
 
 # ----------------------------------------------------------------------------

@@ -133,7 +133,12 @@ def test_missing_or_garbled_configuration_fails(path, message):
     ("[variables.mhg]", "[variables.mhg_wide]", "variables.mhg\\] is missing"),
     ("share = 0.10", "share = 1.0", "share must lie below 1"),
     ('= "feedback open"', '= "feedback shorted"', "names an effect"),
-], ids=["section", "text", "no trials", "cf1 below the PCell", "length off the tables", "variable", "share", "fault"])
+    ("trials  = 400", "trials  = 400.5", "trials must be a whole number"),
+    ("seed    = 1", "seed    = 1.5", "seed must be a whole number"),
+    ("startup = 40", "startup = 40.5", "startup must be a whole number"),
+    ("[variables.mcg_fingers]\nlow    = 12", "[variables.mcg_fingers]\nlow    = 12.5", "low must be a whole number"),
+], ids=["section", "text", "no trials", "cf1 below the PCell", "length off the tables", "variable", "share", "fault",
+        "trials not whole", "seed not whole", "startup not whole", "fingers not whole"])
 def test_a_broken_configuration_fails(tmp_path, old, new, message):
     text = sizing.CONFIG.read_text()
     assert old in text
@@ -151,14 +156,28 @@ def test_a_storage_that_is_not_a_url_fails():
 # ----------------------------------------------------------------------------
 # Rows and penalty
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("kind, value, kept", [
-    ("gain", 16.49, False), ("gain", 16.5, True),
-    ("s11", -10.99, False), ("s11", -11.0, True),
-    ("nf", 2.71, False), ("nf", 2.7, True),
-    ("idd", 6.201e-3, False), ("idd", 6.2e-3, True),
-    ("nf", math.nan, False),
-])
-def test_a_figure_just_past_its_margin_is_one_violation(setup, limit, kind, value, kept):
+def bound(limit, setup, kind):
+    """The row of band 21, or of IDD in A, tightened by its design margin."""
+    margin = setup["margin"][kind]
+    if kind == "idd":
+        return limit["idd"] - margin * 1e-3
+    return limit[f"{kind}_b21"] + (margin if kind == "gain" else -margin)
+
+
+# steps off the bound, outward for a miss: dB, dB, dB, A
+STEPS = {"gain": -0.01, "s11": 0.01, "nf": 0.01, "idd": 1e-6}
+
+
+@pytest.mark.parametrize("kind, step, kept", [
+    ("gain", 1, False), ("gain", 0, True), ("gain", -1, True),
+    ("s11", 1, False), ("s11", 0, True), ("s11", -1, True),
+    ("nf", 1, False), ("nf", 0, True), ("nf", -1, True),
+    ("idd", 1, False), ("idd", 0, True), ("idd", -1, True),
+    ("nf", None, False),
+], ids=lambda value: str(value))
+def test_a_figure_just_past_its_margin_is_one_violation(setup, limit, kind, step, kept):
+    value = math.nan if step is None else bound(limit, setup, kind) + step * STEPS[kind]
+    assert sizing.limits(setup)[1]["idd" if kind == "idd" else f"{kind}_b21"] == bound(limit, setup, kind)
     figures = flat()
     if kind == "idd":
         figures["ff_cold"]["idd"] = value
@@ -173,35 +192,50 @@ def test_a_figure_just_past_its_margin_is_one_violation(setup, limit, kind, valu
 
 
 def test_penalty_grows_with_each_violation(setup, limit):
+    margin, scale = setup["margin"], setup["scale"]
     figures = flat()
     steps = [sizing.penalty(sizing.violations(figures, limit, setup))]
-    for corner, kind, name, value in (("tt", "gain", "18", 15.5), ("ss_hot", "nf", "24", 4.0),
-                                      ("ff_cold", "s11", "21", -9.0), ("ss_hot", "gain", "18", 14.0)):
-        figures[corner][kind][name] = value
+
+    # 1 dB of gain, 1.3 dB of NF, 2 dB of S11 and 2.5 dB of gain past their bounds
+    for corner, kind, name, excess in (("tt", "gain", "18", 1.0), ("ss_hot", "nf", "24", 1.3),
+                                       ("ff_cold", "s11", "21", 2.0), ("ss_hot", "gain", "18", 2.5)):
+        row = limit[f"{kind}_b{name}"]
+        figures[corner][kind][name] = row + margin["gain"] - excess if kind == "gain" else row - margin[kind] + excess
         steps.append(sizing.penalty(sizing.violations(figures, limit, setup)))
-    figures["tt"]["idd"] = 7e-3
-    steps.append(sizing.penalty(sizing.violations(figures, limit, setup, share=0.05, cdec=20e-12)))
+
+    # 0.8 mA past the IDD bound, half the least tank share and 10 pF short of the least cdec
+    figures["tt"]["idd"] = limit["idd"] + (0.8 - margin["idd"]) * 1e-3
+    share, cdec = setup["share"] / 2, setup["cdec"] - 10e-12
+    steps.append(sizing.penalty(sizing.violations(figures, limit, setup, share=share, cdec=cdec)))
     assert steps[0] == 0
     assert all(later > earlier for earlier, later in zip(steps, steps[1:]))
 
-    # by hand: 1 dB of gain, 1.3 dB of NF, 2 dB of S11, 2.5 dB of gain, 0.8 mA, half the share, 10 pF
-    assert steps[-1] == pytest.approx(1.0 + 1.3 + 2.0 + 2.5 + 0.8 + 0.05 / 0.1 + 10 / 10)
+    hand = ((1.0 + 2.5) / scale["gain"] + 1.3 / scale["nf"] + 2.0 / scale["s11"] + 0.8 / scale["idd"]
+            + setup["share"] / 2 / scale["share"] + 10 / scale["cdec"])
+    assert steps[-1] == pytest.approx(hand)
 
 
-def test_area_row_is_read_from_the_limits_file(setup, limit, tmp_path):
-    assert limit["area"] == 30000
-    assert [row for row, *_ in sizing.violations(flat(), limit, setup, size=30001.0)] == ["area"]
-    assert sizing.violations(flat(), limit, setup, size=30000.0) == []
+def test_area_row_is_read_from_the_limits_file(setup, tmp_path):
+    text = (CASE / "loose.limits.toml").read_text()
+    assert text.count("max = 100000\n") == 1
+    path = tmp_path / "area.limits.toml"
+    path.write_text(text.replace("max = 100000\n", "max = 12345\n"))
+    limit = sizing.limits({**setup, "limits": path})[0]
+    assert limit["area"] == 12345.0
+    assert [row for row, *_ in sizing.violations(flat(), limit, setup, size=12346.0)] == ["area"]
+    assert sizing.violations(flat(), limit, setup, size=12345.0) == []
+
     path = tmp_path / "short.limits.toml"
-    path.write_text(setup["limits"].read_text().replace('name   = "area"', 'name   = "area_core"'))
+    path.write_text(text.replace('name = "area"', 'name = "area_core"'))
     with pytest.raises(sizing.SizingError, match="row area has no max"):
         sizing.area_limit(path)
 
 
 def test_tank_and_cdec_rows_take_their_floors(setup, limit):
-    found = sizing.violations(flat(), limit, setup, share=0.0999, cdec=29.9e-12)
+    share, cdec = setup["share"], setup["cdec"]
+    found = sizing.violations(flat(), limit, setup, share=share - 1e-4, cdec=cdec - 0.1e-12)
     assert [row for row, *_ in found] == ["tank share", "cdec"]
-    assert sizing.violations(flat(), limit, setup, share=0.10, cdec=30e-12) == []
+    assert sizing.violations(flat(), limit, setup, share=share, cdec=cdec) == []
 
 
 # ----------------------------------------------------------------------------
@@ -304,25 +338,25 @@ def test_fault_figures_equal_the_model_of_the_patched_sizing(setup, limit, paras
     second = model.evaluate(halved, floor.CORNERS, parasitics)
     for corner in floor.CORNERS:
         assert found["cg_width_halved_s11"]["faulted"][corner] == pytest.approx(second[corner]["s11_b21"], abs=1e-9)
+        assert found["cg_width_halved_nf"]["faulted"][corner] == pytest.approx(second[corner]["nf_b21"], abs=1e-9)
     opened = copy.deepcopy(data)
     opened["paths"]["feedback"] = sizing.OPEN
     second = model.evaluate(opened, ("ff_cold",), parasitics)
     assert found["feedback_open_s11"]["faulted"]["ff_cold"] == pytest.approx(second["ff_cold"]["s11_b21"], abs=1e-9)
 
-    # nf_b21 fails at ss_hot without the fault, so its fault cannot catch
-    assert found["cg_width_halved_nf"]["verdict"] == "miss, the row fails without the fault"
 
-
+# S11 of band 21 at ss_hot, in dB from its row, clean and with the fault
 @pytest.mark.parametrize("clean, broken, verdict", [
-    (-12.0, -9.0, "caught at ss_hot"),
-    (-12.0, -11.0, "miss, the row still holds"),
-    (-9.5, -8.0, "miss, the row fails without the fault"),
+    (-2.0, 1.0, "caught at ss_hot"),
+    (-2.0, -1.0, "miss, the row still holds"),
+    (0.5, 2.0, "miss, the row fails without the fault"),
 ])
 def test_fault_verdicts(setup, limit, clean, broken, verdict, monkeypatch):
-    figures = flat()
-    figures["ss_hot"]["s11"]["21"] = clean
+    row = limit["s11_b21"]
+    figures = flat(s11=row - 5.0)
+    figures["ss_hot"]["s11"]["21"] = row + clean
     faulty = copy.deepcopy(figures)
-    faulty["ss_hot"]["s11"]["21"] = broken
+    faulty["ss_hot"]["s11"]["21"] = row + broken
     monkeypatch.setattr(sizing.floor, "figures", lambda *args, **kwargs: (faulty, None))
     monkeypatch.setattr(sizing.floor, "biases", lambda *args, **kwargs: None)
     result = {"figures": figures, "tuned": design.load()}
