@@ -98,7 +98,8 @@ def parser():
     proof.add_argument("--design", default=design.DEFAULT)
 
     pins = commands.add_parser("pins", help="check that every pin is at its cell's edge on wide metal")
-    pins.add_argument("gds", nargs="+")
+    pins.add_argument("gds", nargs="*", default=["build/gds/lna_core.gds", "build/gds/lna.gds"],
+                      help="layouts to check (default: build/gds/lna_core.gds build/gds/lna.gds)")
 
     supply = commands.add_parser("supply", help="rf figures with vdd and vss through 1 nH, into the path report")
     supply.add_argument("--design", default=design.DEFAULT)

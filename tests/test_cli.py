@@ -72,6 +72,14 @@ def test_a_missing_input_gives_one_line_and_status_1(tmp_path, monkeypatch, caps
     assert not (tmp_path / "out").exists()
 
 
+def test_pins_without_arguments_checks_the_built_layouts(tmp_path, monkeypatch, capsys):
+    # biarx pins as the README writes it, in a tree where nothing is built yet
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["pins"]) == 1
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and "build/gds/lna_core.gds" in lines[0], lines
+
+
 @pytest.mark.parametrize("entry", ["script", "module"])
 def test_both_entry_points_run_a_command(tmp_path, entry):
     # the console script stands beside the Python that runs the tests

@@ -76,7 +76,7 @@ After `make`, every command of biarx is run from the project's root, in either o
 | `biarx layout` | draws build/gds/lna_core.gds and lna.gds |
 | `biarx pex` | composes build/pex/lna.spice from signoff's extraction of lna_core and the spiral |
 | `biarx paths` | the wire resistance of each RF path of lna_core from signoff's extraction, into the report named by `--out` (doc/paths.rst by default, build/report/paths.rst from `make`); with `--check FILE` it writes nothing and fails where a path strays from FILE's [paths] or a committed resistance is not a finite number above 0 ohm |
-| `biarx pins` | fails unless every pin of lna_core and lna is a label over a pin shape on drawn metal, 2 um wide or more, at its cell's edge |
+| `biarx pins` | fails unless every pin of lna_core and lna is a label over a pin shape on drawn metal, 2 um wide or more, at its cell's edge; it checks build/gds/lna_core.gds and build/gds/lna.gds, or the layouts named after it |
 | `biarx supply` | `make supply`, after `make test`: the rf figures at tt with vdd, and then also vss, through 1 nH, added to doc/paths.rst |
 | `biarx tables` | writes tables/sg13_lv_nmos.csv and tables/sg13_lv_pmos.csv, one finger of each at every corner swept in ngspice; with `--check` (run by `make test`) fails unless a fresh generation equals them |
 | `biarx model` | the extended model's figures at every corner beside signoff's, its noise split and rb's loading of mcg's noise against ngspice, into doc/model.rst; with `--check` (run by `make test` after sign-off, into build/model/) fails where gain at tt is off by more than 0.5 dB, S11 by more than 2 dB, a noise share by more than 5 points or the rb loading by more than 5 % |
