@@ -411,8 +411,6 @@ def search(data, setup, parasitics, storage, name=STUDY):
 def patch_changes(path):
     """{(section, key): new over old} of a patch of design/lna.toml; None for a patch of another file."""
     path = ROOT / path
-    if not path.is_file():
-        raise SizingError(f"{path}: no fault patch")
     text = read_text(path, SizingError, "fault patch")
     targets = re.findall(r"^\+\+\+ b/(\S+)", text, re.M)
     if not targets:
