@@ -25,6 +25,23 @@ T = sympy.Symbol("T", positive=True)
 T0 = sympy.Symbol("T0", positive=True)
 extra = sympy.Symbol("extra", nonnegative=True)
 
+# closed form of the extended model; the impedances and the gain may be complex
+Zs = sympy.Symbol("Zs")
+Ysrc = sympy.Symbol("Ysrc")
+gt = sympy.Symbol("gt", positive=True)
+Rseries = sympy.Symbol("Rseries", nonnegative=True)
+rgate = sympy.Symbol("rgate", nonnegative=True)
+rbias = sympy.Symbol("rbias", positive=True)
+Zgate = sympy.Symbol("Zgate")
+Rn = sympy.Symbol("Rn", nonnegative=True)
+Zhg = sympy.Symbol("Zhg")
+Zo = sympy.Symbol("Zo")
+Av = sympy.Symbol("Av")
+omega = sympy.Symbol("omega", positive=True)
+Cs = sympy.Symbol("Cs", nonnegative=True)
+Yt = sympy.Symbol("Yt")
+a = sympy.Symbol("a")
+
 PAPER_RS = sympy.Integer(50)
 REFERENCE_TEMPERATURE = 290.0
 
@@ -72,6 +89,74 @@ def reflection_expression(Zin=Zin, Rs=Rs):
 def reflection_db_expression(Zin=Zin, Rs=Rs):
     """20 log10 |S11|."""
     return 20 * sympy.log(sympy.Abs(reflection_expression(Zin, Rs)), 10)
+
+
+# ----------------------------------------------------------------------------
+# Closed form of the extended model
+# ----------------------------------------------------------------------------
+# Every term is the noise factor that one internal source adds: its density over
+# 4 k T, times |its referral to a voltage at the input|^2, over Rs, at T/T0. The
+# source impedance Zs holds cin, and Ysrc is everything that loads the source
+# node (1/Zs, rb and mcg's source capacitance). gt = gm + gmb + gds.
+def source_admittance_expression(Zs=Zs, rb=rb, omega=omega, Cs=Cs):
+    """Ysrc = 1/Zs + 1/rb + j omega Cs."""
+    return 1 / Zs + 1 / rb + sympy.I * omega * Cs
+
+
+def channel_referral_expression(Zs=Zs, Ysrc=Ysrc, gt=gt):
+    """Input voltage per ampere of current from drain to source: Zs Ysrc / gt."""
+    return Zs * Ysrc / gt
+
+
+def drain_referral_expression(Zs=Zs, Ysrc=Ysrc, gt=gt):
+    """Input voltage per ampere into the drains, whatever alpha and Zload: Zs (1 + Ysrc/gt)."""
+    return Zs * (1 + Ysrc / gt)
+
+
+def drain_gain_expression(Zs=Zs, Ysrc=Ysrc, gt=gt, a=a, Yt=Yt):
+    """Gain from the source voltage to the drains, a = alpha gm + gds and Yt the drains' own admittance."""
+    return 1 / (Zs * (Ysrc * (a + Yt) / gt + Yt))
+
+
+def series_input_term_expression(Rs=Rs, Rseries=Rseries, T=T, T0=T0):
+    """Resistance in series with the source (cin's plate, the source path): (T/T0) Rseries/Rs."""
+    return T / T0 * Rseries / Rs
+
+
+def rb_term_expression(Rs=Rs, Zs=Zs, rb=rb, T=T, T0=T0):
+    """rb's current at the source node: (T/T0) |Zs|^2 / (rb Rs)."""
+    return T / T0 * sympy.Abs(Zs) ** 2 / (rb * Rs)
+
+
+def channel_term_expression(Rs=Rs, Zs=Zs, Ysrc=Ysrc, gm=gm, gt=gt, gamma=gamma, T=T, T0=T0):
+    """mcg's channel noise 4 k T gamma gm: (T/T0) gamma gm |Zs Ysrc / gt|^2 / Rs."""
+    return T / T0 * gamma * gm * sympy.Abs(channel_referral_expression(Zs, Ysrc, gt)) ** 2 / Rs
+
+
+def gate_resistance_term_expression(Rs=Rs, Zs=Zs, Ysrc=Ysrc, gm=gm, gt=gt, rgate=rgate, T=T, T0=T0):
+    """mcg's gate resistance, a voltage that gm turns into channel current."""
+    return T / T0 * rgate * gm ** 2 * sympy.Abs(channel_referral_expression(Zs, Ysrc, gt)) ** 2 / Rs
+
+
+def bias_term_expression(Rs=Rs, Zs=Zs, Ysrc=Ysrc, gm=gm, gt=gt, rbias=rbias, Zgate=Zgate, T=T, T0=T0):
+    """rg's current into the gate node, whose impedance Zgate the feedback divider sets."""
+    return T / T0 * sympy.Abs(gm * Zgate * channel_referral_expression(Zs, Ysrc, gt)) ** 2 / (rbias * Rs)
+
+
+def tank_term_expression(Rs=Rs, Zs=Zs, Ysrc=Ysrc, gt=gt, Rp=Rp, T=T, T0=T0):
+    """The loss at the drains, Rp = 1/Re(Ytank): (T/T0) |Zs (1 + Ysrc/gt)|^2 / (Rp Rs)."""
+    return T / T0 * sympy.Abs(drain_referral_expression(Zs, Ysrc, gt)) ** 2 / (Rp * Rs)
+
+
+def out_term_expression(Rs=Rs, Zs=Zs, Ysrc=Ysrc, gt=gt, Rn=Rn, Zhg=Zhg, Zo=Zo, Av=Av, T=T, T0=T0):
+    """A series source between the drains and out, of noise resistance Rn.
+
+    It reaches out through Zo/(Zhg + Zo), referred through the gain Av from the
+    source to out, and drives a current through out's load that returns
+    through the drains.
+    """
+    referral = Zo / ((Zhg + Zo) * Av) - drain_referral_expression(Zs, Ysrc, gt) / (Zhg + Zo)
+    return T / T0 * Rn * sympy.Abs(referral) ** 2 / Rs
 
 
 # ----------------------------------------------------------------------------
@@ -142,6 +227,20 @@ _FEEDBACK_NOISE = sympy.lambdify((Rs, Rp, gm, gamma), feedback_noise_factor_expr
 _EXTENDED_NOISE = sympy.lambdify((Rs, rb, gm, gmb, gds, gamma, T, T0, extra),
                                  extended_noise_factor_expression(), "numpy")
 _REFLECTION = sympy.lambdify((Zin, Rs), reflection_expression(), "numpy")
+_SOURCE_ADMITTANCE = sympy.lambdify((Zs, rb, omega, Cs), source_admittance_expression(), "numpy")
+_DRAIN_GAIN = sympy.lambdify((Zs, Ysrc, gt, a, Yt), drain_gain_expression(), "numpy")
+_CLOSED_TERMS = {
+    "series":  (series_input_term_expression(), (Rs, Rseries, T, T0)),
+    "rb":      (rb_term_expression(), (Rs, Zs, rb, T, T0)),
+    "channel": (channel_term_expression(), (Rs, Zs, Ysrc, gm, gt, gamma, T, T0)),
+    "gate":    (gate_resistance_term_expression(), (Rs, Zs, Ysrc, gm, gt, rgate, T, T0)),
+    "bias":    (bias_term_expression(), (Rs, Zs, Ysrc, gm, gt, rbias, Zgate, T, T0)),
+    "tank":    (tank_term_expression(), (Rs, Zs, Ysrc, gt, Rp, T, T0)),
+    "out":     (out_term_expression(), (Rs, Zs, Ysrc, gt, Rn, Zhg, Zo, Av, T, T0)),
+}
+_CLOSED_FUNCTIONS = {name: (sympy.lambdify(symbols, expression, "numpy"), [str(symbol) for symbol in symbols])
+                     for name, (expression, symbols) in _CLOSED_TERMS.items()}
+TERMS = tuple(_CLOSED_TERMS)
 
 
 def plain_impedance(Rs, gm):
@@ -179,6 +278,92 @@ def extended_noise_factor(Rs, rb, gm, gmb, gds, gamma, T, T0=REFERENCE_TEMPERATU
                      _positive("gm", gm), _not_negative("gmb", gmb), _not_negative("gds", gds),
                      _not_negative("gamma", gamma), _positive("T", T), _positive("T0", T0),
                      _not_negative("extra", extra))
+
+
+def source_admittance(Zs, rb, omega, Cs):
+    """Ysrc in S: the source impedance Zs (ohm, complex), rb (ohm, may be infinite) and Cs (F) at omega (rad/s)."""
+    Zs = _finite("Zs", Zs, complex_allowed=True)
+    if (Zs == 0).any():
+        raise ValueError("Zs must not be 0")
+    return _evaluate(_SOURCE_ADMITTANCE, Zs, _positive("rb", rb, infinite=True), _positive("omega", omega),
+                     _not_negative("Cs", Cs))
+
+
+def drain_gain(Zs, Ysrc, gt, a, Yt):
+    """Gain from the source voltage to the drains; a = alpha gm + gds and Yt the drains' admittance, in S."""
+    Zs = _finite("Zs", Zs, complex_allowed=True)
+    if (Zs == 0).any():
+        raise ValueError("Zs must not be 0")
+    values = (_finite("Ysrc", Ysrc, complex_allowed=True), _positive("gt", gt), _finite("a", a, complex_allowed=True),
+              _finite("Yt", Yt, complex_allowed=True))
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        gain = _evaluate(_DRAIN_GAIN, Zs, *values)
+    if not numpy.isfinite(gain).all():
+        raise ValueError("the drains see no load, so the gain is not finite")
+    return gain
+
+
+def drain_resistance(conductances):
+    """Rp in ohm: one over the sum of the loss conductances (S) at the drains; no loss gives infinity."""
+    if not conductances:
+        raise ValueError("conductances is empty")
+    total = 0.0
+    for name, value in conductances.items():
+        total += float(_not_negative(f"conductance of {name}", value))
+    return numpy.inf if total == 0 else 1 / total
+
+
+_CLOSED_INPUTS = {
+    "Rs": lambda value: _positive("Rs", value),
+    "Zs": lambda value: _finite("Zs", value, complex_allowed=True),
+    "Ysrc": lambda value: _finite("Ysrc", value, complex_allowed=True),
+    "gm": lambda value: _positive("gm", value),
+    "gt": lambda value: _positive("gt", value),
+    "gamma": lambda value: _not_negative("gamma", value),
+    "rb": lambda value: _positive("rb", value, infinite=True),
+    "rgate": lambda value: _not_negative("rgate", value),
+    "rbias": lambda value: _positive("rbias", value, infinite=True),
+    "Zgate": lambda value: _finite("Zgate", value, complex_allowed=True),
+    "Rp": lambda value: _positive("Rp", value, infinite=True),
+    "Rn": lambda value: _not_negative("Rn", value),
+    "Zhg": lambda value: _finite("Zhg", value, complex_allowed=True),
+    "Zo": lambda value: _finite("Zo", value, complex_allowed=True),
+    "Av": lambda value: _finite("Av", value, complex_allowed=True),
+    "Rseries": lambda value: _not_negative("Rseries", value),
+    "T": lambda value: _positive("T", value),
+    "T0": lambda value: _positive("T0", value),
+}
+
+
+def closed_terms(Rs, Zs, Ysrc, gm, gt, gamma, rb, rgate, rbias, Zgate, Rp, Rn, Zhg, Zo, Av, Rseries, T,
+                 T0=REFERENCE_TEMPERATURE):
+    """Noise factor that each internal source adds, by name in TERMS order.
+
+    Resistances in ohm (rb, rbias and Rp may be infinite), conductances in S,
+    Rn the series source's noise resistance between the drains and out, Zhg
+    the branch that it sits in, Zo out's load, Av the gain from the source
+    to out, temperatures in K.
+    """
+    given = dict(Rs=Rs, Zs=Zs, Ysrc=Ysrc, gm=gm, gt=gt, gamma=gamma, rb=rb, rgate=rgate, rbias=rbias, Zgate=Zgate,
+                 Rp=Rp, Rn=Rn, Zhg=Zhg, Zo=Zo, Av=Av, Rseries=Rseries, T=T, T0=T0)
+    values = {name: _CLOSED_INPUTS[name](value) for name, value in given.items()}
+    for name in ("Zs", "Av"):
+        if (values[name] == 0).any():
+            raise ValueError(f"{name} must not be 0")
+    if (values["Zhg"] + values["Zo"] == 0).any():
+        raise ValueError("Zhg + Zo must not be 0")
+    terms = {}
+    for name, (function, symbols) in _CLOSED_FUNCTIONS.items():
+        found = numpy.real(_evaluate(function, *(values[symbol] for symbol in symbols)))
+        if not numpy.isfinite(found).all():
+            raise ValueError(f"the {name} term is not finite")
+        terms[name] = found
+    return terms
+
+
+def closed_noise_factor(**inputs):
+    """1 plus every term of closed_terms."""
+    return 1 + sum(closed_terms(**inputs).values())
 
 
 def reflection(Zin, Rs):

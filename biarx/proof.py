@@ -1,12 +1,12 @@
 # ============================================================================
-# proof.py  Extended model's NF against ngspice .noise, per corner
+# proof.py  Closed-form NF against ngspice .noise, per corner
 # ============================================================================
 import math
 import os
 import re
 from pathlib import Path
 
-from . import ROOT, design, devices, model
+from . import ROOT, closed, design, devices, model
 from .noise import BANDS
 
 BENCH = ROOT / "benches" / "rf_bench.inc"
@@ -102,25 +102,65 @@ def finger_device(data, corner, voltages, folder):
     return values
 
 
-def errors(model_nf, spice_nf):
-    """|model - ngspice| in dB per band, every band of both present."""
-    if sorted(model_nf) != sorted(BANDS) or sorted(spice_nf) != sorted(BANDS):
-        raise ProofError(f"NF of bands {sorted(model_nf)} and {sorted(spice_nf)}, not {sorted(BANDS)}")
+def errors(equation_nf, spice_nf):
+    """|closed form - ngspice| in dB per band, every band of both present."""
+    if sorted(equation_nf) != sorted(BANDS) or sorted(spice_nf) != sorted(BANDS):
+        raise ProofError(f"NF of bands {sorted(equation_nf)} and {sorted(spice_nf)}, not {sorted(BANDS)}")
     found = {}
     for band in BANDS:
-        ours, theirs = model_nf[band], spice_nf[band]
+        ours, theirs = equation_nf[band], spice_nf[band]
         if not (math.isfinite(ours) and math.isfinite(theirs)):
             raise ProofError(f"band {band}: NF of {ours} and {theirs} dB")
         found[band] = abs(ours - theirs)
     return found
 
 
-def lines(model_nf, spice_nf):
+# inputs of the closed form as printed, the complex ones as real and imaginary parts
+PRINTED = ("Rs", "Zs", "Rseries", "Ysrc", "gm", "gt", "gamma", "rb", "rgate", "rbias", "Zgate", "Rp", "Rn", "Zhg",
+           "Zo", "Av", "T", "T0")
+COMPLEX = ("Zs", "Ysrc", "Zgate", "Zhg", "Zo", "Av")
+
+
+def printed_inputs(found, band):
+    """The closed form's inputs at f0 of a band, as the proof printed them."""
+    values = {}
+    for name in PRINTED:
+        key = f"input_b{band}_{name.lower()}"
+        keys = [f"{key}_re", f"{key}_im"] if name in COMPLEX else [key]
+        missing = [item for item in keys if item not in found]
+        if missing:
+            raise ProofError(f"the proof printed no {', '.join(missing)}")
+        values[name] = complex(found[keys[0]], found[keys[1]]) if len(keys) == 2 else found[key]
+    return values
+
+
+def budget_lines(band, result):
+    """The closed form's inputs and terms at f0 of a band, so that a reader can repeat it."""
+    text = [f"f0_b{band} = {BANDS[band][2]:.6e}"]
+    for name in PRINTED:
+        value = complex(result["inputs"][name])
+        key = f"input_b{band}_{name.lower()}"
+        if name in COMPLEX:
+            text += [f"{key}_re = {value.real:.6e}", f"{key}_im = {value.imag:.6e}"]
+        elif math.isinf(value.real):
+            text.append(f"{key} = inf")
+        else:
+            text.append(f"{key} = {value.real:.6e}")
+    text += [f"loss_b{band}_{name.replace(' ', '_')} = {value:.6e}"
+             for name, value in result["context"]["losses"].items()]
+    text += [f"term_b{band}_{name} = {value:.6e}" for name, value in result["terms"].items()]
+    return text + [f"nf_equation_f0_b{band} = {result['f0']:.6f}"]
+
+
+def lines(equation, network_nf, spice_nf):
     """The figures that signoff judges, with enough digits that rounding never hides a miss."""
+    equation_nf = {band: result["nf"] for band, result in equation.items()}
     text = []
-    for band, error in errors(model_nf, spice_nf).items():
-        text += [f"nf_equation_b{band} = {model_nf[band]:.6f}", f"nf_spice_b{band} = {spice_nf[band]:.6f}",
-                 f"nf_error_b{band} = {error:.6f}"]
+    for band, error in errors(equation_nf, spice_nf).items():
+        text += [f"nf_equation_b{band} = {equation_nf[band]:.6f}", f"nf_network_b{band} = {network_nf[band]:.6f}",
+                 f"nf_spice_b{band} = {spice_nf[band]:.6f}", f"nf_error_b{band} = {error:.6f}"]
+    for band, result in equation.items():
+        text += budget_lines(band, result)
     return text
 
 
@@ -131,9 +171,13 @@ def main(args):
     output = model.spice.run(folder / "proof", "proof.sp", deck(header, netlist), ProofError)
     found = figures(output)
     device = finger_device(data, corner, found, folder / "finger")
-    model_nf = {band: model.band(data, corner, band, parasitics=parasitics, device=device)["nf"] for band in BANDS}
+    try:
+        equation = {band: closed.band(data, corner, band, device=device) for band in BANDS}
+    except model.ModelError as error:
+        raise ProofError(f"closed form: {error}") from None
+    network_nf = {band: model.band(data, corner, band, parasitics=parasitics, device=device)["nf"] for band in BANDS}
     spice_nf = {band: found[f"nf_spice_b{band}"] for band in BANDS}
     for name in NODES:
         print(f"bias_{name} = {found[f'bias_{name}']:.6f}")
-    for line in lines(model_nf, spice_nf):
+    for line in lines(equation, network_nf, spice_nf):
         print(line)

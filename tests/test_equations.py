@@ -227,6 +227,12 @@ GOOD = {
                               "T": 300.0, "T0": 290.0, "extra": 0.05},
     "reflection":            {"Zin": 60.0, "Rs": 50.0},
     "reflection_db":         {"Zin": 60.0, "Rs": 50.0},
+    "closed_terms":          {"Rs": 50.0, "Zs": 50.4 - 11.8j, "Ysrc": 0.025 + 0.008j, "gm": 0.045, "gt": 0.052,
+                              "gamma": 0.84, "rb": 170.0, "rgate": 2.9, "rbias": 26e3, "Zgate": -7.6j, "Rp": 257.0,
+                              "Rn": 63.0, "Zhg": 35.1 - 1.6j, "Zo": 8.3 - 524j, "Av": 2.39 + 0.44j, "Rseries": 0.46,
+                              "T": 300.15, "T0": 290.0},
+    "source_admittance":     {"Zs": 50.4 - 11.8j, "rb": 170.0, "omega": 1.13e10, "Cs": 3e-13},
+    "drain_gain":            {"Zs": 50.4 - 11.8j, "Ysrc": 0.025 + 0.008j, "gt": 0.052, "a": 0.0045, "Yt": 0.004 - 0.002j},
 }
 BAD = {
     "Rs":    (0.0, -50.0, numpy.inf),
@@ -242,6 +248,21 @@ BAD = {
     "alpha": (-1e-9, 1 + 1e-9, 0.2j),
     "Zload": (numpy.inf, complex(numpy.nan, 1.0)),
     "Zin":   (numpy.inf,),
+    "Zs":    (0.0, numpy.inf),
+    "Ysrc":  (numpy.inf,),
+    "gt":    (0.0, -0.05),
+    "rgate": (-1e-9,),
+    "rbias": (0.0, -1.0),
+    "Zgate": (numpy.inf,),
+    "Rn":    (-1e-9,),
+    "Zhg":   (numpy.inf,),
+    "Zo":    (numpy.inf,),
+    "Av":    (0.0, numpy.inf),
+    "Rseries": (-1e-9,),
+    "omega": (0.0, -1.0),
+    "Cs":    (-1e-15,),
+    "a":     (numpy.inf,),
+    "Yt":    (numpy.inf,),
 }
 CASES = [(name, key, value) for name, good in GOOD.items() for key in good
          for value in BAD.get(key, ()) + (numpy.nan, [], None, "50", [1.0, numpy.nan])]

@@ -245,3 +245,27 @@ def test_peak_of_a_parallel_tank_by_hand(monkeypatch):
     monkeypatch.setattr(model, "circuit", lambda *args, **kwargs: (net, {}))
     frequency, _ = model.peak(design.load(), "tt", "18", step=0.5e6)
     assert frequency == pytest.approx(1 / (2 * math.pi * math.sqrt(7.5e-21)), abs=1e6)
+
+
+# ----------------------------------------------------------------------------
+# Closed-form budget
+# ----------------------------------------------------------------------------
+class Arguments:
+    def __init__(self, signoff, run, corners=("tt",)):
+        self.signoff, self.run, self.corners = signoff, run, list(corners)
+
+
+def test_budget_fails_without_the_proof_output(tmp_path):
+    with pytest.raises(model.ModelError, match="proof bench's output") as raised:
+        model.closed_budget(Arguments(tmp_path, tmp_path / "run"), ({"source": 1.0}, 2.0))
+    assert len(str(raised.value).splitlines()) == 1
+
+
+@pytest.mark.parametrize("text", ["bias_vg = 1.2\n", "bias_vg = 1.2.3\n"])
+def test_budget_fails_on_a_short_or_garbled_proof_output(tmp_path, text):
+    folder = tmp_path / "proof" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+    with pytest.raises(model.ModelError) as raised:
+        model.closed_budget(Arguments(tmp_path, tmp_path / "run"), ({"source": 1.0}, 2.0))
+    assert len(str(raised.value).splitlines()) == 1

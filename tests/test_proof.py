@@ -1,11 +1,12 @@
 # ============================================================================
-# test_proof.py  Proof bench: the model's NF against .noise
+# test_proof.py  Proof bench: the closed form's NF against .noise
 # ============================================================================
+import math
 import tomllib
 
 import pytest
 
-from biarx import cli, proof
+from biarx import cli, closed, model, proof
 from conftest import ROOT
 
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
@@ -24,14 +25,34 @@ def test_error_is_the_magnitude_in_either_sign(offset):
     assert proof.errors(model, SPICE) == pytest.approx({band: 0.2 for band in SPICE})
 
 
-def test_a_miss_just_past_the_row_is_printed_past_it():
+@pytest.fixture(scope="module")
+def hand_cut():
+    data = model.load()
+    return {band: closed.band(data, "tt", band) for band in SPICE}
+
+
+def test_a_miss_just_past_the_row_is_printed_past_it(hand_cut):
     rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
     bound = rows["nf_model_b21"]["max"]
-    model = dict(SPICE, **{"21": SPICE["21"] - (bound + 0.0004)})
-    text = proof.lines(model, SPICE)
+    spice = {band: result["nf"] for band, result in hand_cut.items()}
+    spice["21"] += bound + 0.0004
+    network = {band: nf + 0.3 for band, nf in spice.items()}
+    text = proof.lines(hand_cut, network, spice)
     assert value(text, "nf_error_b21") > bound
     assert value(text, "nf_error_b18") == 0.0
-    assert value(text, "nf_equation_b21") == pytest.approx(SPICE["21"] - bound - 0.0004, abs=1e-6)
+    assert value(text, "nf_equation_b21") == pytest.approx(hand_cut["21"]["nf"], abs=1e-6)
+    assert value(text, "nf_network_b21") == pytest.approx(spice["21"] + 0.3, abs=1e-6)
+
+
+def test_the_printed_budget_repeats_the_closed_form(hand_cut):
+    text = proof.lines(hand_cut, {band: 4.0 for band in SPICE}, SPICE)
+    for band, result in hand_cut.items():
+        terms = sum(value(text, f"term_b{band}_{name}") for name in closed.equations.TERMS)
+        assert value(text, f"nf_equation_f0_b{band}") == pytest.approx(10 * math.log10(1 + terms), abs=1e-5)
+        found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text}
+        again = closed.equations.closed_terms(**proof.printed_inputs(found, band))
+        for name, term in again.items():
+            assert term == pytest.approx(value(text, f"term_b{band}_{name}"), rel=1e-4, abs=1e-9)
 
 
 def test_a_missing_band_or_a_nan_fails():
@@ -111,3 +132,10 @@ def test_a_run_folder_that_is_a_file_fails_with_one_line(tmp_path, monkeypatch, 
         monkeypatch.setenv(name, str(value))
     assert cli.main(["proof"]) == 1
     assert capsys.readouterr().err.strip().splitlines() == [f"biarx: SIGNOFF_DIR {folder} is not a folder"]
+
+
+def test_a_missing_printed_input_fails(hand_cut):
+    text = proof.lines(hand_cut, {band: 4.0 for band in SPICE}, SPICE)
+    found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text if not line.startswith("input_b18_zo_im")}
+    with pytest.raises(proof.ProofError, match="^the proof printed no input_b18_zo_im$"):
+        proof.printed_inputs(found, "18")

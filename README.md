@@ -4,7 +4,7 @@ biarx is an equation-first sizing tool and the low-noise amplifier that it signs
 
 ## 1. State of the project
 
-The block is a hand first cut. It is drawn, clean in DRC and LVS, and simulated after extraction with wire resistance (`parasitics = "rc"`), with mcg in the kit's RF model and with a spiral model whose series resistor makes thermal noise. Measured that way it does not yet meet its specification. The rows that fail are listed, each with its figure and the run that made it, in signoff/pending, which CI prints. doc/noise_split.rst gives the split of the output noise by device, doc/paths.rst the wire resistance of each RF path, doc/model.rst the extended model's figures beside ngspice's, and doc/noise_floor.rst the NF floor that the model finds over bias variants.
+The block is a hand first cut. It is drawn, clean in DRC and LVS, and simulated after extraction with wire resistance (`parasitics = "rc"`), with mcg in the kit's RF model and with a spiral model whose series resistor makes thermal noise. Measured that way it does not yet meet its specification. The rows that fail are listed, each with its figure and the run that made it, in signoff/pending, which CI prints. doc/noise_split.rst gives the split of the output noise by device, doc/paths.rst the wire resistance of each RF path, doc/model.rst the network model's figures and the closed form's noise budget beside ngspice's, and doc/noise_floor.rst the NF floor that the model finds over bias variants.
 
 The parts of the flow are listed below.
 
@@ -15,8 +15,8 @@ The parts of the flow are listed below.
 | gate resistance of mcg against the extraction (`biarx gate`) | built |
 | noise split by device from signoff's rf runs (`biarx noise`) | built |
 | two-tone ip3 bench (benches/ip3.sp, post script biarx/ip3.py) with known-answer cases | built |
-| equations (1) to (3) (biarx/equations.py), gm/ID tables (`biarx tables`), kit passives (biarx/passives.py), extended model against ngspice (`biarx model`, doc/model.rst) | built |
-| proof bench (signoff's bench proof, `biarx proof`): the model's NF with mcg's finger simulated at the extracted circuit's bias, against .noise | built |
+| equations (1) to (3) and their closed form with every source of the block (biarx/equations.py, biarx/closed.py), gm/ID tables (`biarx tables`), kit passives (biarx/passives.py), network model against ngspice (`biarx model`, doc/model.rst) | built |
+| proof bench (signoff's bench proof, `biarx proof`): the closed form's NF with mcg's finger simulated at the extracted circuit's bias, against .noise | built |
 | NF floor study over bias variants and spiral track widths (`biarx floor`, doc/noise_floor.rst) | built, run outside CI |
 | optimiser for least active area: equation stage (`biarx size`, design/sizing.toml) and area estimate (biarx/area.py) | built; it finds no feasible point on the locked limits and writes the least-violating one to build/sizing/ |
 | ngspice verification of the candidates, tank trim on the extraction, the optimised design/lna.toml and doc/sizing.rst | not built; design/lna.toml is still the hand first cut |
@@ -79,11 +79,11 @@ After `make`, every command of biarx is run from the project's root, in either o
 | `biarx pins` | fails unless every pin of lna_core and lna is a label over a pin shape on drawn metal, 2 um wide or more, at its cell's edge; it checks build/gds/lna_core.gds and build/gds/lna.gds, or the layouts named after it |
 | `biarx supply` | `make supply`, after `make test`: the rf figures at tt with vdd, and then also vss, through 1 nH, added to doc/paths.rst |
 | `biarx tables` | writes tables/sg13_lv_nmos.csv and tables/sg13_lv_pmos.csv, one finger of each at every corner swept in ngspice; with `--check` (run by `make test`) fails unless a fresh generation equals them |
-| `biarx model` | the extended model's figures at every corner beside signoff's, its noise split and rb's loading of mcg's noise against ngspice, into doc/model.rst; with `--check` (run by `make test` after sign-off, into build/model/) fails where gain at tt is off by more than 0.5 dB, S11 by more than 2 dB, a noise share by more than 5 points or the rb loading by more than 5 % |
+| `biarx model` | the network model's figures at every corner beside signoff's, its noise split and rb's loading of mcg's noise against ngspice, and the closed form's noise budget from the proof's output beside ngspice's split at each corner in the 1.8 GHz band, with one point worked by hand, into doc/model.rst; with `--check` (run by `make test` after sign-off, into build/model/) fails where gain at tt is off by more than 0.5 dB, S11 by more than 2 dB, a noise share by more than 5 points or the rb loading by more than 5 % |
 | `biarx size` | run outside CI, about 100 s on 2 cores: optuna's TPE sampler over the extended model at every corner for least area with the margins of design/sizing.toml; writes build/sizing/lna.toml and exits 3 when it writes the least-violating point. With `--check FILE` it writes nothing, exits 0 when the re-run lands on FILE's [equation] point and 1 when it does not, and prints whether the point is feasible |
 | `biarx floor` | run outside CI, about a minute on 2 cores: the lowest NF that the extended model finds for each bias variant and spiral track width with gain, S11 and IDD held at every corner, into doc/noise_floor.rst |
 | `python -m biarx.ip3` | the ip3 bench's post script: IIP3 per band from the FFT of each level's window, failing when the two levels differ by more than 1 dB; `--estimate` gives the model's IIP3 from gm3 at tt in the 2.1 GHz band |
-| `biarx proof` | signoff's proof bench, run by `signoff run` at each corner: reads mcg's bias from the extracted lna_core, simulates one finger there, and prints nf_error_b18, nf_error_b21 and nf_error_b24, the model's NF against .noise |
+| `biarx proof` | signoff's proof bench, run by `signoff run` at each corner: reads mcg's bias from the extracted lna_core, simulates one finger there, and prints nf_error_b18, nf_error_b21 and nf_error_b24, the closed form's NF against .noise, with the network model's NF beside it (nf_network_bXX, which judges nothing) and the closed form's inputs and terms at each band's f0 |
 | `biarx gate` | prints the gate resistance of mcg in the schematic and in the extraction at 2 GHz |
 | `biarx noise` | splits the output noise of signoff's rf runs by device into doc/noise_split.rst |
 
@@ -97,12 +97,12 @@ The folders are listed below.
 
 | path | contents |
 |------|----------|
-| biarx/ | sizing file reader, netlists, spiral model, layout generators, extraction, gate resistance, noise split, path resistance, pin check, equations (1) to (3), device tables, kit passives, extended model |
+| biarx/ | sizing file reader, netlists, spiral model, layout generators, extraction, gate resistance, noise split, path resistance, pin check, equations (1) to (3) and their closed form, device tables, kit passives, network model |
 | tables/ | gm/ID tables of one sg13_lv_nmos and one sg13_lv_pmos finger, generated by `biarx tables` |
 | templates/ | netlist templates |
 | models/ | the spiral model's template |
 | benches/ | ngspice decks for signoff |
 | design/ | the committed sizing |
 | signoff/ | configuration, the locked limits, pending |
-| doc/ | design review table, noise split, RF path report, extended model against ngspice, NF floor |
+| doc/ | design review table, noise split, RF path report, network model and closed-form noise budget against ngspice, NF floor |
 | tests/ | pytest tests, known-answer cases (tests/cases/), the design's planted faults (tests/faults/), the rf bench's planted breaks (tests/faults/rf_bench/) and the planted bugs of the project's own checks (tests/faults/checks/) |
