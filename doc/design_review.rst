@@ -30,6 +30,10 @@ Every figure below names one of the runs in this table. A figure without a run n
      - `biarx noise` on the rf runs of RUN_B, written to doc/noise_split.rst.
    * - SUPPLY_C
      - `biarx supply` on signoff's rf run at tt in the clean-clone CI run of 2f4c19d, the change that added cdec, written to doc/paths.rst.
+   * - RUN_D
+     - `.ci/run` on a clean clone of 40e2a04, whose proof bench judges the closed form, run as RUN_B. It took 2148 s under taskset -c 0,1.
+   * - MODEL_D
+     - `biarx model` on the signoff run of RUN_D, written to doc/model.rst.
    * - PATHS_B
      - `biarx paths` on the extraction of RUN_B, written to doc/paths.rst, and on the extraction of 1e41e58, the first cut's layout.
 
@@ -194,3 +198,11 @@ The first cut was measured again with wire resistance, the RF device model and a
      - The spiral model left out its vias, and its L differs from the drawn metal.
      - The vias are counted: 10 arrays of 4 TopVia2 cuts in the PCell and 2 arrays of 6 in lna's feeds, 3.12 ohm at 27 C, with the metal's temperature coefficient because the kit gives none. The drawn track reads 5.91 ohm at DC. The Greenhouse sum is not built yet.
      - tests/test_spiral.py, the via count and resistance of the committed sizing.
+   * - DR19
+     - The proof rows judged the nodal solution of the whole network, fed with an mcg finger simulated in ngspice, so their 0.06 to 0.15 dB compared one circuit solution with another. The coded closed form had no tank term and read 0.97 to 2.54 dB below .noise.
+     - The proof rows judge the closed form of biarx/equations.py, assembled from the sizing by biarx/closed.py, with mcg from one finger at the extracted bias. It reads 0.05 to 0.20 dB below .noise over the three corners and bands, the most at ss_hot in the 1.8 GHz band (5.385 against 5.587 dB), and the network model is printed beside it as nf_network_bXX (RUN_D). doc/model.rst gives the budget term by term at each corner in the 1.8 GHz band beside ngspice's split and works the point at tt step by step (MODEL_D). The closed form's F at f0 of that band is 0.054 to 0.164 below ngspice's, and ngspice's paths and MIM plates make 0.066 to 0.115 of F there, which the closed form holds only as the committed path resistances (MODEL_D).
+     - tests/test_closed.py, four small networks where the closed form is exact within 0.01 dB of the nodal solution, lna_core at cf1 of 5 and 12 um and mhg of 32 and 128 um within 0.1 dB of the network model at tt and ss_hot, each term dropped in turn, the worst point in either order, and a missing input, a negative resistance and a NaN that must fail with one line. The proof rows on every design.
+   * - DR20
+     - The plan's tank term referred drain noise through Zdev, which grows with Zload while the true referral does not, counted gds as a thermal source and put mhg, a series element at out, on the tank.
+     - A current at the drains refers to the input as Zs (1 + Ysrc/gt), and Rp = 1/Re(Ytank) sums the external branches only: the spiral, each bank branch with its switch and pull-up, the spiral's capacitance and out's load through c1 and mhg. mhg with its paths and c1's plate is a series source at out, referred through the gain from the source to out and through the current that it drives back into the drains. gds belongs to gt. In the 1.8 GHz band the tank term reads 0.476, 0.757 and 0.267 of F at tt, ss_hot and ff_cold against 0.482, 0.769 and 0.270 for ngspice's spiral, switches and out's load devices, and the series source 0.252, 0.482 and 0.123 against 0.264, 0.528 and 0.121 for mhg (MODEL_D).
+     - As DR19. The exact small network with feedback and a series source at out checks the referral and the gain to out against the nodal solution.
