@@ -54,11 +54,11 @@ def out_side(data, corner, omega, paths):
     """
     mhg = switch(data, "mhg", corner, True)
     channel = paths.get("tank bank mhg", 0.0) + 1 / mhg["gds"] + paths.get("out", 0.0)
-    capacitor = paths.get("tank bank c1", 0.0) + _mim(data, "c1", corner, omega)
+    c1, plate = passives.mim(_entry(data, "c1"), corner)
+    capacitor = paths.get("tank bank c1", 0.0) + plate + 1 / (1j * omega * c1)
     zhg = 1 / (1 / channel + 1 / capacitor)
 
     # the channel's own drain noise and the paths' thermal noise, each seen across the branch
-    _, plate = passives.mim(_entry(data, "c1"), corner)
     channel_rn = mhg["gamma"] * mhg["gm"] / mhg["gds"] ** 2 + paths.get("tank bank mhg", 0.0) + paths.get("out", 0.0)
     capacitor_rn = plate + paths.get("tank bank c1", 0.0)
     rn = channel_rn * abs(capacitor / (capacitor + channel)) ** 2 + capacitor_rn * abs(channel / (capacitor + channel)) ** 2

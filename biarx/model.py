@@ -926,6 +926,8 @@ def closed_budget(args, split_tt):
     # imported here, because both modules import this one
     from . import closed, proof
 
+    if "tt" not in args.corners:
+        raise ModelError("the budget's point by hand needs the proof at tt")
     proofs, splits = {}, {}
     for corner in args.corners:
         path = Path(args.signoff) / "proof" / corner / "command.log"
@@ -939,8 +941,6 @@ def closed_budget(args, split_tt):
         else:
             powers, total, _ = ngspice_noise(Path(args.signoff) / "rf" / corner, Path(args.run) / f"noise_{corner}")
             splits[corner] = (powers, total)
-    if "tt" not in proofs:
-        raise ModelError("the budget's point by hand needs the proof at tt")
     try:
         values = proof.printed_inputs(proofs["tt"], NOISE_BAND)
     except proof.ProofError as error:

@@ -142,8 +142,6 @@ def budget_lines(band, result):
         key = f"input_b{band}_{name.lower()}"
         if name in COMPLEX:
             text += [f"{key}_re = {value.real:.6e}", f"{key}_im = {value.imag:.6e}"]
-        elif math.isinf(value.real):
-            text.append(f"{key} = inf")
         else:
             text.append(f"{key} = {value.real:.6e}")
     text += [f"loss_b{band}_{name.replace(' ', '_')} = {value:.6e}"
