@@ -63,7 +63,8 @@ def parser():
     paths.add_argument("--check", help="a sizing file whose [paths] the built resistances must hold")
     paths.add_argument("--name", help="the run named in the report, by default the commit of the tree")
 
-    tables = commands.add_parser("tables", help="write the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos")
+    tables = commands.add_parser("tables", help="write the gm/ID tables of sg13_lv_nmos (with and without the RF "
+                                 "model) and sg13_lv_pmos, and the kit's passive values")
     tables.add_argument("--out", default="tables")
     tables.add_argument("--run", default="build/tables")
     tables.add_argument("--jobs", type=int, default=2)
@@ -73,6 +74,9 @@ def parser():
     model.add_argument("--design", default=design.DEFAULT)
     model.add_argument("--extracted", default="build/extracted/lna_core.spice")
     model.add_argument("--signoff", default="build/signoff/lna/spec")
+    model.add_argument("--schematic", default="build/signoff/lna.sim.rf/spec",
+                       help="signoff's rf bench on the schematic at tt (signoff sim ... rf --schematic)")
+    model.add_argument("--schematic-name", help="the schematic run named in the report")
     model.add_argument("--corners", nargs="+", default=list(CORNERS))
     model.add_argument("--run", default="build/model")
     model.add_argument("--out", default="doc/model.rst")

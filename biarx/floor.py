@@ -2,14 +2,13 @@
 # floor.py  NF floor of lna_core over bias variants
 # ============================================================================
 import copy
-import functools
 import math
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import ROOT, design, model, noise, passives, spiral
+from . import ROOT, design, model, noise, passives
 from .model import BANDS, ModelError
 
 CORNERS = noise.CORNERS
@@ -350,33 +349,9 @@ def committed(data, parasitics):
 _shared = {}
 
 
-def _memoised(function, key):
-    found = {}
-
-    @functools.wraps(function)
-    def wrapper(*args, **kwargs):
-        index = key(*args, **kwargs)
-        if index not in found:
-            found[index] = function(*args, **kwargs)
-        return found[index]
-
-    return wrapper
-
-
 def _start(data, parasitics, limit):
-    """Worker set-up: the shared inputs, and caches of the kit's passives and the spiral.
-
-    model.circuit evaluates the kit's passive cards and draws the spiral's
-    PCell on every call, which takes most of its time. Both depend on their
-    arguments alone, so each worker process keeps their results. The caches
-    live in the worker processes only.
-    """
+    """Worker set-up: the shared inputs. The model keeps its own caches of the spiral and the tables."""
     _shared.update(data=data, parasitics=parasitics, limit=limit)
-    passives.resistor = _memoised(passives.resistor,
-                                  lambda kind, w, l, corner, folder=None: (kind, w, l, corner, folder))
-    passives.mim = _memoised(passives.mim, lambda entry, corner, folder=None: (
-        entry["w"], entry["l"], entry["count"], corner, folder))
-    spiral.model = _memoised(spiral.model, lambda data: tuple(data["l1"][key] for key in ("w", "s", "d", "nr")))
 
 
 def _references(_):

@@ -24,8 +24,11 @@ POINTS = 11                     # frequencies over a band, as the rf bench
 SIGNAL = ("in", "src", "gate", "tank", "out", "sw1", "sw2", "swg")
 SHORT = 1e-6                   # ohm, a link between two nodes that have no path resistance
 
-# table of each switch
+# table of each switch; mcg takes nmos_rf, the RF model that the netlist gives it
 SWITCHES = {"mt1": "nmos", "mt2": "nmos", "mlg": "nmos", "mhg": "pmos"}
+# layout: the devices as the extraction gives them (pre_layout=0), the paths of design/lna.toml and the wiring of
+# the extraction where they are given; schematic: the devices as a schematic gives them (pre_layout=1)
+VIEWS = ("layout", "schematic")
 
 
 class ModelError(Exception):
@@ -169,17 +172,37 @@ def wiring(path):
 # ----------------------------------------------------------------------------
 # Devices at their bias
 # ----------------------------------------------------------------------------
-def scaled(point, count, ratio=1.0):
-    """Per-finger table values for count fingers, each ratio times the table's finger width."""
-    width = count * ratio
-    values = {key: value * width for key, value in point.items() if key not in ("gamma", "rg", "rgate")}
+def finger(entry, name):
+    """Width (m) of one finger of a device entry."""
+    fingers = int(entry["ng"])
+    if not fingers > 0 or not entry["w"] > 0:
+        raise ModelError(f"{name}: w = {entry['w']} um over ng = {entry['ng']} fingers")
+    return entry["w"] / fingers * 1e-6
+
+
+def at(kind, corner, name, w, l, vgs, vds, vsb, ng=None):
+    """One finger's table values; a width or bias outside the table is a ModelError naming the device."""
+    try:
+        return table(kind, corner).at(w, l, vgs, vds, vsb, ng)
+    except devices.DeviceError as error:
+        raise ModelError(f"{name} at {corner}: {error}") from None
+
+
+def scaled(point, count, view="layout"):
+    """count fingers of one table point in parallel, each finger with its own gate resistance."""
+    if view not in VIEWS:
+        raise ModelError(f"no view {view!r}; the views are {', '.join(VIEWS)}")
+    values = {key: point[key] * count for key in ("id", "gm", "gds", "gmb", "gm3")}
+    columns = devices.SCHEMATIC if view == "schematic" else devices.CAPACITIVE
+    for key, column in zip(devices.CAPACITIVE, columns):
+        values[key] = point[column] * count
     values["gamma"] = point["gamma"]
     for key in ("rg", "rgate"):
-        values[key] = point[key] / width
+        values[key] = point[key] / count
     return values
 
 
-def bias(data, corner, paths, current=None):
+def bias(data, corner, paths, current=None, view="layout"):
     """DC point of mcg: the source voltage and the small-signal values of all fingers.
 
     With the gate at vdd, rb sets the current. A current given in A stands for a
@@ -187,15 +210,17 @@ def bias(data, corner, paths, current=None):
     """
     vdd = passives.CORNERS[corner].vdd
     entry = data["mcg"]
-    nmos = table("nmos", corner)
+    nmos = table("nmos_rf", corner)
     fingers = int(entry["ng"])
-    ratio = entry["w"] / fingers * 1e-6 / nmos.finger
+    width = finger(entry, "mcg")
+    # the finger inside the table, checked once so that an error names mcg
+    at("nmos_rf", corner, "mcg", width, entry["l"] * 1e-6, devices.GATES[0], devices.DRAINS[0], 0.0)
     rb = passives.resistor("rppd", data["rb"]["w"], data["rb"]["l"], corner) + paths.get("rb return", 0.0)
     length = entry["l"] * 1e-6
 
     if current is None:
         def excess(vs):
-            return nmos.at(length, vdd - vs, vdd - vs, vs)["id"] * fingers * ratio - vs / rb
+            return nmos.at(width, length, vdd - vs, vdd - vs, vs)["id"] * fingers - vs / rb
 
         # the source between the grid's edges in vgs, vds (both vdd - vs) and vsb
         low = max(vdd - devices.GATES[-1], vdd - devices.DRAINS[-1], devices.BULKS[0])
@@ -210,44 +235,45 @@ def bias(data, corner, paths, current=None):
             raise ModelError(f"{corner}: {current * 1e3:.3g} mA through rb puts the source at {vs:.3g} V")
         vds = clamped(vdd - vs, devices.DRAINS)
         try:
-            vgs = nmos.vgs_for(length, current / (fingers * ratio), vds, vs)
+            vgs = nmos.vgs_for(width, length, current / fingers, vds, vs)
         except devices.DeviceError as error:
             raise ModelError(f"{corner}: {error}") from None
         if vs + vgs > vdd:
             raise ModelError(f"{corner}: the gate would sit at {vs + vgs:.3g} V, above vdd")
-    point = nmos.at(length, vgs, clamped(vdd - vs, devices.DRAINS), vs)
-    values = scaled(point, fingers, ratio)
+    point = nmos.at(width, length, vgs, clamped(vdd - vs, devices.DRAINS), vs)
+    values = scaled(point, fingers, view)
     values.update(vs=vs, vgs=vgs, rb=rb - paths.get("rb return", 0.0))
     return values
 
 
-def switch(data, name, corner, on):
+def switch(data, name, corner, on, view="layout"):
     """Small-signal values of a switch: on, a resistance; off, its capacitances at the table's edge."""
     entry = data[name]
-    device = table(SWITCHES[name], corner)
     fingers = int(entry["ng"])
-    ratio = entry["w"] / fingers * 1e-6 / device.finger
+    width = finger(entry, name)
     vdd = passives.CORNERS[corner].vdd
     length = entry["l"] * 1e-6
     if on:
-        point = device.at(length, clamped(vdd, devices.GATES), devices.DRAINS[0], 0.0)
+        point = at(SWITCHES[name], corner, name, width, length, clamped(vdd, devices.GATES), devices.DRAINS[0], 0.0,
+                   fingers)
     else:
         # off, the gate at 0 and the drain at vdd lie past the grid, so its nearest edge stands in
-        point = device.at(length, devices.GATES[0], devices.DRAINS[-1], 0.0)
-    return scaled(point, fingers, ratio)
+        point = at(SWITCHES[name], corner, name, width, length, devices.GATES[0], devices.DRAINS[-1], 0.0, fingers)
+    return scaled(point, fingers, view)
 
 
 # ----------------------------------------------------------------------------
 # The circuit of one band and mode
 # ----------------------------------------------------------------------------
 def circuit(data, corner, band, low=False, paths=None, parasitics=None, rb_sink=False, bare=False, device=None,
-            current=None, supply=0.0):
+            current=None, supply=0.0, view="layout"):
     """lna_core with the spiral, the 50 ohm source and the 100 fF load; returns (circuit, bias).
 
     bare leaves out mcg but for its drain junction, so the tank node shows the device's load.
     device replaces mcg's values from the tables (every finger together, with rb); current holds
     mcg's current as a replica bias does. supply (H) feeds vdd through an inductance, with cdec
-    from vdd to vss; without it vdd is an AC ground, as in the rf bench.
+    from vdd to vss; without it vdd is an AC ground, as in the rf bench. view picks the devices'
+    capacitances (VIEWS); a schematic has no paths and no wiring, so those are given empty.
     """
     paths = dict(data.get("paths", {}) if paths is None else paths)
     kelvin = passives.CORNERS[corner].temperature + KELVIN
@@ -291,7 +317,7 @@ def circuit(data, corner, band, low=False, paths=None, parasitics=None, rb_sink=
     # source and input
     net.resistor("in", "0", RS, "source", T0)
     mim("cin", "in", "src")
-    device = bias(data, corner, paths, current) if device is None else device
+    device = bias(data, corner, paths, current, view) if device is None else device
     source = "mcg_s"
     link("source", "src", source)
     if not rb_sink:
@@ -332,18 +358,19 @@ def circuit(data, corner, band, low=False, paths=None, parasitics=None, rb_sink=
     for name, cap, bias_resistor, code in (("mt1", "ct1", "rt1", t1), ("mt2", "ct2", "rt2", t2)):
         node = "sw1" if name == "mt1" else "sw2"
         mim(cap, path(f"tank bank {cap}", "tank", f"{cap}_top"), node)
-        add_switch(net, data, name, corner, node, bool(code), paths.get(f"switch return {name}", 0.0), kelvin)
+        add_switch(net, data, name, corner, node, bool(code), paths.get(f"switch return {name}", 0.0), kelvin,
+                   view)
         rhigh(bias_resistor, node, vdd)
 
     # gain step: c1 with mhg across it, c2 to mlg
     top = path("tank bank c1", "tank", "c1_top")
     mim("c1", top, "out")
     hg = path("tank bank mhg", "tank", "mhg_s")
-    add_pmos(net, data, corner, hg, "mhg_d", not low, kelvin)
+    add_pmos(net, data, corner, hg, "mhg_d", not low, kelvin, view)
     link("out", "mhg_d", "out")
     rhigh("rout", "out", vdd)
     mim("c2", "out", "swg")
-    add_switch(net, data, "mlg", corner, "swg", low, paths.get("switch return mlg", 0.0), kelvin)
+    add_switch(net, data, "mlg", corner, "swg", low, paths.get("switch return mlg", 0.0), kelvin, view)
     rhigh("rlg", "swg", vdd)
     net.capacitor("out", "0", LOAD)
 
@@ -353,9 +380,9 @@ def circuit(data, corner, band, low=False, paths=None, parasitics=None, rb_sink=
     return net, device
 
 
-def add_switch(net, data, name, corner, drain, on, ret, kelvin):
+def add_switch(net, data, name, corner, drain, on, ret, kelvin, view="layout"):
     """An nmos switch from drain to vss: on, its channel with the drain noise of the tables; off, capacitance."""
-    values = switch(data, name, corner, on)
+    values = switch(data, name, corner, on, view)
     if on:
         node = f"{name}_s"
         channel(net, drain, node, values, name, kelvin)
@@ -367,8 +394,8 @@ def add_switch(net, data, name, corner, drain, on, ret, kelvin):
     net.capacitor(drain, "0", values["cdb"] + values["cgd"])
 
 
-def add_pmos(net, data, corner, source, drain, on, kelvin):
-    values = switch(data, "mhg", corner, on)
+def add_pmos(net, data, corner, source, drain, on, kelvin, view="layout"):
+    values = switch(data, "mhg", corner, on, view)
     if on:
         channel(net, source, drain, values, "mhg", kelvin)
     net.capacitor(source, "0", values["csb"] + values["cgs"])
@@ -413,10 +440,10 @@ def point(net, frequency):
 
 
 def band(data, corner, name, low=False, paths=None, parasitics=None, rb_sink=False, device=None, current=None,
-         supply=0.0):
+         supply=0.0, view="layout"):
     """Band figures: the worst over f0 +- 25 MHz, and the point at f0."""
     net, device = circuit(data, corner, name, low, paths, parasitics, rb_sink, device=device, current=current,
-                          supply=supply)
+                          supply=supply, view=view)
     f0 = BANDS[name][2]
     points = [point(net, frequency) for frequency in np.linspace(f0 - SPAN, f0 + SPAN, POINTS)]
     centre = points[POINTS // 2]
@@ -436,21 +463,24 @@ def idd(data, corner, name, paths=None):
     return current
 
 
-def evaluate(data, corners, parasitics=None):
-    """Every rf figure per corner: gain_b*, nf_b*, s11_b*, s11_low_b*, step_b* and idd_ma."""
+def evaluate(data, corners, parasitics=None, view="layout"):
+    """Every rf figure per corner: gain_b*, nf_b*, s11_b*, s11_low_b*, step_b* and idd_ma.
+
+    The schematic view leaves out the paths of design/lna.toml, as a schematic has none."""
     figures = {}
+    paths = {} if view == "schematic" else None
     for corner in corners:
         values = {}
         worst = -math.inf
         for name in BANDS:
-            high = band(data, corner, name, parasitics=parasitics)
-            low = band(data, corner, name, low=True, parasitics=parasitics)
+            high = band(data, corner, name, paths=paths, parasitics=parasitics, view=view)
+            low = band(data, corner, name, low=True, paths=paths, parasitics=parasitics, view=view)
             values[f"gain_b{name}"] = high["gain"]
             values[f"nf_b{name}"] = high["nf"]
             values[f"s11_b{name}"] = high["s11"]
             values[f"s11_low_b{name}"] = low["s11"]
             values[f"step_b{name}"] = high["centre"]["gain"] - low["centre"]["gain"]
-            worst = max(worst, idd(data, corner, name))
+            worst = max(worst, idd(data, corner, name, paths))
         values["idd_ma"] = worst * 1e3
         figures[corner] = values
     return figures
@@ -502,16 +532,18 @@ SINK_TOLERANCE = 0.05                       # relative, the rb loading of mcg's 
 NOISE_BAND = "18"
 
 
-def measured(path):
-    """signoff's figures as {row: {where: value}} from spec/values.csv."""
+def measured(path, netlist="layout"):
+    """signoff's figures as {row: {where: value}} from spec/values.csv, every one of them from netlist."""
     rows = {}
     lines = read_text(path, ModelError, "figures of signoff").splitlines()
-    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+    if not lines or lines[0].split(",") != ["row", "where", "value", "unit", "netlist"]:
         raise ModelError(f"{path}: not signoff's values.csv")
     for line in lines[1:]:
         fields = line.split(",")
-        if len(fields) < 3:
+        if len(fields) != 5:
             raise ModelError(f"{path}: garbled line '{line}'")
+        if fields[4] != netlist:
+            raise ModelError(f"{path}: a figure of the {fields[4]} netlist, not the {netlist}: '{line}'")
         try:
             value = float(fields[2])
         except ValueError:
@@ -627,9 +659,10 @@ def sink_ratio(data, corner="tt", band_name=NOISE_BAND, parasitics=None):
     return ratios[0] / ratios[1], (1 + RS / device["rb"]) ** 2
 
 
-def peak(data, corner, name, parasitics=None, supply=0.0, reach=0.06, step=1e6):
+def peak(data, corner, name, parasitics=None, supply=0.0, reach=0.06, step=1e6, view="layout"):
     """Frequency (Hz) and gain (dB) of the gain peak within f0 +- reach, on a step grid."""
-    net, _ = circuit(data, corner, name, parasitics=parasitics, supply=supply)
+    net, _ = circuit(data, corner, name, paths={} if view == "schematic" else None, parasitics=parasitics,
+                     supply=supply, view=view)
     f0 = BANDS[name][2]
     best = None
     for frequency in np.arange(f0 * (1 - reach), f0 * (1 + reach), step):
@@ -653,7 +686,7 @@ def rst_table(caption, header, rows):
     return lines + [""]
 
 
-def report(figures, ngspice, rows, shares, sink, closed, made_from, peaks=None, budget=None):
+def report(figures, ngspice, rows, shares, sink, closed, made_from, peaks=None, budget=None, schematic=None):
     lines = [
         ".. " + "=" * 75,
         "..  model.rst  Network model and closed form against ngspice",
@@ -694,8 +727,10 @@ def report(figures, ngspice, rows, shares, sink, closed, made_from, peaks=None, 
         ["Row", "Model (dB)", "ngspice (dB)", "Difference (dB)", "Held"],
         [[row, f"{ours:.2f}", f"{theirs:.2f}", f"{difference:+.2f}", "yes" if held else "no"]
          for row, ours, theirs, difference, _, held in rows])
+    if schematic:
+        lines += schematic_section(*schematic)
     lines += [
-        "2. Noise split",
+        "3. Noise split",
         "--------------",
         "",
     ]
@@ -707,7 +742,7 @@ def report(figures, ngspice, rows, shares, sink, closed, made_from, peaks=None, 
          for group, ours, theirs, difference, held in shares])
     model_ratio, closed_ratio, ngspice_ratio, held = sink
     lines += [
-        "3. Loading of mcg's noise by rb",
+        "4. Loading of mcg's noise by rb",
         "-------------------------------",
         "",
         "rb in parallel with the source raises mcg's noise referred to the input by about (1 + Rs/rb)^2. "
@@ -720,7 +755,7 @@ def report(figures, ngspice, rows, shares, sink, closed, made_from, peaks=None, 
     if budget:
         lines += budget_section(*budget, made_from)
     lines += [
-        "5. Impedances at f0",
+        "6. Impedances at f0",
         "-------------------",
         "",
     ]
@@ -732,7 +767,7 @@ def report(figures, ngspice, rows, shares, sink, closed, made_from, peaks=None, 
           _complex(value["zin"])] for name, value in closed.items()])
     if peaks:
         lines += [
-            "6. Tank peaks",
+            "7. Tank peaks",
             "-------------",
             "",
             "The tank bank was trimmed in ngspice on the extraction, so ngspice's gain peaks sit at f0. The "
@@ -749,6 +784,33 @@ def report(figures, ngspice, rows, shares, sink, closed, made_from, peaks=None, 
               f"{fed[0] / 1e9:.3f}", f"{100 * (fed[0] / ideal[0] - 1):+.2f}"]
              for name, (ideal, fed) in peaks.items()])
     return "\n".join(lines)
+
+
+def schematic_section(rows, peaks, made_from):
+    """The model with the schematic's devices, no paths and no wiring, against ngspice on the schematic at tt."""
+    lines = [
+        "2. Schematic level",
+        "------------------",
+        "",
+        "The sizing judges candidates that have no extraction of their own, so the model must hold on the "
+        "schematic as well. Here it takes the devices as a schematic gives them, with the kit's pre_layout=1, "
+        "whose overlap and fringe capacitances the extraction's wiring stands for with pre_layout=0, and it "
+        f"leaves out the paths and the wiring. The ngspice figures are those of {made_from}.",
+        "",
+    ]
+    lines += rst_table(
+        f"The gain must hold within {TOLERANCE['gain']:g} dB and S11 within {TOLERANCE['s11']:g} dB at tt on the "
+        "schematic too.",
+        ["Row", "Model (dB)", "ngspice (dB)", "Difference (dB)", "Held"],
+        [[row, f"{ours:.2f}", f"{theirs:.2f}", f"{difference:+.2f}", "yes" if held else "no"]
+         for row, ours, theirs, difference, _, held in rows])
+    lines += rst_table(
+        "The model's gain peak at tt on the schematic is listed below for each band. ngspice's peaks are not "
+        "printed by the rf bench, which sweeps f0 +- 25 MHz only.",
+        ["Band", "Peak (GHz)", "Off f0 (%)", "Gain at the peak (dB)"],
+        [[f"{int(name) / 10:.1f} GHz", f"{frequency / 1e9:.3f}", f"{100 * (frequency / BANDS[name][2] - 1):+.1f}",
+          f"{gain:.2f}"] for name, (frequency, gain) in peaks.items()])
+    return lines
 
 
 # ngspice's groups beside each term of the closed form; the paths and MIM plates stand apart
@@ -788,7 +850,7 @@ def budget_section(proofs, splits, worked, made_from):
     """The closed form's figures and its noise budget beside ngspice's split, from the proof's printed output."""
     corners = list(proofs)
     lines = [
-        "4. Closed-form noise factor",
+        "5. Closed-form noise factor",
         "---------------------------",
         "",
         "The proof rows judge the closed form of equations (1) to (3), extended by every source that the block "
@@ -955,6 +1017,11 @@ def main(args):
     figures = evaluate(data, args.corners, parasitics)
     ngspice = measured(Path(args.signoff) / "values.csv")
     rows = agreement(figures["tt"], ngspice)
+    schematic_rows = agreement(evaluate(data, ["tt"], view="schematic")["tt"],
+                               measured(Path(args.schematic) / "values.csv", "schematic"))
+    schematic_peaks = {name: peak(data, "tt", name, view="schematic") for name in BANDS}
+    schematic_run = args.schematic_name or f"`signoff sim signoff/lna.toml rf --corner tt --schematic` at " \
+                                           f"{noise.revision()}"
     run = Path(args.signoff) / "rf" / "tt"
     loaded, total, _ = ngspice_noise(run, Path(args.run) / "noise")
     model_shares = band(data, "tt", NOISE_BAND, parasitics=parasitics)["centre"]["shares"]
@@ -968,17 +1035,22 @@ def main(args):
              for name in BANDS}
     budget = closed_budget(args, (loaded, total))
     made_from = args.name or f"`signoff run signoff/lna.toml` at {noise.revision()}"
-    text = report(figures, ngspice, rows, shares, sink, closed, made_from, peaks, budget)
+    text = report(figures, ngspice, rows, shares, sink, closed, made_from, peaks, budget,
+                  (schematic_rows, schematic_peaks, schematic_run))
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     misses = [f"{row} at tt: model {ours:.2f} dB against ngspice {theirs:.2f} dB, {difference:+.2f} dB"
               for row, ours, theirs, difference, _, held in rows if not held]
+    misses += [f"{row} at tt on the schematic: model {ours:.2f} dB against ngspice {theirs:.2f} dB, "
+               f"{difference:+.2f} dB" for row, ours, theirs, difference, _, held in schematic_rows if not held]
     misses += [f"noise share of {group}: model {100 * ours:.1f} % against ngspice {100 * theirs:.1f} %"
                for group, ours, theirs, _, held in shares if not held]
     if not sink[3]:
         misses.append(f"rb loading of mcg's noise: model {model_ratio:.3f} against ngspice {ngspice_ratio:.3f}")
     for row, ours, theirs, difference, _, held in rows:
         print(f"{row} tt: model {ours:.2f} dB, ngspice {theirs:.2f} dB ({difference:+.2f})")
+    for row, ours, theirs, difference, _, held in schematic_rows:
+        print(f"{row} tt, schematic: model {ours:.2f} dB, ngspice {theirs:.2f} dB ({difference:+.2f})")
     for group, ours, theirs, difference, held in shares:
         print(f"share {group}: model {100 * ours:.1f} %, ngspice {100 * theirs:.1f} %")
     print(f"rb loading: model {model_ratio:.3f}, ngspice {ngspice_ratio:.3f}, (1 + Rs/rb)^2 {closed_ratio:.3f}")

@@ -10,7 +10,7 @@ from . import ROOT, closed, design, devices, model
 from .noise import BANDS
 
 BENCH = ROOT / "benches" / "rf_bench.inc"
-FINGER = "nmos"
+FINGER = "nmos_rf"
 VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 NODES = {"vg": "v(xdut.gate)", "vs": "v(xdut.src)", "vd": "v(tank)"}
 
@@ -92,12 +92,10 @@ def finger_device(data, corner, voltages, folder):
     vs, vgs, vds = voltages["bias_vs"], voltages["bias_vg"] - voltages["bias_vs"], \
         voltages["bias_vd"] - voltages["bias_vs"]
     try:
-        point = devices.single(FINGER, corner, entry["l"] * 1e-6, vgs, vds, vs, folder)
-    except devices.DeviceError as error:
+        point = devices.single(FINGER, corner, model.finger(entry, "mcg"), entry["l"] * 1e-6, vgs, vds, vs, folder)
+    except (devices.DeviceError, model.ModelError) as error:
         raise ProofError(f"the finger at vgs {vgs:.4g}, vds {vds:.4g}, vsb {vs:.4g} V: {error}") from None
-    fingers = int(entry["ng"])
-    ratio = entry["w"] / fingers * 1e-6 / devices.KINDS[FINGER].finger
-    values = model.scaled(point, fingers, ratio)
+    values = model.scaled(point, int(entry["ng"]))
     values.update(vs=vs, vgs=vgs, rb=model.passives.resistor("rppd", data["rb"]["w"], data["rb"]["l"], corner))
     return values
 

@@ -1,7 +1,6 @@
 # ============================================================================
 # sizing.py  Equation stage of the optimiser
 # ============================================================================
-import contextlib
 import copy
 import math
 import re
@@ -332,21 +331,6 @@ def judge(sized, setup, parasitics, targets, limit, adjusted):
     return result
 
 
-@contextlib.contextmanager
-def cached():
-    """The kit's passives and the spiral's PCell memoised for the study, as floor's workers do."""
-    kept = passives.resistor, passives.mim, spiral.model
-    passives.resistor = floor._memoised(passives.resistor,
-                                        lambda kind, w, l, corner, folder=None: (kind, w, l, corner, folder))
-    passives.mim = floor._memoised(passives.mim, lambda entry, corner, folder=None: (
-        entry["w"], entry["l"], entry["count"], corner, folder))
-    spiral.model = floor._memoised(spiral.model, lambda data: tuple(data["l1"][key] for key in ("w", "s", "d", "nr")))
-    try:
-        yield
-    finally:
-        passives.resistor, passives.mim, spiral.model = kept
-
-
 # ----------------------------------------------------------------------------
 # Study
 # ----------------------------------------------------------------------------
@@ -364,43 +348,42 @@ def search(data, setup, parasitics, storage, name=STUDY):
     limit, adjusted = limits(setup)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     storage = storage_url(storage)
-    with cached():
-        targets = floor.references(data, parasitics)
+    targets = floor.references(data, parasitics)
+    try:
+        optuna.delete_study(study_name=name, storage=storage)
+    except KeyError:
+        pass
+    sampler = optuna.samplers.TPESampler(seed=setup["seed"], n_startup_trials=setup["startup"])
+    study = optuna.create_study(study_name=name, storage=storage, sampler=sampler, direction="minimize")
+
+    def objective(trial):
+        values = suggest(trial, setup)
         try:
-            optuna.delete_study(study_name=name, storage=storage)
-        except KeyError:
-            pass
-        sampler = optuna.samplers.TPESampler(seed=setup["seed"], n_startup_trials=setup["startup"])
-        study = optuna.create_study(study_name=name, storage=storage, sampler=sampler, direction="minimize")
+            sized = apply(data, values, setup)
+        except area.AreaError as error:
+            result = {"status": "layout", "reason": str(error), "area": None, "penalty": None,
+                      "feasible": False, "objective": 2 * setup["weight"] * setup["failed"]}
+        else:
+            result = judge(sized, setup, parasitics, targets, limit, adjusted)
+        trial.set_user_attr("status", result["status"])
+        trial.set_user_attr("reason", result["reason"])
+        trial.set_user_attr("area", result["area"])
+        trial.set_user_attr("penalty", result["penalty"])
+        trial.set_user_attr("feasible", result["feasible"])
+        return result["objective"]
 
-        def objective(trial):
-            values = suggest(trial, setup)
-            try:
-                sized = apply(data, values, setup)
-            except area.AreaError as error:
-                result = {"status": "layout", "reason": str(error), "area": None, "penalty": None,
-                          "feasible": False, "objective": 2 * setup["weight"] * setup["failed"]}
-            else:
-                result = judge(sized, setup, parasitics, targets, limit, adjusted)
-            trial.set_user_attr("status", result["status"])
-            trial.set_user_attr("reason", result["reason"])
-            trial.set_user_attr("area", result["area"])
-            trial.set_user_attr("penalty", result["penalty"])
-            trial.set_user_attr("feasible", result["feasible"])
-            return result["objective"]
-
-        study.optimize(objective, n_trials=setup["trials"], n_jobs=1)
-        records = [{"number": trial.number, "values": dict(trial.params), **{key: trial.user_attrs.get(key) for key in
-                    ("status", "reason", "area", "penalty", "feasible")}} for trial in study.trials]
-        chosen = choose(records)
-        if chosen is None:
-            counts = {}
-            for record in records:
-                counts[record["status"]] = counts.get(record["status"], 0) + 1
-            raise SizingError(f"no trial of {len(records)} could be judged ("
-                              + ", ".join(f"{count} {status}" for status, count in sorted(counts.items())) + ")")
-        result = judge(apply(data, chosen["values"], setup), setup, parasitics, targets, limit, adjusted)
-        faults = predict(result, setup, parasitics, limit)
+    study.optimize(objective, n_trials=setup["trials"], n_jobs=1)
+    records = [{"number": trial.number, "values": dict(trial.params), **{key: trial.user_attrs.get(key) for key in
+                ("status", "reason", "area", "penalty", "feasible")}} for trial in study.trials]
+    chosen = choose(records)
+    if chosen is None:
+        counts = {}
+        for record in records:
+            counts[record["status"]] = counts.get(record["status"], 0) + 1
+        raise SizingError(f"no trial of {len(records)} could be judged ("
+                          + ", ".join(f"{count} {status}" for status, count in sorted(counts.items())) + ")")
+    result = judge(apply(data, chosen["values"], setup), setup, parasitics, targets, limit, adjusted)
+    faults = predict(result, setup, parasitics, limit)
     return {"result": result, "values": chosen["values"], "number": chosen["number"], "targets": targets,
             "records": records, "limit": limit, "faults": faults}
 

@@ -1,6 +1,7 @@
 # ============================================================================
 # spiral.py  Inductance, resistance and noise of the tank spiral
 # ============================================================================
+import functools
 import math
 import re
 from pathlib import Path
@@ -194,12 +195,19 @@ def coefficients(metal, w, inductance_h, frequency):
 
 
 def model(data):
+    """The spiral's figures; the PCell is drawn once for each set of w, s, d and nr, and kept."""
     spiral = data["l1"]
-    args = (spiral["w"], spiral["s"], spiral["d"], spiral["nr"])
+    found = dict(_model(spiral["w"], spiral["s"], spiral["d"], spiral["nr"]))
+    found["spiral"] = spiral
+    return found
+
+
+@functools.lru_cache(maxsize=None)
+def _model(*args):
     metal = drawn(*args)
     to_substrate, between = capacitance(metal)
-    return {"spiral": spiral, "inductance": inductance(*args), "to_substrate": to_substrate, "between": between,
-            "outer": outer_diameter(*args), "metal": metal, "tracks": tracks(metal, spiral["w"]),
+    return {"inductance": inductance(*args), "to_substrate": to_substrate, "between": between,
+            "outer": outer_diameter(*args), "metal": metal, "tracks": tracks(metal, args[0]),
             "sheets": SHEETS, "tc1": ALUMINIUM_TC1, "mu0": MU0, "via_resistance": via_resistance(metal),
             "cut_ohm": TOPVIA2_OHM, "pcell_vias": cut_resistance(metal["vias"]),
             "feed_vias": cut_resistance(metal["feeds"]), "tnom": TNOM, "fit": FIT}

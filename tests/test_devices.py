@@ -4,6 +4,7 @@
 import argparse
 import re
 import shutil
+from pathlib import Path
 
 import numpy
 import pytest
@@ -12,39 +13,53 @@ from biarx import devices, kit, spice
 from conftest import CASES, ROOT
 
 TABLES = ROOT / "tables"
+# Each case holds the first 17 lines of the committed sg13_lv_nmos_rf.csv, its header, column line and
+# seven tt rows. garbled has the first decimal of gds on line 14 replaced by the letter l, truncated is
+# left as cut, and unnamed has "# sg13_lv_nmos_rf table" for its first line.
 DEVICE_CASES = CASES / "devices"
-REFERENCE = (0.13e-6, 0.6, 0.6, 0.6)
+# points (w, l, vgs, vds, vsb), the 10 um finger that the RF tables were first made for
+REFERENCE = (10e-6, 0.13e-6, 0.6, 0.6, 0.6)
 # the corner of the grid where flicker is largest, short and far in strong inversion
-STRONG = (0.13e-6, 1.25, 0.9, 0.0)
+STRONG = (10e-6, 0.13e-6, 1.25, 0.9, 0.0)
+# finger width and count of each kind in the tests; 5 um is the grid's pmos finger nearest mhg's 4 um
+FINGERS = {"nmos_rf": (10e-6, 1), "nmos": (10e-6, 2), "pmos": (5e-6, 64)}
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def committed(kind="nmos", corner="tt"):
+def committed(kind="nmos_rf", corner="tt"):
     if not (TABLES / devices.KINDS[kind].file).is_file():
         pytest.fail(f"{TABLES} holds no {devices.KINDS[kind].file}; run the table generator")
     return devices.load(kind, corner, TABLES)
 
 
+def sized(kind, point):
+    """The point with the finger width of kind, and its finger count."""
+    width, count = FINGERS[kind]
+    return (width, *point[1:]), count
+
+
 # ----------------------------------------------------------------------------
 # Fresh single-point runs
 # ----------------------------------------------------------------------------
-def single(kind_name, corner, point, folder, quiet=False, sweep=None):
-    """One finger at one bias point: op, AC drives of each terminal, noise at 1 GHz; figures by name."""
+def single(kind_name, corner, point, folder, fingers=1, pre_layout=0, quiet=False, sweep=None):
+    """A device of fingers fingers at one bias point: op, AC drives of each terminal, noise at 1 GHz;
+    figures by name for one finger. sweep.txt holds the current of the whole device."""
     kind = devices.KINDS[kind_name]
     library, celsius = devices.CORNERS[corner]
-    l, vgs, vds, vsb = point
+    w, l, vgs, vds, vsb = point
     sign = kind.polarity
     device = f"@n.x1.n{kind.device}"
     model = f"x1:sg13g2_lv_{kind.device[-4:]}_psp" + ("_rf" if kind.rfmode else "")
     lines = [
-        "* one finger",
+        f"* {fingers} fingers",
         f".lib {kit.root() / 'libs.tech' / 'ngspice' / 'models' / 'cornerMOSlv.lib'} {library}",
         f".temp {celsius:g}",
         f"vd d 0 dc {sign * vds:g} ac 0",
         f"vg g 0 dc {sign * vgs:g} ac 0",
         f"vs s 0 dc 0 ac 0",
         f"vb b 0 dc {-sign * vsb:g} ac 0",
-        f"x1 d g s b {kind.device} w={kind.finger * 1e6:g}u l={l * 1e6:g}u ng=1 rfmode={kind.rfmode} pre_layout=0",
+        f"x1 d g s b {kind.device} w={w * fingers * 1e6:.12g}u l={l * 1e6:.12g}u ng={fingers} rfmode={kind.rfmode} "
+        f"pre_layout={pre_layout}",
         "hout out 0 vd 1",
         ".control",
         "set numdgt=12",
@@ -78,6 +93,10 @@ def single(kind_name, corner, point, folder, quiet=False, sweep=None):
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
+
+    # one finger of the device
+    for name in figures:
+        figures[name] *= fingers if name in ("op_rg", "zin_re") else 1 / fingers
     return figures
 
 
@@ -92,8 +111,9 @@ def gamma_of(figures, corner, subtract=True):
 @pytest.mark.parametrize("kind", devices.KINDS)
 @pytest.mark.parametrize("corner", devices.CORNERS)
 def test_one_point_per_corner_against_a_fresh_run(kind, corner, tmp_path):
-    table = committed(kind, corner).at(*REFERENCE)
-    figures = single(kind, corner, REFERENCE, tmp_path)
+    point, fingers = sized(kind, REFERENCE)
+    table = committed(kind, corner).at(*point, fingers)
+    figures = single(kind, corner, point, tmp_path, fingers)
     fresh = {
         "id": abs(figures["op_ids"]), "gm": figures["op_gm"], "gds": figures["op_gds"],
         "cgs": figures["c_gs"], "cgd": figures["c_gd"], "cgb": figures["c_gb"], "csb": figures["c_sb"],
@@ -111,8 +131,9 @@ def test_one_point_per_corner_against_a_fresh_run(kind, corner, tmp_path):
 
 
 def test_operating_point_capacitances_hold_the_pmos_table(tmp_path):
-    table = committed("pmos", "tt").at(*REFERENCE)
-    figures = single("pmos", "tt", REFERENCE, tmp_path)
+    point, fingers = sized("pmos", REFERENCE)
+    table = committed("pmos", "tt").at(*point, fingers)
+    figures = single("pmos", "tt", point, tmp_path, fingers)
     operating = {
         "cgs": figures["op_cgs"] + figures["op_cgsol"], "cgd": figures["op_cgd"] + figures["op_cgdol"],
         "cgb": figures["op_cgb"], "csb": figures["op_csb"] + figures["op_cjs"],
@@ -125,21 +146,90 @@ def test_operating_point_capacitances_hold_the_pmos_table(tmp_path):
 
 def test_operating_point_capacitances_of_the_rf_model_stray(tmp_path):
     # rfmode=1 reports capacitances that its own AC response does not show, so the tables use AC
-    table = committed("nmos", "tt").at(*REFERENCE)
-    figures = single("nmos", "tt", REFERENCE, tmp_path)
+    table = committed("nmos_rf", "tt").at(*REFERENCE)
+    figures = single("nmos_rf", "tt", REFERENCE, tmp_path)
     operating = figures["op_cgs"] + figures["op_cgsol"]
-    print(f"nmos cgs: AC {table['cgs']:.5g} F, operating point {operating:.5g} F")
+    print(f"nmos_rf cgs: AC {table['cgs']:.5g} F, operating point {operating:.5g} F")
     assert abs(operating / table["cgs"] - 1) > 0.2
+
+
+# ----------------------------------------------------------------------------
+# Finger width, finger count and layout view
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("width", [3e-6, 10e-6])
+def test_gate_resistance_of_an_rf_finger_against_a_fresh_run(width, tmp_path):
+    # rg is interpolated in 1/w; linear in w it read 155.3 ohm at 3 um against 135.3 ohm fresh
+    point = (width, *REFERENCE[1:])
+    stored = committed("nmos_rf", "tt").at(*point)
+    fresh = single("nmos_rf", "tt", point, tmp_path)
+    print(f"rg of a {width * 1e6:g} um finger: table {stored['rg']:.4g} ohm, fresh {fresh['zin_re']:.4g} ohm "
+          f"({share(stored['rg'], fresh['zin_re']):+.1f} %); rgate table {stored['rgate']:.4g} ohm, fresh "
+          f"{fresh['op_rg']:.4g} ohm ({share(stored['rgate'], fresh['op_rg']):+.1f} %)")
+    assert stored["rg"] == pytest.approx(fresh["zin_re"], rel=0.10)
+    assert stored["rgate"] == pytest.approx(fresh["op_rg"], rel=0.10)
+
+
+def test_gate_resistance_of_a_narrow_rf_finger_exceeds_a_wide_one(tmp_path):
+    # The kit's RF model adds rint / (w l) to rgo and the gate's sheet resistance, and below about
+    # 7 um that term outweighs the sheet's share, so the narrower finger has the larger rg.
+    table = committed("nmos_rf", "tt")
+    stored, fresh = {}, {}
+    for width in (3e-6, 10e-6):
+        point = (width, *REFERENCE[1:])
+        stored[width] = table.at(*point)
+        fresh[width] = single("nmos_rf", "tt", point, tmp_path / f"{width * 1e6:g}u")
+        print(f"{width * 1e6:g} um finger: rg table {stored[width]['rg']:.4g} ohm, fresh "
+              f"{fresh[width]['zin_re']:.4g} ohm; rgate table {stored[width]['rgate']:.4g} ohm, fresh "
+              f"{fresh[width]['op_rg']:.4g} ohm")
+    assert stored[3e-6]["rg"] > 1.2 * stored[10e-6]["rg"]
+    assert fresh[3e-6]["zin_re"] > 1.2 * fresh[10e-6]["zin_re"]
+    assert fresh[3e-6]["op_rg"] > fresh[10e-6]["op_rg"]
+
+
+def test_finger_between_widths_is_not_a_scaled_wide_finger(tmp_path):
+    point = (3.29e-6, *REFERENCE[1:])
+    table = committed("nmos_rf", "tt")
+    found = table.at(*point)
+    wide = table.at(*REFERENCE)
+    figures = single("nmos_rf", "tt", point, tmp_path)
+    fresh = {"id": figures["op_ids"], "gm": figures["op_gm"]}
+    for name, value in fresh.items():
+        print(f"{name} of a 3.29 um finger: table {found[name]:.5g} ({share(found[name], value):+.2f} %), "
+              f"fresh {value:.5g}, 10 um finger x 0.329 {wide[name] * 0.329:.5g} "
+              f"({share(wide[name] * 0.329, value):+.2f} %)")
+        # the table is linear in w between 2 and 5 um, and the run shows 3.9 % in id and 3.0 % in gm
+        assert found[name] == pytest.approx(value, rel=0.05), name
+        assert abs(wide[name] * 0.329 / value - 1) > 0.10, name
+
+
+@pytest.mark.parametrize("gate, drain", [(0.25, 0.9), (1.2, 0.005)], ids=["off", "on"])
+def test_switch_of_eight_fingers_against_a_fresh_run(gate, drain, tmp_path):
+    point = (5e-6, 0.13e-6, gate, drain, 0.0)
+    table = committed("nmos", "tt").at(*point, 8)
+    for pre_layout, columns in ((0, devices.CAPACITIVE), (1, devices.SCHEMATIC)):
+        figures = single("nmos", "tt", point, tmp_path / f"pre_layout{pre_layout}", 8, pre_layout)
+        for name, column in zip(devices.CAPACITIVE, columns):
+            fresh = figures[f"c_{name[1:]}"]
+            print(f"8 fingers, vgs = {gate:g} V, {column}: table {table[column]:.5g} F, fresh {fresh:.5g} F "
+                  f"({share(table[column], fresh):+.2f} %)")
+            assert table[column] == pytest.approx(fresh, rel=0.02), column
+
+
+def test_schematic_adds_overlap_and_fringe():
+    point = committed("nmos_rf", "tt").at(*REFERENCE)
+    print(" ".join(f"{name} {point[name]:.5g} F, {name}_sch {point[name + '_sch']:.5g} F" for name in ("cgs", "cgd")))
+    assert point["cgs_sch"] > point["cgs"]
+    assert point["cgd_sch"] > point["cgd"]
 
 
 # ----------------------------------------------------------------------------
 # gm3 and gamma
 # ----------------------------------------------------------------------------
 def test_gm3_holds_at_finer_steps(tmp_path):
-    l, vgs, vds, vsb = REFERENCE
-    table = committed("nmos", "tt").at(*REFERENCE)["gm3"]
+    w, l, vgs, vds, vsb = REFERENCE
+    table = committed("nmos_rf", "tt").at(*REFERENCE)["gm3"]
     # the first points of a sweep converge less tightly, so the sweep starts 20 mV early
-    single("nmos", "tt", REFERENCE, tmp_path, sweep=(vgs - 0.02, vgs + 0.02, 0.001))
+    single("nmos_rf", "tt", REFERENCE, tmp_path, sweep=(vgs - 0.02, vgs + 0.02, 0.001))
     rows = numpy.loadtxt(tmp_path / "sweep.txt")
     volts, current = rows[:, 0], numpy.abs(rows[:, 1])
     middle = int(numpy.argmin(abs(volts - vgs)))
@@ -156,9 +246,9 @@ def test_gm3_holds_at_finer_steps(tmp_path):
 
 
 def test_gamma_equals_a_run_without_gate_resistance_and_flicker(tmp_path):
-    table = committed("nmos", "tt").at(*STRONG)
-    loud = single("nmos", "tt", STRONG, tmp_path / "model")
-    quiet = single("nmos", "tt", STRONG, tmp_path / "quiet", quiet=True)
+    table = committed("nmos_rf", "tt").at(*STRONG)
+    loud = single("nmos_rf", "tt", STRONG, tmp_path / "model")
+    quiet = single("nmos_rf", "tt", STRONG, tmp_path / "quiet", quiet=True)
     thermal = 4 * devices.BOLTZMANN * (27 + devices.KELVIN)
     gate = thermal * loud["op_rg"] * loud["op_gm"] ** 2 / loud["sid"]
     flicker = loud["op_sfl"] / devices.NOISE_FREQUENCY / loud["sid"]
@@ -170,26 +260,33 @@ def test_gamma_equals_a_run_without_gate_resistance_and_flicker(tmp_path):
 
 
 def test_flicker_at_the_reference_point_is_small(tmp_path):
-    figures = single("nmos", "tt", REFERENCE, tmp_path)
+    figures = single("nmos_rf", "tt", REFERENCE, tmp_path)
     share = figures["op_sfl"] / devices.NOISE_FREQUENCY / figures["sid"]
     print(f"flicker at 1 GHz: {100 * share:.2f} % of Sid")
     assert 0 < share < 0.02
 
 
-@pytest.mark.xfail(strict=True, reason="flicker at 1 GHz is 4.5 % (nmos) and 30.7 % (pmos) of Sid at tt, l = 0.13 um, "
-                                       "vgs = 1.25 V, vds = 0.9 V, vsb = 0; gamma leaves it out")
-@pytest.mark.parametrize("kind", devices.KINDS)
+def flickering(kind, figure):
+    width, fingers = FINGERS[kind]
+    return pytest.param(kind, marks=pytest.mark.xfail(strict=True, reason=(
+        f"flicker at 1 GHz is {figure} of Sid of {kind} ({fingers} x {width * 1e6:g} um) at tt, "
+        "l = 0.13 um, vgs = 1.25 V, vds = 0.9 V, vsb = 0; gamma leaves it out")))
+
+
+@pytest.mark.parametrize("kind", [flickering("nmos_rf", "4.5 %"), flickering("nmos", "6.5 %"),
+                                  flickering("pmos", "30.6 %")])
 def test_flicker_is_small_over_the_whole_grid(kind, tmp_path):
-    figures = single(kind, "tt", STRONG, tmp_path)
+    point, fingers = sized(kind, STRONG)
+    figures = single(kind, "tt", point, tmp_path, fingers)
     share = figures["op_sfl"] / devices.NOISE_FREQUENCY / figures["sid"]
     print(f"{kind} flicker at 1 GHz: {100 * share:.1f} % of Sid")
     assert share < 0.02
 
 
 def test_gamma_in_strong_inversion_and_its_trend_with_length():
-    table = committed("nmos", "tt")
-    long = table.at(0.35e-6, 0.8, 0.6, 0.0)["gamma"]
-    short = table.at(0.13e-6, 0.8, 0.6, 0.0)["gamma"]
+    table = committed("nmos_rf", "tt")
+    long = table.at(10e-6, 0.35e-6, 0.8, 0.6, 0.0)["gamma"]
+    short = table.at(10e-6, 0.13e-6, 0.8, 0.6, 0.0)["gamma"]
     print(f"gamma at vgs = 0.8 V, vds = 0.6 V: l = 0.35 um {long:.4f}, l = 0.13 um {short:.4f}")
     assert 0.6 <= long <= 1.5
 
@@ -200,9 +297,9 @@ def test_gamma_in_strong_inversion_and_its_trend_with_length():
 # ----------------------------------------------------------------------------
 # One bias point anywhere
 # ----------------------------------------------------------------------------
-# between grid points in vgs only, and in every axis
-OFF_GATE = ((0.13e-6, 0.675, 0.6, 0.6), (0.2e-6, 0.6123, 0.3, 0.3))
-OFF_GRID = (0.165e-6, 0.675, 0.45, 0.15)
+# between grid points in vgs only, and in l, vgs, vds and vsb
+OFF_GATE = ((10e-6, 0.13e-6, 0.675, 0.6, 0.6), (10e-6, 0.2e-6, 0.6123, 0.3, 0.3))
+OFF_GRID = (10e-6, 0.165e-6, 0.675, 0.45, 0.15)
 
 
 def share(found, expected):
@@ -211,13 +308,14 @@ def share(found, expected):
 
 @pytest.mark.parametrize("kind", devices.KINDS)
 @pytest.mark.parametrize("corner", devices.CORNERS)
-@pytest.mark.parametrize("point", [REFERENCE, (0.35e-6, 0.4, 0.9, 0.0)])
+@pytest.mark.parametrize("point", [REFERENCE, (10e-6, 0.35e-6, 0.4, 0.9, 0.0)])
 def test_point_equals_the_table_on_the_grid(kind, corner, point, tmp_path):
-    table = committed(kind, corner).at(*point)
-    found = devices.single(kind, corner, *point, tmp_path)
+    point, fingers = sized(kind, point)
+    table = committed(kind, corner).at(*point, fingers)
+    found = devices.single(kind, corner, *point, tmp_path, fingers)
     assert sorted(found) == sorted(devices.COLUMNS)
     print(kind, corner, point, " ".join(f"{name} {share(found[name], table[name]):+.4f}%" for name in devices.COLUMNS))
-    for name in ("id", "gm", "gds", "gmb", "cgs", "cgd", "cgb", "csb", "cdb", "rg", "rgate"):
+    for name in ("id", "gm", "gds", "gmb", *devices.CAPACITIVE, "rg", "rgate", *devices.SCHEMATIC):
         assert found[name] == pytest.approx(table[name], rel=0.005), name
     for name in ("gamma", "gm3"):
         assert found[name] == pytest.approx(table[name], rel=0.02), name
@@ -226,38 +324,44 @@ def test_point_equals_the_table_on_the_grid(kind, corner, point, tmp_path):
 @pytest.mark.parametrize("kind", devices.KINDS)
 @pytest.mark.parametrize("point", OFF_GATE)
 def test_point_between_gates_holds_the_interpolation(kind, point, tmp_path):
-    table = committed(kind, "tt").at(*point)
-    found = devices.single(kind, "tt", *point, tmp_path)
+    point, fingers = sized(kind, point)
+    table = committed(kind, "tt").at(*point, fingers)
+    found = devices.single(kind, "tt", *point, tmp_path, fingers)
     print(kind, point, f"id {share(found['id'], table['id']):+.2f}%, gm {share(found['gm'], table['gm']):+.2f}%")
     for name in ("id", "gm"):
         assert found[name] == pytest.approx(table[name], rel=0.03), name
 
 
 def between(kind, figures):
+    width, fingers = FINGERS[kind]
     return pytest.param(kind, marks=pytest.mark.xfail(strict=True, reason=(
-        f"a fresh {kind} point at tt, l = 0.165 um, vgs = 0.675 V, vds = 0.45 V, vsb = 0.15 V differs from the "
-        f"table, linear in l, vds and vsb, by {figures}")))
+        f"a fresh {kind} point ({fingers} x {width * 1e6:g} um) at tt, l = 0.165 um, vgs = 0.675 V, "
+        f"vds = 0.45 V, vsb = 0.15 V differs from the table, linear in l, vds and vsb, by {figures}")))
 
 
-@pytest.mark.parametrize("kind", [between("nmos", "id +5.33 %, gm +5.30 %"), between("pmos", "id -7.81 %, gm -6.95 %")])
+@pytest.mark.parametrize("kind", [between("nmos_rf", "id +5.33 %, gm +5.30 %"),
+                                  between("nmos", "id +5.33 %, gm +5.30 %"),
+                                  between("pmos", "id -7.91 %, gm -7.02 %")])
 def test_point_between_every_axis_holds_the_interpolation(kind, tmp_path):
-    table = committed(kind, "tt").at(*OFF_GRID)
-    found = devices.single(kind, "tt", *OFF_GRID, tmp_path)
-    print(kind, OFF_GRID, f"id {share(found['id'], table['id']):+.2f}%, gm {share(found['gm'], table['gm']):+.2f}%")
+    point, fingers = sized(kind, OFF_GRID)
+    table = committed(kind, "tt").at(*point, fingers)
+    found = devices.single(kind, "tt", *point, tmp_path, fingers)
+    print(kind, point, f"id {share(found['id'], table['id']):+.2f}%, gm {share(found['gm'], table['gm']):+.2f}%")
     for name in ("id", "gm"):
         assert found[name] == pytest.approx(table[name], rel=0.03), name
 
 
 @pytest.mark.parametrize("kind", devices.KINDS)
 def test_point_between_every_axis_against_a_fresh_run(kind, tmp_path):
-    found = devices.single(kind, "tt", *OFF_GRID, tmp_path / "point")
-    figures = single(kind, "tt", OFF_GRID, tmp_path / "fresh")
+    point, fingers = sized(kind, OFF_GRID)
+    found = devices.single(kind, "tt", *point, tmp_path / "point", fingers)
+    figures = single(kind, "tt", point, tmp_path / "fresh", fingers)
     fresh = {
         "id": abs(figures["op_ids"]), "gm": figures["op_gm"], "gds": figures["op_gds"], "gmb": figures["op_gmb"],
         "cgs": figures["c_gs"], "cgd": figures["c_gd"], "cgb": figures["c_gb"], "csb": figures["c_sb"],
         "cdb": figures["c_db"], "rg": figures["zin_re"], "rgate": figures["op_rg"], "gamma": gamma_of(figures, "tt"),
     }
-    print(kind, OFF_GRID, " ".join(f"{name} {share(found[name], value):+.4f}%" for name, value in fresh.items()))
+    print(kind, point, " ".join(f"{name} {share(found[name], value):+.4f}%" for name, value in fresh.items()))
     for name in ("id", "gm", "gds", "gmb", "rg", "rgate"):
         assert found[name] == pytest.approx(fresh[name], rel=0.01), name
     for name in ("cgs", "cgd", "cgb", "csb", "cdb"):
@@ -267,12 +371,13 @@ def test_point_between_every_axis_against_a_fresh_run(kind, tmp_path):
 
 @pytest.mark.parametrize("kind", devices.KINDS)
 def test_point_gm3_against_a_fine_sweep(kind, tmp_path):
-    l, vgs, vds, vsb = OFF_GRID
-    found = devices.single(kind, "tt", *OFF_GRID, tmp_path / "point")["gm3"]
+    point, fingers = sized(kind, OFF_GRID)
+    w, l, vgs, vds, vsb = point
+    found = devices.single(kind, "tt", *point, tmp_path / "point", fingers)["gm3"]
     # the first points of a sweep converge less tightly, so the sweep starts 20 mV early
-    single(kind, "tt", OFF_GRID, tmp_path / "fresh", sweep=(vgs - 0.02, vgs + 0.02, 0.001))
+    single(kind, "tt", point, tmp_path / "fresh", fingers, sweep=(vgs - 0.02, vgs + 0.02, 0.001))
     rows = numpy.loadtxt(tmp_path / "fresh" / "sweep.txt")
-    volts, current = numpy.abs(rows[:, 0]), numpy.abs(rows[:, 1])
+    volts, current = numpy.abs(rows[:, 0]), numpy.abs(rows[:, 1]) / fingers
     middle = int(numpy.argmin(abs(volts - vgs)))
     assert volts[middle] == pytest.approx(vgs, abs=1e-9)
     for step in (1, 2):
@@ -289,26 +394,36 @@ def test_point_gm3_against_a_fine_sweep(kind, tmp_path):
 
 @pytest.mark.parametrize("kind", devices.KINDS)
 def test_point_at_the_edges_of_the_bias_range(kind, tmp_path):
-    for point in ((0.13e-6, 1.3, 1.3, 1.3), (0.13e-6, 0.0, 0.6, 0.0)):
-        found = devices.single(kind, "ff_cold", *point, tmp_path)
+    for edge in ((10e-6, 0.13e-6, 1.3, 1.3, 1.3), (10e-6, 0.13e-6, 0.0, 0.6, 0.0)):
+        point, fingers = sized(kind, edge)
+        found = devices.single(kind, "ff_cold", *point, tmp_path, fingers)
         print(kind, point, f"id {found['id']:.4g} A, gm {found['gm']:.4g} S")
         assert found["id"] > 0 and found["gm"] > 0
 
 
 def test_point_of_full_precision(tmp_path):
     # a deck with vgs in 12 digits ended this sweep one point short
-    point = (8.521310531486645e-07, 0.970305566414071, 0.429210638666147, 0.7638547879866273)
-    assert devices.single("pmos", "ff_cold", *point, tmp_path)["id"] > 0
-    assert "0.970305566414071" in (tmp_path / "sg13_lv_pmos_ff_cold_point.sp").read_text()
+    point = (4e-6, 8.521310531486645e-07, 0.970305566414071, 0.429210638666147, 0.7638547879866273)
+    assert devices.single("pmos", "ff_cold", *point, tmp_path, 16)["id"] > 0
+    deck = (tmp_path / "sg13_lv_pmos_ff_cold_point_gate.sp").read_text()
+    assert "0.970305566414071" in deck and " w=64u " in deck and " ng=16 " in deck
 
 
-@pytest.mark.parametrize("place, value", [(0, 0.1299e-6), (0, 10.001e-6), (1, -0.001), (1, 1.301),
-                                          (2, -0.001), (2, 1.301), (3, -0.001), (3, 1.301), (1, float("nan"))])
+@pytest.mark.parametrize("place, value", [(0, 0.1499e-6), (0, 10.001e-6), (1, 0.1299e-6), (1, 10.001e-6),
+                                          (2, -0.001), (2, 1.301), (3, -0.001), (3, 1.301), (4, -0.001), (4, 1.301),
+                                          (2, float("nan"))])
 def test_point_just_outside_the_range(place, value, tmp_path):
     point = list(REFERENCE)
     point[place] = value
     with pytest.raises(devices.DeviceError, match="is outside"):
-        devices.single("nmos", "tt", *point, tmp_path)
+        devices.single("nmos_rf", "tt", *point, tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("fingers", [0, 65, 2.0])
+def test_point_of_a_finger_count_outside_the_range(fingers, tmp_path):
+    with pytest.raises(devices.DeviceError, match="not a finger count"):
+        devices.single("nmos", "tt", *REFERENCE, tmp_path, fingers)
     assert not list(tmp_path.iterdir())
 
 
@@ -316,23 +431,25 @@ def test_point_of_an_unknown_kind_or_corner(tmp_path):
     with pytest.raises(devices.DeviceError, match="no device kind"):
         devices.single("npn", "tt", *REFERENCE, tmp_path)
     with pytest.raises(devices.DeviceError, match="no corner"):
-        devices.single("nmos", "hot", *REFERENCE, tmp_path)
+        devices.single("nmos_rf", "hot", *REFERENCE, tmp_path)
 
 
 def test_point_with_a_broken_model_path(tmp_path, monkeypatch):
     monkeypatch.setattr(devices, "MODELS", devices.MODELS.with_name("missing.lib"))
     with pytest.raises(devices.DeviceError, match="ngspice failed"):
-        devices.single("nmos", "tt", *REFERENCE, tmp_path)
+        devices.single("nmos_rf", "tt", *REFERENCE, tmp_path)
 
 
 def spoiled(tmp_path, monkeypatch, spoil):
     """A run whose output files are those of a good run, changed by spoil before they are read."""
-    devices.single("nmos", "tt", *REFERENCE, tmp_path / "good")
+    devices.single("nmos_rf", "tt", *REFERENCE, tmp_path / "good")
 
     def run(folder, name, text, error):
-        for output in ("sweep.txt", "ac.txt", "noise.txt"):
-            shutil.copy(tmp_path / "good" / output, folder / output)
-        spoil(folder)
+        # the second of the two runs finds the outputs in place
+        if name.endswith("_capacitance.sp"):
+            for output in devices.OUTPUTS:
+                shutil.copy(tmp_path / "good" / output, folder / output)
+            spoil(folder)
         return ""
 
     monkeypatch.setattr(devices.spice, "run", run)
@@ -341,14 +458,15 @@ def spoiled(tmp_path, monkeypatch, spoil):
 
 def test_point_reads_copied_output(tmp_path, monkeypatch):
     table = committed().at(*REFERENCE)
-    found = devices.single("nmos", "tt", *REFERENCE, spoiled(tmp_path, monkeypatch, lambda folder: None))
+    found = devices.single("nmos_rf", "tt", *REFERENCE, spoiled(tmp_path, monkeypatch, lambda folder: None))
     for name in devices.COLUMNS:
         assert found[name] == pytest.approx(table[name], rel=1e-4), name
 
 
 @pytest.mark.parametrize("spoil, message", [
     (lambda folder: (folder / "noise.txt").unlink(), "wrote no"),
-    (lambda folder: (folder / "ac.txt").write_text(""), "0 AC and 1 noise runs"),
+    (lambda folder: (folder / "ac.txt").write_text(""), "0 AC, 1 gate and 1 noise runs"),
+    (lambda folder: (folder / "gate.txt").unlink(), "wrote no"),
     (lambda folder: (folder / "sweep.txt").write_text(
         "".join((folder / "sweep.txt").read_text().splitlines(keepends=True)[:-1])), "not 21 points long"),
     (lambda folder: (folder / "sweep.txt").write_text((folder / "sweep.txt").read_text().replace("e-", "x-", 1)),
@@ -357,7 +475,7 @@ def test_point_reads_copied_output(tmp_path, monkeypatch):
 def test_point_with_unreadable_output(spoil, message, tmp_path, monkeypatch):
     folder = spoiled(tmp_path, monkeypatch, spoil)
     with pytest.raises(devices.DeviceError, match=message):
-        devices.single("nmos", "tt", *REFERENCE, folder)
+        devices.single("nmos_rf", "tt", *REFERENCE, folder)
 
 
 def test_point_without_gm(tmp_path, monkeypatch):
@@ -368,7 +486,7 @@ def test_point_without_gm(tmp_path, monkeypatch):
 
     folder = spoiled(tmp_path, monkeypatch, spoil)
     with pytest.raises(devices.DeviceError, match="gamma has no meaning"):
-        devices.single("nmos", "tt", *REFERENCE, folder)
+        devices.single("nmos_rf", "tt", *REFERENCE, folder)
 
 
 # ----------------------------------------------------------------------------
@@ -376,47 +494,58 @@ def test_point_without_gm(tmp_path, monkeypatch):
 # ----------------------------------------------------------------------------
 def test_missing_table(tmp_path):
     with pytest.raises(devices.DeviceError, match="no table"):
-        devices.load("nmos", "tt", tmp_path)
+        devices.load("nmos_rf", "tt", tmp_path)
 
 
 def test_truncated_table():
     with pytest.raises(devices.DeviceError, match="truncated"):
-        devices.load("nmos", "tt", DEVICE_CASES / "truncated")
+        devices.load("nmos_rf", "tt", DEVICE_CASES / "truncated")
 
 
 def test_table_with_one_row_cut_out(tmp_path):
-    lines = (TABLES / "sg13_lv_nmos.csv").read_text().splitlines(keepends=True)
+    lines = (TABLES / "sg13_lv_nmos_rf.csv").read_text().splitlines(keepends=True)
     del lines[500]
-    (tmp_path / "sg13_lv_nmos.csv").write_text("".join(lines))
+    (tmp_path / "sg13_lv_nmos_rf.csv").write_text("".join(lines))
     with pytest.raises(devices.DeviceError, match="truncated"):
-        devices.load("nmos", "tt", tmp_path)
+        devices.load("nmos_rf", "tt", tmp_path)
+
+
+def test_table_without_one_finger_width(tmp_path):
+    lines = (TABLES / "sg13_lv_nmos_rf.csv").read_text().splitlines(keepends=True)
+    kept = [line for line in lines if line.startswith("#") or line.split(",")[2] != "5e-06"]
+    assert len(kept) < len(lines)
+    (tmp_path / "sg13_lv_nmos_rf.csv").write_text("".join(kept))
+    with pytest.raises(devices.DeviceError) as raised:
+        devices.load("nmos_rf", "tt", tmp_path)
+    [line] = str(raised.value).splitlines()
+    assert "truncated" in line and "w = 5e-06," in line
 
 
 def test_garbled_value():
-    with pytest.raises(devices.DeviceError, match="sg13_lv_nmos.csv:14: a garbled value"):
-        devices.load("nmos", "tt", DEVICE_CASES / "garbled")
+    with pytest.raises(devices.DeviceError, match="sg13_lv_nmos_rf.csv:14: a garbled value"):
+        devices.load("nmos_rf", "tt", DEVICE_CASES / "garbled")
 
 
 def test_header_without_the_generator():
     with pytest.raises(devices.DeviceError, match="does not name the generator"):
-        devices.load("nmos", "tt", DEVICE_CASES / "unnamed")
+        devices.load("nmos_rf", "tt", DEVICE_CASES / "unnamed")
 
 
 def test_empty_table(tmp_path):
-    (tmp_path / "sg13_lv_nmos.csv").write_text("")
+    (tmp_path / "sg13_lv_nmos_rf.csv").write_text("")
     with pytest.raises(devices.DeviceError, match="does not name the generator"):
-        devices.load("nmos", "tt", tmp_path)
+        devices.load("nmos_rf", "tt", tmp_path)
 
 
 def test_unknown_kind_and_corner():
     with pytest.raises(devices.DeviceError, match="no device kind"):
         devices.load("npn", "tt", TABLES)
     with pytest.raises(devices.DeviceError, match="no corner"):
-        devices.load("nmos", "hot", TABLES)
+        devices.load("nmos_rf", "hot", TABLES)
 
 
-@pytest.mark.parametrize("place, value", [(0, 0.1299e-6), (0, 0.3501e-6), (1, 0.2499), (1, 1.2501),
-                                          (2, 0.0049), (2, 0.9001), (3, -0.0001), (3, 0.9001)])
+@pytest.mark.parametrize("place, value", [(0, 1.99e-6), (0, 10.01e-6), (1, 0.1299e-6), (1, 0.3501e-6), (2, 0.2499),
+                                          (2, 1.2501), (3, 0.0049), (3, 0.9001), (4, -0.0001), (4, 0.9001)])
 def test_point_just_outside_the_grid(place, value):
     table = committed()
     point = list(REFERENCE)
@@ -425,27 +554,44 @@ def test_point_just_outside_the_grid(place, value):
         table.at(*point)
 
 
+@pytest.mark.parametrize("kind, fingers", [("nmos", 3), ("nmos", 1), ("nmos", 66), ("nmos", None), ("nmos", 8.0),
+                                           ("pmos", 15), ("pmos", 0), ("pmos", None), ("nmos_rf", 2),
+                                           ("nmos_rf", 0), ("nmos_rf", True)])
+def test_finger_count_off_the_table(kind, fingers):
+    point, _ = sized(kind, REFERENCE)
+    with pytest.raises(devices.DeviceError, match="outside the table"):
+        committed(kind).at(*point, fingers)
+
+
 def test_corners_of_the_grid_are_inside():
     table = committed()
-    for point in ((0.13e-6, 0.25, 0.005, 0.0), (0.35e-6, 1.25, 0.9, 0.6)):
+    for point in ((2e-6, 0.13e-6, 0.25, 0.005, 0.0), (10e-6, 0.35e-6, 1.25, 0.9, 0.9)):
         assert table.at(*point)["id"] > 0
+    table = committed("pmos")
+    for fingers in (2, 64):
+        assert table.at(2e-6, 0.13e-6, 0.25, 0.005, 0.0, fingers)["id"] > 0
 
 
-def test_grid_point_returns_the_stored_value():
-    table = committed()
-    line = (TABLES / "sg13_lv_nmos.csv").read_text().splitlines()
-    row = next(text for text in line if text.startswith("tt,2e-07,0.7,0.3,0.3,"))
-    stored = dict(zip(devices.COLUMNS, (float(word) for word in row.split(",")[5:])))
-    found = table.at(0.2e-6, 0.7, 0.3, 0.3)
+@pytest.mark.parametrize("kind", devices.KINDS)
+def test_grid_point_returns_the_stored_value(kind):
+    (width, l, vgs, vds, vsb), fingers = sized(kind, (None, 0.2e-6, 0.7, 0.3, 0.3))
+    table = committed(kind)
+    line = (TABLES / devices.KINDS[kind].file).read_text().splitlines()
+    row = next(text for text in line if text.startswith(f"tt,{fingers},{width:g},2e-07,0.7,0.3,0.3,"))
+    stored = dict(zip(devices.COLUMNS, (float(word) for word in row.split(",")[7:])))
+    found = table.at(width, l, vgs, vds, vsb, fingers)
     for name in devices.COLUMNS:
         assert found[name] == pytest.approx(stored[name], rel=1e-12, abs=1e-30), name
 
 
-def test_between_points_lies_between_the_neighbours():
-    table = committed()
-    found = table.at(0.165e-6, 0.675, 0.45, 0.15)
-    neighbours = [table.at(l, vgs, vds, vsb) for l in (0.13e-6, 0.2e-6) for vgs in (0.65, 0.7)
-                  for vds in (0.3, 0.6) for vsb in (0.0, 0.3)]
+@pytest.mark.parametrize("kind", devices.KINDS)
+def test_between_points_lies_between_the_neighbours(kind):
+    table = committed(kind)
+    counts = devices.KINDS[kind].fingers
+    fingers = 8 if len(counts) > 1 else counts[0]
+    found = table.at(7e-6, 0.165e-6, 0.675, 0.45, 0.15, fingers)
+    neighbours = [table.at(w, l, vgs, vds, vsb, count) for count in counts for w in (5e-6, 10e-6)
+                  for l in (0.13e-6, 0.2e-6) for vgs in (0.65, 0.7) for vds in (0.3, 0.6) for vsb in (0.0, 0.3)]
     for name in devices.COLUMNS:
         values = [point[name] for point in neighbours]
         assert min(values) <= found[name] <= max(values), name
@@ -454,22 +600,23 @@ def test_between_points_lies_between_the_neighbours():
 @pytest.mark.parametrize("kind", devices.KINDS)
 def test_vgs_for_inverts_at(kind):
     table = committed(kind)
-    for l, vgs, vds, vsb in ((0.13e-6, 0.6, 0.6, 0.6), (0.27e-6, 0.333, 0.45, 0.1), (0.35e-6, 1.2, 0.9, 0.0),
-                             (0.2e-6, 0.26, 0.005, 0.6)):
-        current = table.at(l, vgs, vds, vsb)["id"]
-        solved = table.vgs_for(l, current, vds, vsb)
+    fingers = FINGERS[kind][1]
+    for w, l, vgs, vds, vsb in ((10e-6, 0.13e-6, 0.6, 0.6, 0.6), (3.29e-6, 0.27e-6, 0.333, 0.45, 0.1),
+                                (2e-6, 0.35e-6, 1.2, 0.9, 0.0), (5e-6, 0.2e-6, 0.26, 0.005, 0.6)):
+        current = table.at(w, l, vgs, vds, vsb, fingers)["id"]
+        solved = table.vgs_for(w, l, current, vds, vsb, fingers)
         assert solved == pytest.approx(vgs, rel=1e-4)
-        assert table.at(l, solved, vds, vsb)["id"] == pytest.approx(current, rel=1e-4)
+        assert table.at(w, l, solved, vds, vsb, fingers)["id"] == pytest.approx(current, rel=1e-4)
 
 
 def test_vgs_for_a_current_the_table_does_not_hold():
     table = committed()
-    top = table.at(0.13e-6, 1.25, 0.6, 0.6)["id"]
+    top = table.at(10e-6, 0.13e-6, 1.25, 0.6, 0.6)["id"]
     with pytest.raises(devices.DeviceError, match="outside the table"):
-        table.vgs_for(0.13e-6, top * 1.001, 0.6, 0.6)
+        table.vgs_for(10e-6, 0.13e-6, top * 1.001, 0.6, 0.6)
     with pytest.raises(devices.DeviceError, match="outside the table"):
-        table.vgs_for(0.13e-6, -1e-6, 0.6, 0.6)
-    assert table.vgs_for(0.13e-6, top, 0.6, 0.6) == pytest.approx(1.25, rel=1e-6)
+        table.vgs_for(10e-6, 0.13e-6, -1e-6, 0.6, 0.6)
+    assert table.vgs_for(10e-6, 0.13e-6, top, 0.6, 0.6) == pytest.approx(1.25, rel=1e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -508,11 +655,12 @@ def copied(folder):
 
 def last_digit_changed(path):
     lines = path.read_text().splitlines(keepends=True)
-    number = next(index for index, line in enumerate(lines) if line.startswith("ss_hot,2e-07,0.9,0.6,0.3,"))
+    number = next(index for index, line in enumerate(lines)
+                  if line.startswith("ss_hot,") and line.split(",")[3:7] == ["2e-07", "0.9", "0.6", "0.3"])
     words = lines[number].rstrip("\n").split(",")
-    mantissa, exponent = words[10].split("e")
+    mantissa, exponent = words[12].split("e")
     digit = (int(mantissa[-1]) + 1) % 10
-    words[10] = f"{mantissa[:-1]}{digit}e{exponent}"
+    words[12] = f"{mantissa[:-1]}{digit}e{exponent}"
     lines[number] = ",".join(words) + "\n"
     path.write_text("".join(lines))
     return number + 1
@@ -534,25 +682,34 @@ def test_check_fails_on_a_change_in_the_last_digit(kind, tmp_path):
 
 
 def test_check_command_fails_on_a_change(tmp_path, monkeypatch):
-    # a copy of the committed tables stands in for a fresh generation
+    # copies of the committed tables stand in for a fresh generation
+    passive = devices.passives.TABLE
+
+    def passives(out, run, jobs):
+        Path(out).mkdir(parents=True, exist_ok=True)
+        return [shutil.copy(TABLES / passive, Path(out) / passive)]
+
+    monkeypatch.setattr(devices.passives, "generate", passives)
     monkeypatch.setattr(devices, "generate", lambda out, run, jobs: copied(tmp_path / "run"))
-    arguments = argparse.Namespace(out=str(copied(tmp_path / "kept")), run=str(tmp_path / "run"), jobs=2, check=True)
+    kept = copied(tmp_path / "kept")
+    shutil.copy(TABLES / passive, kept / passive)
+    arguments = argparse.Namespace(out=str(kept), run=str(tmp_path / "run"), jobs=2, check=True)
     devices.main(arguments)
-    last_digit_changed(tmp_path / "kept" / "sg13_lv_pmos.csv")
+    last_digit_changed(kept / "sg13_lv_pmos.csv")
     with pytest.raises(devices.DeviceError, match="differs"):
         devices.main(arguments)
 
 
 def test_check_without_a_committed_table(tmp_path):
     kept = copied(tmp_path / "kept")
-    (kept / "sg13_lv_nmos.csv").unlink()
+    (kept / "sg13_lv_nmos_rf.csv").unlink()
     with pytest.raises(devices.DeviceError, match="no table"):
         devices.compare(TABLES, kept)
 
 
 def test_check_of_a_shorter_table(tmp_path):
     kept = copied(tmp_path / "kept")
-    path = kept / "sg13_lv_nmos.csv"
+    path = kept / "sg13_lv_nmos_rf.csv"
     path.write_text("".join(path.read_text().splitlines(keepends=True)[:-1]))
     with pytest.raises(devices.DeviceError, match="lines"):
         devices.compare(TABLES, kept)

@@ -206,7 +206,8 @@ def test_a_re_tuned_peak_sits_on_its_target_by_a_second_search(data, parasitics,
     assert tuned["ct0"]["w"] != data["ct0"]["w"]
     for name in BANDS:
         # model.peak steps the gain over a grid, apart from the slope bisection of the re-tune
-        frequency, _ = model.peak(tuned, "tt", name, parasitics=parasitics, reach=0.06, step=0.25e6)
+        # the fixture's wiring is light, so the 2.4 GHz target sits 9 % above f0
+        frequency, _ = model.peak(tuned, "tt", name, parasitics=parasitics, reach=0.12, step=0.25e6)
         assert frequency == pytest.approx(targets[name], abs=1e6)
 
 

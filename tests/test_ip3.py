@@ -314,7 +314,9 @@ def test_model_estimate_takes_the_whole_device():
     device = model.bias(data, "tt", data["paths"])
     assert found["gm"] == pytest.approx(device["gm"], rel=1e-12)
     assert found["gm3"] == pytest.approx(device["gm3"], rel=1e-12)
-    per_finger = model.table("nmos", "tt").at(data["mcg"]["l"] * 1e-6, device["vgs"], device["vgs"], device["vs"])
-    assert found["gm"] == pytest.approx(per_finger["gm"] * data["mcg"]["w"] * 1e-6 / model.devices.KINDS["nmos"].finger,
-                                        rel=1e-9)
+    entry = data["mcg"]
+    per_finger = model.table("nmos_rf", "tt").at(entry["w"] / entry["ng"] * 1e-6, entry["l"] * 1e-6, device["vgs"],
+                                                 device["vgs"], device["vs"])
+    assert found["gm"] == pytest.approx(per_finger["gm"] * entry["ng"], rel=1e-9)
+    assert found["gm3"] == pytest.approx(per_finger["gm3"] * entry["ng"], rel=1e-9)
     assert math.isfinite(found["iip3"])

@@ -117,11 +117,24 @@ def test_measured_reads_signoff_values(tmp_path):
     assert rows == {"gain_b18": {"tt": 15.2, "ss_hot": 13.1}}
 
 
-@pytest.mark.parametrize("text", ["", "name,corner,value\ngain_b18,tt,1\n", "row,where,value\ngain_b18,tt,abc\n",
-                                  "row,where,value\ngain_b18\n", "row,where,value\ngain_b18,tt,nan\n"])
-def test_measured_fails_on_a_garbled_file(tmp_path, text):
-    with pytest.raises(model.ModelError):
+HEADER = "row,where,value,unit,netlist\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "not signoff's"), ("name,corner,value,unit,netlist\ngain_b18,tt,1,dB,layout\n", "not signoff's"),
+    ("row,where,value\ngain_b18,tt,1\n", "not signoff's"), (HEADER + "gain_b18,tt,abc,dB,layout\n", "garbled"),
+    (HEADER + "gain_b18\n", "garbled"), (HEADER + "gain_b18,tt,nan,dB,layout\n", "garbled"),
+    (HEADER + "gain_b18,tt,15.2,dB\n", "garbled")])
+def test_measured_fails_on_a_garbled_file(tmp_path, text, message):
+    with pytest.raises(model.ModelError, match=message):
         model.measured(values(tmp_path, text))
+
+
+@pytest.mark.parametrize("netlist, wanted", [("schematic", "layout"), ("layout", "schematic")])
+def test_measured_fails_on_figures_of_the_other_netlist(tmp_path, netlist, wanted):
+    path = values(tmp_path, HEADER + f"gain_b18,tt,15.2,dB,{wanted}\ngain_b21,tt,16.2,dB,{netlist}\n")
+    with pytest.raises(model.ModelError, match=f"a figure of the {netlist} netlist, not the {wanted}"):
+        model.measured(path, wanted)
 
 
 def test_measured_fails_on_a_missing_file(tmp_path):
@@ -148,6 +161,19 @@ def test_gain_tolerance_either_side(offset, held):
 def test_s11_tolerance_either_side(offset, held):
     result = {row: ok for row, *_, ok in model.agreement(*rows(s11=offset))}
     assert result["s11_b24"] is held
+
+
+@pytest.mark.parametrize("row, offset, held", [
+    ("gain_b18", 0.49, True), ("gain_b18", 0.51, False), ("gain_b18", -0.49, True), ("gain_b18", -0.51, False),
+    ("s11_b21", 1.99, True), ("s11_b21", 2.01, False), ("s11_b21", -1.99, True), ("s11_b21", -2.01, False)])
+def test_schematic_agreement_either_side(tmp_path, row, offset, held):
+    ngspice = {f"{kind}_b{band}": -12.0 if kind == "s11" else 16.0 for kind in ("gain", "s11") for band in model.BANDS}
+    path = values(tmp_path, HEADER + "".join(f"{name},tt,{value},dB,schematic\n" for name, value in ngspice.items()))
+    ours = dict(ngspice)
+    ours[row] += offset
+    result = {name: ok for name, *_, ok in model.agreement(ours, model.measured(path, "schematic"))}
+    assert result[row] is held
+    assert all(ok for name, ok in result.items() if name != row)
 
 
 def test_agreement_fails_where_a_row_is_missing():
@@ -190,7 +216,7 @@ def test_idd_takes_the_greatest_band_in_either_order(monkeypatch, order):
     currents = {band: 1e-3 * (index + 1) for index, band in enumerate(order)}
     monkeypatch.setattr(model, "band", lambda data, corner, name, **kwargs: {
         "gain": 0.0, "nf": 0.0, "s11": 0.0, "centre": {"gain": 0.0}})
-    monkeypatch.setattr(model, "idd", lambda data, corner, name: currents[name])
+    monkeypatch.setattr(model, "idd", lambda data, corner, name, paths=None: currents[name])
     figures = model.evaluate(design.load(), ["tt"])
     assert figures["tt"]["idd_ma"] == pytest.approx(3.0)
 
@@ -198,6 +224,34 @@ def test_idd_takes_the_greatest_band_in_either_order(monkeypatch, order):
 # ----------------------------------------------------------------------------
 # The committed design
 # ----------------------------------------------------------------------------
+def test_scaled_keeps_each_finger_gate_resistance_and_takes_the_view():
+    point = {name: 1.0 + index for index, name in enumerate(model.devices.COLUMNS)}
+    layout = model.scaled(point, 4)
+    schematic = model.scaled(point, 4, "schematic")
+    assert layout["rg"] == point["rg"] / 4 and layout["rgate"] == point["rgate"] / 4
+    assert layout["gm"] == 4 * point["gm"] and layout["gamma"] == point["gamma"]
+    assert layout["cgd"] == 4 * point["cgd"] and schematic["cgd"] == 4 * point["cgd_sch"]
+    with pytest.raises(model.ModelError, match="no view 'extracted'"):
+        model.scaled(point, 4, "extracted")
+
+
+@pytest.mark.parametrize("width, message", [(1.99, "w = 1.99e-06 is outside the grid"),
+                                            (10.01, "w = 1.001e-05 is outside the grid")])
+def test_finger_outside_the_width_axis(width, message):
+    data = design.load()
+    data["mcg"].update(w=width * data["mcg"]["ng"])
+    with pytest.raises(model.ModelError, match=f"mcg at tt: {message}"):
+        model.bias(data, "tt", {})
+
+
+@pytest.mark.parametrize("fingers", [7, 66])
+def test_switch_outside_the_finger_axis(fingers):
+    data = design.load()
+    data["mt1"].update(ng=fingers, w=5.0 * fingers)
+    with pytest.raises(model.ModelError, match=f"mt1 at tt: ng = {fingers} is outside the table"):
+        model.switch(data, "mt1", "tt", True)
+
+
 def test_bias_carries_the_current_that_rb_sets():
     data = design.load()
     device = model.bias(data, "tt", data["paths"])

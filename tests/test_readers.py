@@ -23,9 +23,9 @@ def run_folder(folder, broken, content):
     return folder
 
 
-def table_folder(folder, content):
+def table_folder(folder, kind, content):
     folder.mkdir()
-    (folder / devices.KINDS["nmos"].file).write_bytes(content)
+    (folder / devices.KINDS[kind].file).write_bytes(content)
     return folder
 
 
@@ -83,12 +83,13 @@ def test_a_broken_rf_run_fails_with_one_line(tmp_path, content, broken):
         one_line(raised, run / broken)
 
 
+@pytest.mark.parametrize("kind", devices.KINDS)
 @pytest.mark.parametrize("content", CONTENTS)
-def test_a_broken_table_fails_with_one_line(tmp_path, content):
-    folder = table_folder(tmp_path / "tables", CONTENTS[content])
+def test_a_broken_table_fails_with_one_line(tmp_path, content, kind):
+    folder = table_folder(tmp_path / "tables", kind, CONTENTS[content])
     with pytest.raises(devices.DeviceError) as raised:
-        devices.load("nmos", "tt", folder)
-    one_line(raised, folder / devices.KINDS["nmos"].file)
+        devices.load(kind, "tt", folder)
+    one_line(raised, folder / devices.KINDS[kind].file)
 
 
 @pytest.mark.parametrize("content", CONTENTS)

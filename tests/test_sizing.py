@@ -286,7 +286,8 @@ def test_tank_share_by_hand(targets):
     inductance = spiral.inductance(5.0, 2.1, 110.0, 5)
     hand = 4.75 ** 2 * 1.5e-15 * (2 * math.pi * targets["24"]) ** 2 * inductance
     assert sizing.tank_share(data, targets) == pytest.approx(hand, rel=0.15)
-    assert 0.03 < sizing.tank_share(data, targets) < 0.05
+    # 5.2 % with the switches' capacitances of their own finger count; 4.1 % when every finger stood alone
+    assert 0.045 < sizing.tank_share(data, targets) < 0.06
 
 
 def test_cdec_takes_the_height_of_cf2():

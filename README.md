@@ -15,7 +15,7 @@ The parts of the flow are listed below.
 | gate resistance of mcg against the extraction (`biarx gate`) | built |
 | noise split by device from signoff's rf runs (`biarx noise`) | built |
 | two-tone ip3 bench (benches/ip3.sp, post script biarx/ip3.py) with known-answer cases | built |
-| equations (1) to (3) and their closed form with every source of the block (biarx/equations.py, biarx/closed.py), gm/ID tables (`biarx tables`), kit passives (biarx/passives.py), network model against ngspice (`biarx model`, doc/model.rst) | built |
+| equations (1) to (3) and their closed form with every source of the block (biarx/equations.py, biarx/closed.py), gm/ID tables with the finger width and count as axes and the kit's passive values, both from ngspice (`biarx tables`), network model against ngspice on the extraction and on the schematic (`biarx model`, doc/model.rst) | built |
 | proof bench (signoff's bench proof, `biarx proof`): the closed form's NF with mcg's finger simulated at the extracted circuit's bias, against .noise | built |
 | NF floor study over bias variants and spiral track widths (`biarx floor`, doc/noise_floor.rst) | built, run outside CI |
 | optimiser for least active area: equation stage (`biarx size`, design/sizing.toml) and area estimate (biarx/area.py) | built; it finds no feasible point on the locked limits and writes the least-violating one to build/sizing/ |
@@ -34,7 +34,7 @@ Two commands are run from the project's root, and they do all of the set-up on a
 | command     | what it does |
 |-------------|--------------|
 | `make`      | makes the virtual environment .venv from $PYTHON_EXE where it is missing, with the package installed editable, then builds every netlist, the spiral model, both layouts, lna_core's extraction, lna's extracted netlist and the path report from the committed sizing, into build/ |
-| `make test` | the test command: builds as `make` does, checks the path resistances against design/lna.toml, the pins of both cells and the device tables, runs `signoff run signoff/lna.toml` whole and stops when it fails, holds the extended model to signoff's figures, and then runs pytest |
+| `make test` | the test command: builds as `make` does, checks the path resistances against design/lna.toml, the pins of both cells and the device tables, runs `signoff run signoff/lna.toml` whole and stops when it fails, runs the rf bench on the schematic at tt (`signoff sim signoff/lna.toml rf --corner tt --schematic --samples 0`), holds the extended model to signoff's figures on the extraction and on the schematic, and then runs pytest |
 
 `make` writes the files below and nothing else. Every one of them is hidden by .gitignore, so a fresh clone stays clean after `make` and `make test`.
 
@@ -49,7 +49,7 @@ Two commands are run from the project's root, and they do all of the set-up on a
 | build/pex/lna.spice | `biarx pex` |
 | build/report/paths.rst | `biarx paths`, the path report of this build |
 
-`make test` adds build/tables/ (the fresh sweep of the device tables), build/signoff/lna/ (signoff's report.json, scripts and logs), build/model/ and pytest's .pytest_cache/. The committed reports are rewritten only by their own targets and commands: `make paths` writes doc/paths.rst from the build and keeps the supply study below it, `make supply` (after `make test`) writes the supply study into doc/paths.rst, and `biarx noise`, `biarx model`, `biarx floor` and `biarx tables` write doc/noise_split.rst, doc/model.rst, doc/noise_floor.rst and tables/.
+`make test` adds build/tables/ (the fresh sweep of the device tables and the passives), build/signoff/lna/ (signoff's report.json, scripts and logs), build/signoff/lna.sim.rf/ (the rf bench on the schematic), build/model/ and pytest's .pytest_cache/. The committed reports are rewritten only by their own targets and commands: `make paths` writes doc/paths.rst from the build and keeps the supply study below it, `make supply` (after `make test`) writes the supply study into doc/paths.rst, and `biarx noise`, `biarx model`, `biarx floor` and `biarx tables` write doc/noise_split.rst, doc/model.rst, doc/noise_floor.rst and tables/.
 
 `make PYTHON=/path/to/python` uses another Python, which must already hold the packages and import biarx from this tree. The project needs the tools below on the PATH, with the IHP SG13G2 kit under $PDK_ROOT.
 
@@ -78,8 +78,8 @@ After `make`, every command of biarx is run from the project's root, in either o
 | `biarx paths` | the wire resistance of each RF path of lna_core from signoff's extraction, into the report named by `--out` (doc/paths.rst by default, build/report/paths.rst from `make`); with `--check FILE` it writes nothing and fails where a path strays from FILE's [paths] or a committed resistance is not a finite number above 0 ohm |
 | `biarx pins` | fails unless every pin of lna_core and lna is a label over a pin shape on drawn metal, 2 um wide or more, at its cell's edge; it checks build/gds/lna_core.gds and build/gds/lna.gds, or the layouts named after it |
 | `biarx supply` | `make supply`, after `make test`: the rf figures at tt with vdd, and then also vss, through 1 nH, added to doc/paths.rst |
-| `biarx tables` | writes tables/sg13_lv_nmos.csv and tables/sg13_lv_pmos.csv, one finger of each at every corner swept in ngspice; with `--check` (run by `make test`) fails unless a fresh generation equals them |
-| `biarx model` | the network model's figures at every corner beside signoff's, its noise split and rb's loading of mcg's noise against ngspice, and the closed form's noise budget from the proof's output beside ngspice's split at each corner in the 1.8 GHz band, with one point worked by hand, into doc/model.rst; with `--check` (run by `make test` after sign-off, into build/model/) fails where gain at tt is off by more than 0.5 dB, S11 by more than 2 dB, a noise share by more than 5 points or the rb loading by more than 5 % |
+| `biarx tables` | writes tables/sg13_lv_nmos_rf.csv (the RF model, as mcg is drawn), tables/sg13_lv_nmos.csv and tables/sg13_lv_pmos.csv (the switches), one finger of 2, 5 and 10 um in a device of 1 finger (RF model) or of 2 and 16 fingers, with the capacitances of pre_layout=0 and 1, at every corner swept in ngspice, and tables/passives.csv, the kit's cap_cmim, rppd, rhigh and MOS capacitor from ngspice runs at every corner; with `--check` (run by `make test`) fails unless a fresh generation equals them. About 6 minutes on 2 cores |
+| `biarx model` | the network model's figures at every corner beside signoff's, its noise split and rb's loading of mcg's noise against ngspice, and the closed form's noise budget from the proof's output beside ngspice's split at each corner in the 1.8 GHz band, with one point worked by hand, into doc/model.rst; with `--check` (run by `make test` after sign-off, into build/model/) fails where gain at tt is off by more than 0.5 dB, S11 by more than 2 dB, a noise share by more than 5 points or the rb loading by more than 5 %. The same gain and S11 tolerances hold the model with the schematic's devices (pre_layout=1), no paths and no wiring against signoff's rf bench on the schematic (`--schematic`, build/signoff/lna.sim.rf/spec by default) |
 | `biarx size` | run outside CI, about 100 s on 2 cores: optuna's TPE sampler over the extended model at every corner for least area with the margins of design/sizing.toml; writes build/sizing/lna.toml and exits 3 when it writes the least-violating point. With `--check FILE` it writes nothing, exits 0 when the re-run lands on FILE's [equation] point and 1 when it does not, and prints whether the point is feasible |
 | `biarx floor` | run outside CI, about a minute on 2 cores: the lowest NF that the extended model finds for each bias variant and spiral track width with gain, S11 and IDD held at every corner, into doc/noise_floor.rst |
 | `python -m biarx.ip3` | the ip3 bench's post script: IIP3 per band from the FFT of each level's window, failing when the two levels differ by more than 1 dB; `--estimate` gives the model's IIP3 from gm3 at tt in the 2.1 GHz band |
@@ -98,7 +98,7 @@ The folders are listed below.
 | path | contents |
 |------|----------|
 | biarx/ | sizing file reader, netlists, spiral model, layout generators, extraction, gate resistance, noise split, path resistance, pin check, equations (1) to (3) and their closed form, device tables, kit passives, network model |
-| tables/ | gm/ID tables of one sg13_lv_nmos and one sg13_lv_pmos finger, generated by `biarx tables` |
+| tables/ | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos fingers and the kit's passive values, generated by `biarx tables` |
 | templates/ | netlist templates |
 | models/ | the spiral model's template |
 | benches/ | ngspice decks for signoff |
