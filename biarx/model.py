@@ -772,9 +772,9 @@ def report(figures, ngspice, rows, shares, sink, closed, made_from, peaks=None, 
             "",
             "The tank bank was trimmed in ngspice on the extraction, so ngspice's gain peaks sit at f0. The "
             "model's peaks at tt are listed below, with the ideal supply and with vdd fed through 1 nH and held by "
-            "cdec, as in the supply study of doc/paths.rst. The device tables carry the kit model's own junction "
-            "areas, larger than the drawn ones that the extraction gives each finger, so the model puts more "
-            "capacitance on the tank and its peaks lower.",
+            "cdec, as in the supply study of doc/paths.rst. mcg's table holds the junctions of a lone finger, as the "
+            "schematic draws it, larger than the shared ones that the extraction gives each finger, so on the "
+            "extraction the model puts more capacitance on the tank and its peaks lower.",
             "",
         ]
         lines += rst_table(

@@ -34,6 +34,10 @@ Every figure below names one of the runs in this table. A figure without a run n
      - `.ci/run` on a clean clone of 40e2a04, whose proof bench judges the closed form, run as RUN_B. It took 2148 s under taskset -c 0,1.
    * - MODEL_D
      - `biarx model` on the signoff run of RUN_D, written to doc/model.rst.
+   * - RUN_E
+     - `.ci/run` on a clean clone of 56c00ac, whose model holds at schematic level, run as RUN_B, with the rf bench also run on the schematic at tt (`signoff sim signoff/lna.toml rf --corner tt --schematic --samples 0`). Its tables stage took 253 s and its signoff run 2245 s under taskset -c 0,1.
+   * - MODEL_E
+     - `biarx model` on the signoff run and the schematic run of RUN_E, written to doc/model.rst.
    * - PATHS_B
      - `biarx paths` on the extraction of RUN_B, written to doc/paths.rst, and on the extraction of 1e41e58, the first cut's layout.
 
@@ -206,3 +210,7 @@ The first cut was measured again with wire resistance, the RF device model and a
      - The plan's tank term referred drain noise through Zdev, which grows with Zload while the true referral does not, counted gds as a thermal source and put mhg, a series element at out, on the tank.
      - A current at the drains refers to the input as Zs (1 + Ysrc/gt), and Rp = 1/Re(Ytank) sums the external branches only: the spiral, each bank branch with its switch and pull-up, the spiral's capacitance and out's load through c1 and mhg. mhg with its paths and c1's plate is a series source at out, referred through the gain from the source to out and through the current that it drives back into the drains. gds belongs to gt. In the 1.8 GHz band the tank term reads 0.476, 0.757 and 0.267 of F at tt, ss_hot and ff_cold against 0.482, 0.769 and 0.270 for ngspice's spiral, switches and out's load devices, and the series source 0.252, 0.482 and 0.123 against 0.264, 0.528 and 0.121 for mhg (MODEL_D).
      - As DR19. The exact small network with feedback and a series source at out checks the referral and the gain to out against the nodal solution.
+   * - DR22
+     - Without the extraction's wiring the network model read the hand cut's gain 0.6 to 0.84 dB above ngspice on the schematic, with its peaks 3 to 4 % high, and it scaled a finger's gate resistance by the width ratio, so a narrower finger read less of it.
+     - The missing element is the overlap and fringe capacitance that the kit's model adds with pre_layout=1, the default of a schematic's device: 1.7 fF more between mcg's gate and drain per 10 um finger, 55 fF between the tank and the gate in all, which raises the feedback through cf1 and loads the tank. The extraction gives its devices pre_layout=0 and the wiring in its place, so the tables hold both sets of capacitances. They also hold the finger width (2, 5 and 10 um) and, for the switches, the finger count (2 and 64), because a multi-finger switch shares its diffusions and the kit divides its fringe by ng, both linear in 1/ng. A scaled device keeps each finger's own gate resistance, interpolated in 1/w. On the schematic the model reads gain +0.07, +0.12 and +0.17 dB and S11 +0.15, +0.25 and +0.19 dB off ngspice in the 1.8, 2.1 and 2.4 GHz bands, and on the extraction gain +0.20, +0.19 and +0.22 dB and S11 +0.05, -0.35 and -1.27 dB (MODEL_E).
+     - `biarx model --check` at schematic level and on the extraction in `make test`. tests/test_model.py, the schematic agreement just inside and just past each tolerance in both signs, a width and a finger count outside the tables. tests/test_devices.py, rg of 3 and 10 um fingers against the kit's RF model within 10 %, a 3.29 um finger against a fresh run and against a scaled 10 um finger, an 8-finger switch and its schematic capacitances against fresh runs, and a table missing a width.

@@ -34,7 +34,7 @@ Two commands are run from the project's root, and they do all of the set-up on a
 | command     | what it does |
 |-------------|--------------|
 | `make`      | makes the virtual environment .venv from $PYTHON_EXE where it is missing, with the package installed editable, then builds every netlist, the spiral model, both layouts, lna_core's extraction, lna's extracted netlist and the path report from the committed sizing, into build/ |
-| `make test` | the test command: builds as `make` does, checks the path resistances against design/lna.toml, the pins of both cells and the device tables, runs `signoff run signoff/lna.toml` whole and stops when it fails, runs the rf bench on the schematic at tt (`signoff sim signoff/lna.toml rf --corner tt --schematic --samples 0`), holds the extended model to signoff's figures on the extraction and on the schematic, and then runs pytest |
+| `make test` | the test command: builds as `make` does, checks the path resistances against design/lna.toml, the pins of both cells and the device tables, runs `signoff run signoff/lna.toml` whole and stops when it fails, runs the rf bench on the schematic at tt (`signoff sim signoff/lna.toml rf --corner tt --schematic --samples 0`, which ends with 1 where a row misses on the schematic, so its status is printed and its figures are judged by the next step), holds the extended model to signoff's figures on the extraction and on the schematic, and then runs pytest |
 
 `make` writes the files below and nothing else. Every one of them is hidden by .gitignore, so a fresh clone stays clean after `make` and `make test`.
 
