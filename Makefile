@@ -84,9 +84,11 @@ test: all
 	echo "stage tables: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(SIGNOFF) run signoff/lna.toml; status=$$?; \
 	echo "stage signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
-	@$(SIGNOFF) sim signoff/lna.toml rf --corner tt --schematic --samples 0; \
-	echo "signoff sim ended with $$?; it ends with 1 where a row misses, so biarx model --check judges its figures"
-	$(BIARX) model --check --out build/model/model.rst
+	@start=$$(date +%s); $(SIGNOFF) sim signoff/lna.toml rf --corner tt,ss_hot,ff_cold --schematic --samples 0; \
+	echo "signoff sim ended with $$?; it ends with 1 where a row misses, so biarx model --check judges its figures"; \
+	echo "stage signoff sim: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(BIARX) model --check; status=$$?; \
+	echo "stage model check: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
 	echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 

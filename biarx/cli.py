@@ -21,7 +21,7 @@ from .supply import SupplyError
 
 
 # commands whose module has another name
-MODULES = {"tables": "devices", "size": "sizing"}
+MODULES = {"tables": "devices", "size": "sizing", "model": "comparison"}
 
 
 def parser():
@@ -75,11 +75,12 @@ def parser():
     model.add_argument("--extracted", default="build/extracted/lna_core.spice")
     model.add_argument("--signoff", default="build/signoff/lna/spec")
     model.add_argument("--schematic", default="build/signoff/lna.sim.rf/spec",
-                       help="signoff's rf bench on the schematic at tt (signoff sim ... rf --schematic)")
+                       help="signoff's rf bench on the schematic at the same corners (signoff sim ... rf --schematic)")
     model.add_argument("--schematic-name", help="the schematic run named in the report")
     model.add_argument("--corners", nargs="+", default=list(CORNERS))
     model.add_argument("--run", default="build/model")
-    model.add_argument("--out", default="doc/model.rst")
+    model.add_argument("--out", help="the report, by default doc/model.rst, or build/model/model.rst with --check, "
+                       "which writes only under build/")
     model.add_argument("--name", help="the run named in the report, by default signoff's run at this commit")
     model.add_argument("--check", action="store_true", help="fail where a figure is outside its tolerance")
 

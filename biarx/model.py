@@ -3,13 +3,11 @@
 # ============================================================================
 import functools
 import math
-import re
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from . import ROOT, design, devices, equations, noise, passives, read_text, spice, spiral
+from . import ROOT, design, devices, passives, read_text, spiral
 from .noise import BANDS
 from .paths import number
 from .spice import base
@@ -23,6 +21,8 @@ SPAN = 25e6                     # Hz either side of f0 for a band figure
 POINTS = 11                     # frequencies over a band, as the rf bench
 SIGNAL = ("in", "src", "gate", "tank", "out", "sw1", "sw2", "swg")
 SHORT = 1e-6                   # ohm, a link between two nodes that have no path resistance
+PEAK_REACH = 0.06               # of f0 either side, where a gain peak is looked for
+PEAK_STEP = 1e6                 # Hz, the grid of a peak sweep
 
 # table of each switch; mcg takes nmos_rf, the RF model that the netlist gives it
 SWITCHES = {"mt1": "nmos", "mt2": "nmos", "mlg": "nmos", "mhg": "pmos"}
@@ -523,133 +523,7 @@ def closed_form(data, corner, name, paths=None, parasitics=None):
     return {"alpha": alpha, "zload": zload, "zdev": zdev, "zin": zin, "bias": device}
 
 
-# ----------------------------------------------------------------------------
-# Second simulations
-# ----------------------------------------------------------------------------
-TOLERANCE = {"gain": 0.5, "s11": 2.0}       # dB, model against ngspice at tt
-SHARE_TOLERANCE = 0.05                      # of the output noise power, at tt in the 1.8 GHz band
-SINK_TOLERANCE = 0.05                       # relative, the rb loading of mcg's noise
-NOISE_BAND = "18"
-
-
-def measured(path, netlist="layout"):
-    """signoff's figures as {row: {where: value}} from spec/values.csv, every one of them from netlist."""
-    rows = {}
-    lines = read_text(path, ModelError, "figures of signoff").splitlines()
-    if not lines or lines[0].split(",") != ["row", "where", "value", "unit", "netlist"]:
-        raise ModelError(f"{path}: not signoff's values.csv")
-    for line in lines[1:]:
-        fields = line.split(",")
-        if len(fields) != 5:
-            raise ModelError(f"{path}: garbled line '{line}'")
-        if fields[4] != netlist:
-            raise ModelError(f"{path}: a figure of the {fields[4]} netlist, not the {netlist}: '{line}'")
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise ModelError(f"{path}: garbled line '{line}'") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{path}: garbled line '{line}'")
-        rows.setdefault(fields[0], {})[fields[1]] = value
-    return rows
-
-
-def agreement(model, ngspice, corner="tt"):
-    """(row, model, ngspice, difference, tolerance, held) of every gain and S11 row at the corner."""
-    results = []
-    for kind, tolerance in TOLERANCE.items():
-        for name in BANDS:
-            row = f"{kind}_b{name}"
-            if row not in model or corner not in ngspice.get(row, {}):
-                raise ModelError(f"no {row} at {corner} to compare")
-            difference = model[row] - ngspice[row][corner]
-            results.append((row, model[row], ngspice[row][corner], difference, tolerance,
-                            abs(difference) <= tolerance))
-    return results
-
-
-def share_agreement(model, ngspice):
-    """(group, model share, ngspice share, difference, held) over every group either side names."""
-    results = []
-    for group in sorted(set(model) | set(ngspice), key=lambda name: -max(model.get(name, 0), ngspice.get(name, 0))):
-        ours, theirs = model.get(group, 0.0), ngspice.get(group, 0.0)
-        results.append((group, ours, theirs, ours - theirs, abs(ours - theirs) <= SHARE_TOLERANCE))
-    return results
-
-
-def sink_held(model_ratio, ngspice_ratio):
-    """The model's rb loading of mcg's noise within SINK_TOLERANCE of ngspice's."""
-    if not (model_ratio > 0 and ngspice_ratio > 0):
-        raise ModelError(f"rb loading ratios of {model_ratio} and {ngspice_ratio}")
-    return abs(model_ratio / ngspice_ratio - 1) <= SINK_TOLERANCE
-
-
-def _rb_line(lines):
-    """Index of the rppd between src and vss in lna_core's extracted netlist."""
-    found = []
-    for index, line in enumerate(lines):
-        words = [word for word in line.split() if "=" not in word]
-        if len(words) >= 5 and words[0][0].lower() == "x" and words[-1].lower() == "rppd":
-            if {base(words[1]), base(words[2])} == {"src", "vss"}:
-                found.append(index)
-    if len(found) != 1:
-        raise ModelError(f"the extraction holds {len(found)} rppd between src and vss, not one")
-    return found[0]
-
-
-def _band_control(name, body):
-    t1, t2, frequency = BANDS[name]
-    return [".control", "set noaskquit", "op", "let tsource = 16.85 - @rs[temp]", 'set dtemp_source = "$&tsource"',
-            f"alterparam t1={t1}", f"alterparam t2={t2}", f"alterparam fband={frequency:g}", "alterparam low=0",
-            "reset", "alter rs dtemp = $dtemp_source", *body, ".endc", ".end", ""]
-
-
-def _run(run, folder, name, cells, body, band):
-    source, _ = noise.inputs(run)
-    lines = read_text(source, ModelError, "rf deck").splitlines()
-    if ".control" not in lines:
-        raise ModelError(f"{source}: no control block")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(cells)
-    text = "\n".join(lines[:lines.index(".control")] + _band_control(band, body))
-    return spice.run(folder, name, text, ModelError)
-
-
-def ngspice_noise(run, folder, band=NOISE_BAND, sink=False):
-    """Each group's output noise power at f0 of the band, from signoff's rf run; sink puts an ideal
-    current source carrying rb's current in its place. Returns (powers, total, rb's current)."""
-    _, cells_path = noise.inputs(run)
-    lines = read_text(cells_path, ModelError, "cells of the rf bench").splitlines()
-    index = _rb_line(lines)
-    words = lines[index].split()
-    plus, minus = words[1], words[2]
-    sensed = list(lines)
-    sensed[index] = " ".join([words[0], plus + "_rbsense", *words[2:]])
-    sensed.insert(index, f"vrbsense {plus} {plus}_rbsense 0")
-    output = _run(run, Path(folder) / "sense", "sense.sp", "\n".join(sensed) + "\n",
-                  ["let irb = i(v.xdut.vrbsense)", "print irb"], band)
-    match = re.search(r"^irb\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)
-    if not match:
-        raise ModelError(f"{folder}: no current of rb in the output")
-    current = spice.figure(match.group(1), ModelError, match.group(0))
-    if not current > 0:
-        raise ModelError(f"{folder}: rb carries {current} A")
-    if sink:
-        lines = list(lines)
-        lines[index] = f"irbsink {plus} {minus} dc {current:.9e}"
-    cells = "\n".join(lines) + "\n"
-    output = _run(run, Path(folder) / ("sink" if sink else "rb"), "noise.sp", cells,
-                  ["noise v(out) vs lin 1 {0:g} {0:g} 1".format(BANDS[band][2]),
-                   f"let band_mark = {BANDS[band][2]:g}", "print band_mark", "print all"], band)
-    bands = noise.parse(output)
-    if band not in bands:
-        raise ModelError(f"{folder}: no noise in band {band}")
-    powers, total = noise.split(bands[band], noise.roles(cells))
-    return powers, total, current
-
-
-def sink_ratio(data, corner="tt", band_name=NOISE_BAND, parasitics=None):
+def sink_ratio(data, corner="tt", band_name="18", parasitics=None):
     """mcg's noise over the source's at f0, with rb over with an ideal sink at the same bias: (model, closed form)."""
     ratios = []
     for rb_sink in (False, True):
@@ -659,403 +533,29 @@ def sink_ratio(data, corner="tt", band_name=NOISE_BAND, parasitics=None):
     return ratios[0] / ratios[1], (1 + RS / device["rb"]) ** 2
 
 
-def peak(data, corner, name, parasitics=None, supply=0.0, reach=0.06, step=1e6, view="layout"):
-    """Frequency (Hz) and gain (dB) of the gain peak within f0 +- reach, on a step grid."""
+def vertex(frequencies, gains):
+    """(frequency, gain) of the highest point of a sweep, refined by the parabola through it and its neighbours.
+
+    A highest point at either end is no peak, because the peak then lies outside the sweep.
+    """
+    if len(frequencies) != len(gains) or len(gains) < 3:
+        raise ModelError(f"a sweep of {len(frequencies)} frequencies and {len(gains)} gains holds no peak")
+    top = max(range(len(gains)), key=lambda index: gains[index])
+    if top in (0, len(gains) - 1):
+        raise ModelError(f"the gain is highest at the edge of the sweep, {frequencies[top] / 1e9:.4f} GHz")
+    (f1, f2, f3), (g1, g2, g3) = frequencies[top - 1:top + 2], gains[top - 1:top + 2]
+    curvature = (g1 - 2 * g2 + g3) / 2
+    if not curvature < 0:
+        return frequencies[top], gains[top]
+    shift = (g1 - g3) / (4 * curvature)
+    return f2 + shift * (f3 - f1) / 2, g2 - curvature * shift ** 2
+
+
+def peak(data, corner, name, parasitics=None, supply=0.0, reach=PEAK_REACH, step=PEAK_STEP, view="layout"):
+    """Frequency (Hz) and gain (dB) of the gain peak within f0 +- reach, on a step grid refined by vertex."""
     net, _ = circuit(data, corner, name, paths={} if view == "schematic" else None, parasitics=parasitics,
                      supply=supply, view=view)
     f0 = BANDS[name][2]
-    best = None
-    for frequency in np.arange(f0 * (1 - reach), f0 * (1 + reach), step):
-        gain = point(net, frequency)["gain"]
-        if best is None or gain > best[1]:
-            best = (frequency, gain)
-    return best
-
-
-# ----------------------------------------------------------------------------
-# Report
-# ----------------------------------------------------------------------------
-ROWS = ("gain", "s11", "nf", "s11_low", "step")
-
-
-def rst_table(caption, header, rows):
-    lines = [caption, "", ".. list-table::", "   :header-rows: 1", ""]
-    for index, row in enumerate([header] + rows):
-        for column, cell in enumerate(row):
-            lines.append(("   * - " if column == 0 else "     - ") + str(cell))
-    return lines + [""]
-
-
-def report(figures, ngspice, rows, shares, sink, closed, made_from, peaks=None, budget=None, schematic=None):
-    lines = [
-        ".. " + "=" * 75,
-        "..  model.rst  Network model and closed form against ngspice",
-        ".. " + "=" * 75,
-        ".. Generated by biarx model; do not edit.",
-        "",
-        "Network model and closed form",
-        "=============================",
-        "",
-        "The network model solves lna_core's small-signal network at each frequency of a band: the 50 ohm "
-        "source, cin, rb, mcg from the device tables with its gate resistance, the feedback divider, the spiral "
-        "with its series resistance, the tank bank with its switches, c1 with mhg, c2 with mlg, the 100 fF load, "
-        "the path resistances of design/lna.toml and the wiring capacitance of the extraction. Every internal "
-        "noise source sits at the corner's temperature and the source at 290 K. A band figure is the worst of "
-        f"{POINTS} points over f0 +- 25 MHz, as in the rf bench. The ngspice figures are those of {made_from}.",
-        "",
-        "1. Figures against ngspice",
-        "--------------------------",
-        "",
-    ]
-    header = ["Corner", "Band"] + [f"{name} model / ngspice (dB)" for name in ROWS] + ["IDD model / ngspice (mA)"]
-    table = []
-    for corner, values in figures.items():
-        for name in BANDS:
-            cells = [corner, f"{int(name) / 10:.1f} GHz"]
-            for kind in ROWS:
-                row = f"{kind}_b{name}"
-                theirs = ngspice.get(row, {}).get(corner)
-                cells.append(f"{values[row]:.2f} / " + ("none" if theirs is None else f"{theirs:.2f}"))
-            theirs = ngspice.get("idd", {}).get(corner)
-            cells.append(f"{values['idd_ma']:.2f} / " + ("none" if theirs is None else f"{theirs:.2f}"))
-            table.append(cells)
-    lines += rst_table("The model's figures beside signoff's are listed in the table below. signoff measures the "
-                       "gain step over its mismatch samples only, so no nominal figure stands beside the model's.",
-                       header, table)
-    lines += rst_table(
-        f"The gain must hold within {TOLERANCE['gain']:g} dB and S11 within {TOLERANCE['s11']:g} dB at tt.",
-        ["Row", "Model (dB)", "ngspice (dB)", "Difference (dB)", "Held"],
-        [[row, f"{ours:.2f}", f"{theirs:.2f}", f"{difference:+.2f}", "yes" if held else "no"]
-         for row, ours, theirs, difference, _, held in rows])
-    if schematic:
-        lines += schematic_section(*schematic)
-    lines += [
-        "3. Noise split",
-        "--------------",
-        "",
-    ]
-    lines += rst_table(
-        f"Each group's share of the output noise power at tt and f0 of the {int(NOISE_BAND) / 10:.1f} GHz band "
-        f"must hold within {100 * SHARE_TOLERANCE:g} points of ngspice's, as listed below.",
-        ["Group", "Model (%)", "ngspice (%)", "Difference (points)", "Held"],
-        [[group, f"{100 * ours:.1f}", f"{100 * theirs:.1f}", f"{100 * difference:+.1f}", "yes" if held else "no"]
-         for group, ours, theirs, difference, held in shares])
-    model_ratio, closed_ratio, ngspice_ratio, held = sink
-    lines += [
-        "4. Loading of mcg's noise by rb",
-        "-------------------------------",
-        "",
-        "rb in parallel with the source raises mcg's noise referred to the input by about (1 + Rs/rb)^2. "
-        "The ratio of mcg's noise to the source's with rb, over the same with an ideal current sink carrying "
-        f"rb's current, is {model_ratio:.3f} in the model and {ngspice_ratio:.3f} in ngspice "
-        f"({100 * (model_ratio / ngspice_ratio - 1):+.1f} %, tolerance {100 * SINK_TOLERANCE:g} %, "
-        f"{'held' if held else 'not held'}), against {closed_ratio:.3f} from (1 + Rs/rb)^2.",
-        "",
-    ]
-    if budget:
-        lines += budget_section(*budget, made_from)
-    lines += [
-        "6. Impedances at f0",
-        "-------------------",
-        "",
-    ]
-    lines += rst_table(
-        "alpha, Zload, Zdev and rb || Zdev at tt are listed below. Zload is the network at the drains with mcg "
-        "left out but for its drain junction.",
-        ["Band", "alpha", "Zload (ohm)", "Zdev (ohm)", "rb || Zdev (ohm)"],
-        [[f"{int(name) / 10:.1f} GHz", f"{value['alpha']:.4f}", _complex(value["zload"]), _complex(value["zdev"]),
-          _complex(value["zin"])] for name, value in closed.items()])
-    if peaks:
-        lines += [
-            "7. Tank peaks",
-            "-------------",
-            "",
-            "The tank bank was trimmed in ngspice on the extraction, so ngspice's gain peaks sit at f0. The "
-            "model's peaks at tt are listed below, with the ideal supply and with vdd fed through 1 nH and held by "
-            "cdec, as in the supply study of doc/paths.rst. mcg's table holds the junctions of a lone finger, as the "
-            "schematic draws it, larger than the shared ones that the extraction gives each finger, so on the "
-            "extraction the model puts more capacitance on the tank and its peaks lower.",
-            "",
-        ]
-        lines += rst_table(
-            "Each band's peak in the model is listed in the table below.",
-            ["Band", "Peak, ideal supply (GHz)", "Below f0 (%)", "Peak, vdd through 1 nH (GHz)", "Shift (%)"],
-            [[f"{int(name) / 10:.1f} GHz", f"{ideal[0] / 1e9:.3f}", f"{100 * (1 - ideal[0] / BANDS[name][2]):.1f}",
-              f"{fed[0] / 1e9:.3f}", f"{100 * (fed[0] / ideal[0] - 1):+.2f}"]
-             for name, (ideal, fed) in peaks.items()])
-    return "\n".join(lines)
-
-
-def schematic_section(rows, peaks, made_from):
-    """The model with the schematic's devices, no paths and no wiring, against ngspice on the schematic at tt."""
-    lines = [
-        "2. Schematic level",
-        "------------------",
-        "",
-        "The sizing judges candidates that have no extraction of their own, so the model must hold on the "
-        "schematic as well. Here it takes the devices as a schematic gives them, with the kit's pre_layout=1, "
-        "whose overlap and fringe capacitances the extraction's wiring stands for with pre_layout=0, and it "
-        f"leaves out the paths and the wiring. The ngspice figures are those of {made_from}.",
-        "",
-    ]
-    lines += rst_table(
-        f"The gain must hold within {TOLERANCE['gain']:g} dB and S11 within {TOLERANCE['s11']:g} dB at tt on the "
-        "schematic too.",
-        ["Row", "Model (dB)", "ngspice (dB)", "Difference (dB)", "Held"],
-        [[row, f"{ours:.2f}", f"{theirs:.2f}", f"{difference:+.2f}", "yes" if held else "no"]
-         for row, ours, theirs, difference, _, held in rows])
-    lines += rst_table(
-        "The model's gain peak at tt on the schematic is listed below for each band. ngspice's peaks are not "
-        "printed by the rf bench, which sweeps f0 +- 25 MHz only.",
-        ["Band", "Peak (GHz)", "Off f0 (%)", "Gain at the peak (dB)"],
-        [[f"{int(name) / 10:.1f} GHz", f"{frequency / 1e9:.3f}", f"{100 * (frequency / BANDS[name][2] - 1):+.1f}",
-          f"{gain:.2f}"] for name, (frequency, gain) in peaks.items()])
-    return lines
-
-
-# ngspice's groups beside each term of the closed form; the paths and MIM plates stand apart
-SPLIT = {
-    "source":  ("source",),
-    "series":  (),
-    "rb":      ("rb",),
-    "mcg":     ("mcg",),
-    "bias":    ("rg",),
-    "tank":    ("spiral", "mt1", "mt2", "rt1", "rt2", "rout", "rlg", "mlg"),
-    "out":     ("mhg",),
-    "paths":   ("wiring", "mim"),
-}
-TERM_NAMES = {
-    "series":  "cin's plate and the source path",
-    "rb":      "rb",
-    "channel": "mcg, channel",
-    "gate":    "mcg, gate resistance",
-    "bias":    "rg through the feedback divider",
-    "tank":    "loss at the drains (Rp)",
-    "out":     "series source at out (mhg, its paths, c1's plate)",
-}
-BRANCH_NAMES = {
-    "spiral": "spiral",
-    "ct0": "ct0 with its path",
-    "ct1": "ct1 with mt1, rt1 and its path",
-    "ct2": "ct2 with mt2, rt2 and its path",
-    "c1_and_mhg": "out's load through c1 and mhg",
-}
-
-
-def _entries(found, prefix):
-    return {key[len(prefix):]: value for key, value in found.items() if key.startswith(prefix)}
-
-
-def budget_section(proofs, splits, worked, made_from):
-    """The closed form's figures and its noise budget beside ngspice's split, from the proof's printed output."""
-    corners = list(proofs)
-    lines = [
-        "5. Closed-form noise factor",
-        "---------------------------",
-        "",
-        "The proof rows judge the closed form of equations (1) to (3), extended by every source that the block "
-        "adds. Each internal source adds to F its noise density over 4 k T, times the square of its referral to a "
-        "voltage at the input, over Rs, at the corner's temperature over 290 K. A current at the drains refers to "
-        "the input as Zs (1 + Ysrc/gt) whatever the feedback and the load, so the loss at the drains enters as one "
-        "resistance Rp = 1/Re(Ytank). mcg's output conductance belongs to gt and not to Rp. mhg lies in series "
-        "between the drains and out, so its channel is a series source there, referred through the gain from the "
-        "source to out, and the current that it drives through out's load returns through the drains. mcg's values "
-        "come from one finger simulated at the extracted circuit's bias, and the network model with the same finger "
-        f"is printed beside the closed form for comparison only. The figures are those of {made_from}.",
-        "",
-    ]
-    rows = []
-    for corner in corners:
-        for band in noise.BANDS:
-            found = proofs[corner]
-            equation, network, measured = (found[f"nf_{kind}_b{band}"] for kind in ("equation", "network", "spice"))
-            rows.append([corner, f"{int(band) / 10:.1f} GHz", f"{equation:.3f}", f"{network:.3f}", f"{measured:.3f}",
-                         f"{equation - measured:+.3f}"])
-    lines += rst_table("The closed form, the network model and ngspice .noise give the band NF below, each the "
-                       "worst over the band. The proof rows nf_model_bXX judge the magnitude of the last column.",
-                       ["Corner", "Band", "Closed form (dB)", "Network model (dB)", "ngspice (dB)",
-                        "Closed form - ngspice (dB)"], rows)
-
-    # budget at f0 of the 1.8 GHz band
-    band = NOISE_BAND
-    header = ["Source of noise"]
-    for corner in corners:
-        header += [f"{corner} closed form", f"{corner} ngspice"]
-    terms = {corner: _entries(proofs[corner], f"term_b{band}_") for corner in corners}
-    losses = {corner: _entries(proofs[corner], f"loss_b{band}_") for corner in corners}
-    shares = {}
-    for corner in corners:
-        powers, _ = splits[corner]
-        shares[corner] = {group: power / powers["source"] for group, power in powers.items()}
-
-    def ngspice(corner, groups):
-        return f"{sum(shares[corner].get(group, 0.0) for group in groups):.4f}" if groups else "in the paths row"
-
-    table = [["Rs, the source"] + [cell for corner in corners for cell in ("1.0000", "1.0000")]]
-    for name in equations.TERMS:
-        cells = [TERM_NAMES[name]]
-        for corner in corners:
-            # ngspice gives mcg as one group, beside the sum of its two terms
-            beside = "" if name in ("channel", "gate") else ngspice(corner, SPLIT[name])
-            cells += [f"{terms[corner][name]:.4f}", beside]
-        table.append(cells)
-        if name == "gate":
-            cells = ["mcg, both"]
-            for corner in corners:
-                cells += [f"{terms[corner]['channel'] + terms[corner]['gate']:.4f}", ngspice(corner, SPLIT["mcg"])]
-            table.append(cells)
-        if name == "tank":
-            for branch, label in BRANCH_NAMES.items():
-                cells = [f"of which {label}"]
-                for corner in corners:
-                    total = sum(losses[corner].values())
-                    cells += [f"{terms[corner]['tank'] * losses[corner].get(branch, 0.0) / total:.4f}", ""]
-                table.append(cells)
-    cells = ["paths and MIM plates, as ngspice groups them"]
-    for corner in corners:
-        cells += ["in the rows above", ngspice(corner, SPLIT["paths"])]
-    table.append(cells)
-    named = {group for groups in SPLIT.values() for group in groups}
-    cells = ["the bench and other devices"]
-    for corner in corners:
-        cells += ["", f"{sum(value for group, value in shares[corner].items() if group not in named):.4f}"]
-    table.append(cells)
-    cells, decibels = ["F"], ["NF at f0 (dB)"]
-    for corner in corners:
-        ours = 1 + sum(terms[corner].values())
-        powers, total = splits[corner]
-        theirs = total / powers["source"]
-        cells += [f"{ours:.4f}", f"{theirs:.4f}"]
-        decibels += [f"{10 * math.log10(ours):.3f}", f"{10 * math.log10(theirs):.3f}"]
-    table += [cells, decibels]
-    gaps = ", ".join(f"{1 + sum(terms[corner].values()) - splits[corner][1] / splits[corner][0]['source']:+.3f} at "
-                     f"{corner}" for corner in corners)
-    paths = ", ".join(f"{sum(shares[corner].get(group, 0.0) for group in SPLIT['paths']):.3f}" for corner in corners)
-    lines += rst_table(
-        f"Each source's part of F at f0 of the {int(band) / 10:.1f} GHz band is listed below beside ngspice's noise "
-        "split of the same rf run, each group's output noise over the source's. ngspice counts the paths and MIM "
-        "plates as groups of their own, while the closed form holds them in the branch where they sit, and the "
-        "tank row of ngspice sums the spiral, the bank switches with their pull-ups and out's load devices.",
-        header, table)
-    lines += [
-        f"The closed form's F differs from ngspice's by {gaps}. ngspice's paths and MIM plates make {paths} of F "
-        "there, while the closed form holds only the path resistances committed in design/lna.toml, each in the "
-        "term of the branch where it sits.",
-        "",
-    ]
-
-    # one point by hand
-    corner, steps, values = worked
-    lines += [
-        f"The point at {corner} and f0 of the {int(band) / 10:.1f} GHz band is repeated below from the inputs that "
-        "the proof printed, rounded to four figures, so that a reader can follow each number.",
-        "",
-    ]
-    inputs = [["Rs", "source resistance", f"{values['Rs']:.4g} ohm"],
-              ["Zs", "Rs with cin and the source path in series", _precise(values["Zs"]) + " ohm"],
-              ["Rseries", "cin's plate and the source path", f"{values['Rseries']:.4g} ohm"],
-              ["Ysrc", "admittance at the source node (1/Zs, rb, mcg's Csb and Cgs)",
-               _precise(values["Ysrc"] * 1e3) + " mS"],
-              ["gm", "mcg's transconductance", f"{values['gm'] * 1e3:.4g} mS"],
-              ["gt", "gm + gmb + gds", f"{values['gt'] * 1e3:.4g} mS"],
-              ["gamma", "mcg's channel noise coefficient", f"{values['gamma']:.4g}"],
-              ["rb", "rb with its return path", f"{values['rb']:.4g} ohm"],
-              ["rgate", "mcg's gate resistance with the gate path", f"{values['rgate']:.4g} ohm"],
-              ["rbias", "rg", f"{values['rbias']:.5g} ohm"],
-              ["Zgate", "gate node impedance of the divider and rg", _precise(values["Zgate"]) + " ohm"],
-              ["Rp", "1/Re(Ytank) at the drains", f"{values['Rp']:.4g} ohm"],
-              ["Rn", "noise resistance of the series source at out", f"{values['Rn']:.4g} ohm"],
-              ["Zhg", "mhg with its paths beside c1", _precise(values["Zhg"]) + " ohm"],
-              ["Zo", "out's load", _precise(values["Zo"]) + " ohm"],
-              ["Av", "gain from the source voltage to out", _precise(values["Av"])],
-              ["T", "corner temperature", f"{values['T']:.2f} K"]]
-    lines += rst_table("The inputs are listed in the table below.", ["Input", "Meaning", "Value"], inputs)
-    lines += [f"{number}. {step}" for number, step in enumerate(steps, 1)] + [""]
-    return lines
-
-
-def _precise(value):
-    value = complex(value)
-    return f"{value.real:.4g} {'+' if value.imag >= 0 else '-'} j{abs(value.imag):.4g}"
-
-
-def _complex(value):
-    return f"{value.real:.1f} {'+' if value.imag >= 0 else '-'} j{abs(value.imag):.1f}"
-
-
-def closed_budget(args, split_tt):
-    """The proof's printed figures per corner, ngspice's split at f0 of the 1.8 GHz band, and the point by hand."""
-    # imported here, because both modules import this one
-    from . import closed, proof
-
-    if "tt" not in args.corners:
-        raise ModelError("the budget's point by hand needs the proof at tt")
-    proofs, splits = {}, {}
-    for corner in args.corners:
-        path = Path(args.signoff) / "proof" / corner / "command.log"
-        text = read_text(path, ModelError, "proof bench's output")
-        try:
-            proofs[corner] = proof.figures(text)
-        except proof.ProofError as error:
-            raise ModelError(f"{path}: {error}") from None
-        if corner == "tt":
-            splits[corner] = split_tt
-        else:
-            powers, total, _ = ngspice_noise(Path(args.signoff) / "rf" / corner, Path(args.run) / f"noise_{corner}")
-            splits[corner] = (powers, total)
-    try:
-        values = proof.printed_inputs(proofs["tt"], NOISE_BAND)
-    except proof.ProofError as error:
-        raise ModelError(f"proof at tt: {error}") from None
-    steps, _ = closed.worked(values)
-    return proofs, splits, ("tt", steps, values)
-
-
-def main(args):
-    data = design.load(args.design)
-    parasitics = wiring(args.extracted)
-    figures = evaluate(data, args.corners, parasitics)
-    ngspice = measured(Path(args.signoff) / "values.csv")
-    rows = agreement(figures["tt"], ngspice)
-    schematic_rows = agreement(evaluate(data, ["tt"], view="schematic")["tt"],
-                               measured(Path(args.schematic) / "values.csv", "schematic"))
-    schematic_peaks = {name: peak(data, "tt", name, view="schematic") for name in BANDS}
-    schematic_run = args.schematic_name or f"`signoff sim signoff/lna.toml rf --corner tt --schematic` at " \
-                                           f"{noise.revision()}"
-    run = Path(args.signoff) / "rf" / "tt"
-    loaded, total, _ = ngspice_noise(run, Path(args.run) / "noise")
-    model_shares = band(data, "tt", NOISE_BAND, parasitics=parasitics)["centre"]["shares"]
-    shares = share_agreement(model_shares, {group: power / total for group, power in loaded.items()})
-    sunk, _, _ = ngspice_noise(run, Path(args.run) / "sink", sink=True)
-    ngspice_ratio = (loaded["mcg"] / loaded["source"]) / (sunk["mcg"] / sunk["source"])
-    model_ratio, closed_ratio = sink_ratio(data, parasitics=parasitics)
-    sink = (model_ratio, closed_ratio, ngspice_ratio, sink_held(model_ratio, ngspice_ratio))
-    closed = {name: closed_form(data, "tt", name, parasitics=parasitics) for name in BANDS}
-    peaks = {name: (peak(data, "tt", name, parasitics), peak(data, "tt", name, parasitics, supply=1e-9))
-             for name in BANDS}
-    budget = closed_budget(args, (loaded, total))
-    made_from = args.name or f"`signoff run signoff/lna.toml` at {noise.revision()}"
-    text = report(figures, ngspice, rows, shares, sink, closed, made_from, peaks, budget,
-                  (schematic_rows, schematic_peaks, schematic_run))
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
-    misses = [f"{row} at tt: model {ours:.2f} dB against ngspice {theirs:.2f} dB, {difference:+.2f} dB"
-              for row, ours, theirs, difference, _, held in rows if not held]
-    misses += [f"{row} at tt on the schematic: model {ours:.2f} dB against ngspice {theirs:.2f} dB, "
-               f"{difference:+.2f} dB" for row, ours, theirs, difference, _, held in schematic_rows if not held]
-    misses += [f"noise share of {group}: model {100 * ours:.1f} % against ngspice {100 * theirs:.1f} %"
-               for group, ours, theirs, _, held in shares if not held]
-    if not sink[3]:
-        misses.append(f"rb loading of mcg's noise: model {model_ratio:.3f} against ngspice {ngspice_ratio:.3f}")
-    for row, ours, theirs, difference, _, held in rows:
-        print(f"{row} tt: model {ours:.2f} dB, ngspice {theirs:.2f} dB ({difference:+.2f})")
-    for row, ours, theirs, difference, _, held in schematic_rows:
-        print(f"{row} tt, schematic: model {ours:.2f} dB, ngspice {theirs:.2f} dB ({difference:+.2f})")
-    for group, ours, theirs, difference, held in shares:
-        print(f"share {group}: model {100 * ours:.1f} %, ngspice {100 * theirs:.1f} %")
-    print(f"rb loading: model {model_ratio:.3f}, ngspice {ngspice_ratio:.3f}, (1 + Rs/rb)^2 {closed_ratio:.3f}")
-    for miss in misses:
-        print(f"miss: {miss}")
-    if args.check and misses:
-        raise ModelError(f"{len(misses)} figure(s) of the model outside their tolerance")
-    return text
+    low, high = f0 * (1 - reach), f0 * (1 + reach)
+    frequencies = list(np.linspace(low, high, int(round((high - low) / step)) + 1))
+    return vertex(frequencies, [point(net, frequency)["gain"] for frequency in frequencies])

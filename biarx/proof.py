@@ -6,7 +6,7 @@ import os
 import re
 from pathlib import Path
 
-from . import ROOT, closed, design, devices, model
+from . import ROOT, closed, design, devices, model, spice
 from .noise import BANDS
 
 BENCH = ROOT / "benches" / "rf_bench.inc"
@@ -75,7 +75,7 @@ def figures(output):
         if match:
             if match.group(1) in found:
                 raise ProofError(f"{match.group(1)} printed twice")
-            found[match.group(1)] = model.spice.figure(match.group(2), ProofError, line)
+            found[match.group(1)] = spice.figure(match.group(2), ProofError, line)
     wanted = [f"bias_{name}" for name in NODES] + [f"nf_spice_b{band}" for band in BANDS]
     missing = [name for name in wanted if name not in found or not math.isfinite(found[name])]
     if missing:
@@ -164,7 +164,7 @@ def main(args):
     header, netlist, folder, corner = environment()
     data = design.load(args.design)
     parasitics = model.wiring(netlist)
-    output = model.spice.run(folder / "proof", "proof.sp", deck(header, netlist), ProofError)
+    output = spice.run(folder / "proof", "proof.sp", deck(header, netlist), ProofError)
     found = figures(output)
     device = finger_device(data, corner, found, folder / "finger")
     try:

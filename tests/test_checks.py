@@ -20,6 +20,10 @@ CAUGHT_BY = {
         "tests/test_ip3.py::test_lower_product_is_taken_against_tone1",
         "tests/test_ip3.py::test_upper_product_is_taken_against_tone2",
     ],
+    "model_check_one_miss": [
+        "tests/test_comparison.py::test_check_fails_on_a_single_miss[0.51-0.0-True]",
+        "tests/test_comparison.py::test_check_fails_on_a_single_miss[0.0-0.0031-True]",
+    ],
     "paths_met_within_110_percent": [
         "tests/test_paths.py::test_status_just_past_and_at_a_target[1.001-1.0-missed]",
         "tests/test_paths.py::test_switch_return_just_past_its_target_is_missed",

@@ -103,99 +103,6 @@ def test_wiring_fails_on_a_missing_extraction(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# signoff's figures and the tolerances
-# ----------------------------------------------------------------------------
-def values(tmp_path, text):
-    path = tmp_path / "values.csv"
-    path.write_text(text)
-    return path
-
-
-def test_measured_reads_signoff_values(tmp_path):
-    rows = model.measured(values(tmp_path, "row,where,value,unit,netlist\ngain_b18,tt,15.2,dB,layout\n"
-                                           "gain_b18,ss_hot,13.1,dB,layout\n"))
-    assert rows == {"gain_b18": {"tt": 15.2, "ss_hot": 13.1}}
-
-
-HEADER = "row,where,value,unit,netlist\n"
-
-
-@pytest.mark.parametrize("text, message", [
-    ("", "not signoff's"), ("name,corner,value,unit,netlist\ngain_b18,tt,1,dB,layout\n", "not signoff's"),
-    ("row,where,value\ngain_b18,tt,1\n", "not signoff's"), (HEADER + "gain_b18,tt,abc,dB,layout\n", "garbled"),
-    (HEADER + "gain_b18\n", "garbled"), (HEADER + "gain_b18,tt,nan,dB,layout\n", "garbled"),
-    (HEADER + "gain_b18,tt,15.2,dB\n", "garbled")])
-def test_measured_fails_on_a_garbled_file(tmp_path, text, message):
-    with pytest.raises(model.ModelError, match=message):
-        model.measured(values(tmp_path, text))
-
-
-@pytest.mark.parametrize("netlist, wanted", [("schematic", "layout"), ("layout", "schematic")])
-def test_measured_fails_on_figures_of_the_other_netlist(tmp_path, netlist, wanted):
-    path = values(tmp_path, HEADER + f"gain_b18,tt,15.2,dB,{wanted}\ngain_b21,tt,16.2,dB,{netlist}\n")
-    with pytest.raises(model.ModelError, match=f"a figure of the {netlist} netlist, not the {wanted}"):
-        model.measured(path, wanted)
-
-
-def test_measured_fails_on_a_missing_file(tmp_path):
-    with pytest.raises(model.ModelError, match="no figures"):
-        model.measured(tmp_path / "values.csv")
-
-
-def rows(gain=0.0, s11=0.0):
-    ours = {f"{kind}_b{band}": 10.0 for kind in ("gain", "s11") for band in model.BANDS}
-    theirs = {row: {"tt": value} for row, value in ours.items()}
-    ours["gain_b21"] += gain
-    ours["s11_b24"] += s11
-    return ours, theirs
-
-
-@pytest.mark.parametrize("offset, held", [(0.49, True), (0.51, False), (-0.49, True), (-0.51, False)])
-def test_gain_tolerance_either_side(offset, held):
-    result = {row: ok for row, *_, ok in model.agreement(*rows(gain=offset))}
-    assert result["gain_b21"] is held
-    assert all(ok for row, ok in result.items() if row != "gain_b21")
-
-
-@pytest.mark.parametrize("offset, held", [(1.99, True), (2.01, False), (-1.99, True), (-2.01, False)])
-def test_s11_tolerance_either_side(offset, held):
-    result = {row: ok for row, *_, ok in model.agreement(*rows(s11=offset))}
-    assert result["s11_b24"] is held
-
-
-@pytest.mark.parametrize("row, offset, held", [
-    ("gain_b18", 0.49, True), ("gain_b18", 0.51, False), ("gain_b18", -0.49, True), ("gain_b18", -0.51, False),
-    ("s11_b21", 1.99, True), ("s11_b21", 2.01, False), ("s11_b21", -1.99, True), ("s11_b21", -2.01, False)])
-def test_schematic_agreement_either_side(tmp_path, row, offset, held):
-    ngspice = {f"{kind}_b{band}": -12.0 if kind == "s11" else 16.0 for kind in ("gain", "s11") for band in model.BANDS}
-    path = values(tmp_path, HEADER + "".join(f"{name},tt,{value},dB,schematic\n" for name, value in ngspice.items()))
-    ours = dict(ngspice)
-    ours[row] += offset
-    result = {name: ok for name, *_, ok in model.agreement(ours, model.measured(path, "schematic"))}
-    assert result[row] is held
-    assert all(ok for name, ok in result.items() if name != row)
-
-
-def test_agreement_fails_where_a_row_is_missing():
-    ours, theirs = rows()
-    del theirs["s11_b18"]["tt"]
-    with pytest.raises(model.ModelError, match="s11_b18"):
-        model.agreement(ours, theirs)
-
-
-@pytest.mark.parametrize("ours, theirs, held", [(0.30, 0.249, False), (0.249, 0.30, False),
-                                                 (0.30, 0.251, True), (0.251, 0.30, True)])
-def test_share_tolerance_in_both_orders(ours, theirs, held):
-    [(group, *_, ok)] = [item for item in model.share_agreement({"mcg": ours}, {"mcg": theirs})]
-    assert group == "mcg" and ok is held
-
-
-def test_share_of_a_group_that_one_side_lacks():
-    result = {group: ok for group, *_, ok in model.share_agreement({"mcg": 0.2}, {"mcg": 0.2, "wiring": 0.06})}
-    assert result == {"mcg": True, "wiring": False}
-
-
-# ----------------------------------------------------------------------------
 # Worst picks
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("rising", [True, False])
@@ -267,27 +174,6 @@ def test_design_figures_are_plausible():
     assert 10 < result["gain"] < 25 and result["s11"] < -5 and 1 < result["nf"] < 8
 
 
-@pytest.mark.parametrize("ratio, held", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
-def test_sink_tolerance_either_side(ratio, held):
-    assert model.sink_held(1.6 * ratio, 1.6) is held
-
-
-def test_sink_fails_on_a_ratio_that_is_not_positive():
-    with pytest.raises(model.ModelError):
-        model.sink_held(0.0, 1.6)
-
-
-@pytest.mark.parametrize("lines", [["xr1 src__a vss__b vss rppd w=10u l=6u"] * 2, ["xr1 src tank vss rppd w=1u l=1u"],
-                                   ["xr1 src vss vss rhigh w=1u l=1u"]])
-def test_rb_must_be_one_rppd_between_src_and_vss(lines):
-    with pytest.raises(model.ModelError, match="rppd between src and vss"):
-        model._rb_line(lines)
-
-
-def test_rb_line_is_found():
-    assert model._rb_line(["* x", "xr1 src__a vss__b vss rppd w=10u l=6u b=0", "xr2 gate vdd vss rhigh w=1u l=1u"]) == 1
-
-
 def test_peak_of_a_parallel_tank_by_hand(monkeypatch):
     # 5 nH with 1.5 pF peaks at 1 / (2 pi sqrt(7.5e-21)) = 1.8378 GHz
     net = model.Circuit()
@@ -299,27 +185,3 @@ def test_peak_of_a_parallel_tank_by_hand(monkeypatch):
     monkeypatch.setattr(model, "circuit", lambda *args, **kwargs: (net, {}))
     frequency, _ = model.peak(design.load(), "tt", "18", step=0.5e6)
     assert frequency == pytest.approx(1 / (2 * math.pi * math.sqrt(7.5e-21)), abs=1e6)
-
-
-# ----------------------------------------------------------------------------
-# Closed-form budget
-# ----------------------------------------------------------------------------
-class Arguments:
-    def __init__(self, signoff, run, corners=("tt",)):
-        self.signoff, self.run, self.corners = signoff, run, list(corners)
-
-
-def test_budget_fails_without_the_proof_output(tmp_path):
-    with pytest.raises(model.ModelError, match="proof bench's output") as raised:
-        model.closed_budget(Arguments(tmp_path, tmp_path / "run"), ({"source": 1.0}, 2.0))
-    assert len(str(raised.value).splitlines()) == 1
-
-
-@pytest.mark.parametrize("text", ["bias_vg = 1.2\n", "bias_vg = 1.2.3\n"])
-def test_budget_fails_on_a_short_or_garbled_proof_output(tmp_path, text):
-    folder = tmp_path / "proof" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "command.log").write_text(text)
-    with pytest.raises(model.ModelError) as raised:
-        model.closed_budget(Arguments(tmp_path, tmp_path / "run"), ({"source": 1.0}, 2.0))
-    assert len(str(raised.value).splitlines()) == 1

@@ -5,7 +5,7 @@ import argparse
 
 import pytest
 
-from biarx import cli, design, devices, floor, gate, ip3, model, noise, paths, pex, sizing, supply
+from biarx import cli, comparison, design, devices, floor, gate, ip3, model, noise, paths, pex, sizing, supply
 from conftest import CASES
 
 SCHEMATIC = CASES / "paths" / "schematic.spice"
@@ -35,7 +35,7 @@ READERS = {
     "paths schematic":    (lambda path, folder: paths.measure(EXTRACTED, path), paths.PathError),
     "pex extraction":     (lambda path, folder: pex.compose(design.load(), path), pex.ExtractionError),
     "model wiring":       (lambda path, folder: model.wiring(path), model.ModelError),
-    "model values":       (lambda path, folder: model.measured(path), model.ModelError),
+    "model values":       (lambda path, folder: comparison.measured(path), model.ModelError),
     "gate netlist":       (lambda path, folder: gate.resistance(path, folder / "gate"), gate.GateError),
     "design":             (lambda path, folder: design.load(path), design.DesignError),
     "sizing config":      (lambda path, folder: sizing.configure(path), sizing.SizingError),
@@ -74,9 +74,9 @@ def test_a_broken_file_fails_with_one_line(tmp_path, reader, content):
 def test_a_broken_rf_run_fails_with_one_line(tmp_path, content, broken):
     run = run_folder(tmp_path / "rf", broken, CONTENTS[content])
     readers = {"run.sp": [(noise.deck, noise.NoiseError), (lambda run: supply.deck(run, "vdd"), supply.SupplyError),
-                          (lambda run: model._run(run, tmp_path / "model", "x.sp", "", [], "18"), model.ModelError)],
+                          (lambda run: comparison._run(run, tmp_path / "model", "x.sp", "", [], "18"), model.ModelError)],
                "cells.spice": [(lambda run: noise.study(run, tmp_path / "noise"), noise.NoiseError),
-                               (lambda run: model.ngspice_noise(run, tmp_path / "model"), model.ModelError)]}
+                               (lambda run: comparison.ngspice_noise(run, tmp_path / "model"), model.ModelError)]}
     for read, error in readers[broken]:
         with pytest.raises(error) as raised:
             read(run)
