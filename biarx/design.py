@@ -1,14 +1,15 @@
 # ============================================================================
 # design.py  Reads and checks the sizing file
 # ============================================================================
+import math
 import tomllib
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, read_text
 
 DEFAULT = ROOT / "design" / "lna.toml"
 
-# section: keys that must be positive numbers
+# section: keys that must be finite numbers above 0
 MOS = ("w", "l", "ng")
 MIM = ("w", "l", "count")
 RES = ("w", "l")
@@ -19,6 +20,7 @@ SECTIONS = {
     "l1": ("w", "s", "d", "nr"),
 }
 COUNTS = {"ng", "count", "nr"}
+OPTIONAL = ("paths", "equation")
 CMIM_FF_PER_UM2 = 1.5
 CMIM_MAX_UM = 70.0
 
@@ -27,27 +29,61 @@ class DesignError(Exception):
     pass
 
 
+def finite(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def checked(path, section, key, value, rule):
+    """Error naming section, key and value unless value keeps rule (count, positive or resistance)."""
+    if rule == "count":
+        held, wanted = finite(value) and value >= 1 and int(value) == value, "a whole number of at least 1"
+    elif rule == "resistance":
+        held, wanted = finite(value) and value >= 0, "a finite resistance of 0 ohm or more"
+    else:
+        held, wanted = finite(value) and value > 0, "a finite number above 0"
+    if not held:
+        raise DesignError(f"{path}: [{section}] {key} must be {wanted}, not {value!r}")
+
+
 def load(path=DEFAULT):
     path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"{path}: no sizing file")
     try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        data = tomllib.loads(read_text(path, DesignError, "sizing file"))
+    except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not TOML: {error}") from None
+
+    # devices and passives
     for section, keys in SECTIONS.items():
         entry = data.get(section)
         if not isinstance(entry, dict):
             raise DesignError(f"{path}: section [{section}] is missing")
+        strays = sorted(set(entry) - set(keys))
+        if strays:
+            raise DesignError(f"{path}: [{section}] has unknown key(s) {', '.join(strays)}")
         for key in keys:
-            value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-                raise DesignError(f"{path}: [{section}] {key} must be a positive number, not {value!r}")
-            if key in COUNTS and int(value) != value:
-                raise DesignError(f"{path}: [{section}] {key} must be a whole number")
-    for section, keys in SECTIONS.items():
-        if keys is MIM and max(data[section]["w"], data[section]["l"]) > CMIM_MAX_UM:
+            if key not in entry:
+                raise DesignError(f"{path}: [{section}] {key} is missing")
+            checked(path, section, key, entry[key], "count" if key in COUNTS else "positive")
+        if keys is MIM and max(entry["w"], entry["l"]) > CMIM_MAX_UM:
             raise DesignError(f"{path}: [{section}] a MIM unit is at most {CMIM_MAX_UM:g} um on a side")
+
+    unknown = sorted(set(data) - set(SECTIONS) - set(OPTIONAL))
+    if unknown:
+        raise DesignError(f"{path}: unknown section(s) {', '.join(unknown)}")
+
+    # paths and the equation point
+    # The import waits until here because paths imports this module. A path
+    # of 0 ohm, like one left out, is a path that the model gives no resistance.
+    from .paths import PATHS
+    names = {row[0] for row in PATHS}
+    for section in OPTIONAL:
+        entry = data.get(section, {})
+        if not isinstance(entry, dict):
+            raise DesignError(f"{path}: [{section}] must be a table, not {entry!r}")
+        for key, value in entry.items():
+            if section == "paths" and key not in names:
+                raise DesignError(f"{path}: [paths] names unknown path {key!r}")
+            checked(path, section, key, value, "resistance" if section == "paths" else "positive")
     return data
 
 

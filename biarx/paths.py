@@ -342,13 +342,14 @@ def compare(results, committed, source):
 
 
 def main(args):
+    committed = design.load(args.check).get("paths") if args.check else None
     results = measure(args.extracted, args.schematic)
     for (name, _, _, _, target), ohms in results:
         print(f"{name}: {ohms:.3f} ohm ({status(ohms, target)})")
 
     # a check leaves the report as the build wrote it, so the report keeps naming a clean tree
     if args.check:
-        strays = compare(results, design.load(args.check).get("paths"), args.check)
+        strays = compare(results, committed, args.check)
         if strays:
             listed = ", ".join(f"{name} {ohms:.3f} against {value:.3f}" for name, ohms, value in strays)
             raise PathError(f"built paths stray from {args.check} by more than {TOLERANCE:.0%} or "

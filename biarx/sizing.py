@@ -597,11 +597,8 @@ def main(args):
     parasitics = model.wiring(args.extracted)
     if args.check:
         path = Path(args.check)
-        text = read_text(path, SizingError, "sizing to check")
-        try:
-            committed = tomllib.loads(text).get("equation")
-        except tomllib.TOMLDecodeError as error:
-            raise SizingError(f"{path}: not TOML: {error}") from None
+        read_text(path, SizingError, "sizing to check")
+        committed = design.load(path).get("equation")
         if not isinstance(committed, dict):
             raise SizingError(f"{path}: no [equation] section to check")
     started = time.monotonic()

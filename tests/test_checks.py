@@ -28,6 +28,9 @@ CAUGHT_BY = {
         "tests/test_pins.py::test_a_label_that_only_begins_with_the_pin_name_fails[in-in2]",
         "tests/test_pins.py::test_a_label_that_only_begins_with_the_pin_name_fails[tune1-tune10]",
     ],
+    "sizing_area_dropped": [
+        "tests/test_sizing.py::test_a_point_that_misses_area_alone_is_judged_infeasible[just past]",
+    ],
     "sizing_whole_number_dropped": [
         f"tests/test_sizing.py::test_a_broken_configuration_fails[{name} not whole]"
         for name in ("trials", "seed", "startup", "fingers")

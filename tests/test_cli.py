@@ -165,3 +165,81 @@ def test_check_of_an_infeasible_point_is_status_0_where_it_lands_and_1_elsewhere
     path.write_text(text.replace(old, f"ct1          = {sizing.value_text(round(equation['ct1'] + 0.02, 2))}"))
     assert size(SIZING / "impossible.toml", tmp_path, "--check", str(path)) == 1
     assert "lands elsewhere (ct1 differ)" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# A sizing file with a value that is no finite number
+# ----------------------------------------------------------------------------
+def broken_sizing(folder, fault):
+    text = (ROOT / "design" / "lna.toml").read_text()
+    old = {"nan width": "w     = 61.25", "string path": '"gate"               = 0.712'}[fault]
+    new = {"nan width": "w     = nan", "string path": '"gate"               = "low"'}[fault]
+    assert text.count(old) == 1
+    path = folder / "lna.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def sizing_commands(design, out):
+    paths = CASES / "paths"
+    return {
+        "netlist": ["netlist", "--design", design, "--out", f"{out}/netlist"],
+        "spiral":  ["spiral", "--design", design, "--out", f"{out}/spiral.lib"],
+        "layout":  ["layout", "--design", design, "--out", f"{out}/gds"],
+        "pex":     ["pex", "--design", design, "--extracted", str(EXTRACTED), "--out", f"{out}/lna.spice"],
+        "paths":   ["paths", "--check", design, "--extracted", str(paths / "lna_core.spice"),
+                    "--schematic", str(paths / "schematic.spice"), "--out", f"{out}/paths.rst"],
+        "proof":   ["proof", "--design", design],
+        "model":   ["model", "--design", design, "--extracted", str(EXTRACTED), "--run", f"{out}/model",
+                    "--out", f"{out}/model.rst"],
+        "floor":   ["floor", "--design", design, "--extracted", str(EXTRACTED), "--out", f"{out}/floor.rst"],
+        "size":    ["size", "--config", str(ROOT / "design" / "sizing.toml"), "--design", design,
+                    "--extracted", str(EXTRACTED), "--out", f"{out}/lna.toml", "--storage", f"sqlite:///{out}/study.db"],
+    }
+
+
+@pytest.mark.parametrize("fault", ["nan width", "string path"])
+@pytest.mark.parametrize("command", tuple(sizing_commands("", "")))
+def test_a_sizing_value_that_is_no_finite_number_gives_one_line_and_status_1(tmp_path, monkeypatch, capsys, command,
+                                                                              fault):
+    monkeypatch.chdir(tmp_path)
+
+    # signoff's environment of the proof, with inputs that exist
+    for name in ("header", "cells"):
+        (tmp_path / f"{name}.spice").write_text(f"* {name}\n")
+    for name, value in {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
+                        "SIGNOFF_DIR": str(tmp_path / "out" / "proof"), "SIGNOFF_CORNER": "tt"}.items():
+        monkeypatch.setenv(name, value)
+
+    path = broken_sizing(tmp_path, fault)
+    assert cli.main(sizing_commands(str(path), tmp_path / "out")[command]) == 1
+    captured = capsys.readouterr()
+    lines = captured.err.strip().splitlines()
+    assert len(lines) == 1, captured.err
+    expected = {"nan width": "[cf2] w must be a finite number above 0, not nan",
+                "string path": "[paths] gate must be a finite resistance of 0 ohm or more, not 'low'"}[fault]
+    assert lines[0] == f"biarx: {path}: {expected}"
+    assert not (tmp_path / "out").exists()
+
+
+def test_check_of_a_written_sizing_with_a_nan_point_fails_with_one_line(tmp_path, capsys):
+    path = tmp_path / "written.toml"
+    path.write_text((ROOT / "design" / "lna.toml").read_text() + "\n[equation]\nmcg_l = nan\n")
+    assert size(SIZING / "feasible.toml", tmp_path, "--check", str(path)) == 1
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert lines == [f"biarx: {path}: [equation] mcg_l must be a finite number above 0, not nan"]
+
+
+@pytest.mark.parametrize("content", [b"\x7fELF\x02\x01\x01\x00\x00\x00* tt\n", b"* tt \xe9t\xe9\n"],
+                         ids=["binary", "undecodable"])
+def test_a_proof_header_that_is_not_text_gives_one_line_and_status_1(tmp_path, monkeypatch, capsys, content):
+    header = tmp_path / "header.spice"
+    header.write_bytes(content)
+    for name, value in {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(EXTRACTED),
+                        "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "tt"}.items():
+        monkeypatch.setenv(name, value)
+    assert cli.main(["proof"]) == 1
+    captured = capsys.readouterr()
+    lines = captured.err.strip().splitlines()
+    assert len(lines) == 1 and "Traceback" not in captured.err, captured.err
+    assert lines[0].startswith(f"biarx: {header}: ") and "not an input of ngspice" in lines[0]

@@ -258,4 +258,4 @@ def test_command_fails_on_a_committed_resistance_that_is_no_finite_positive_numb
     arguments = ["paths", "--extracted", str(CASE), "--schematic", str(SCHEMATIC), "--check", str(sizing)]
     assert cli.main(arguments) == 1
     [line] = capsys.readouterr().err.strip().splitlines()
-    assert "[paths] gate must be a finite resistance above 0 ohm" in line
+    assert "[paths] gate must be a finite resistance" in line and line.endswith(f"not {float(word)!r}")

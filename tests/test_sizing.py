@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from biarx import design, floor, model, passives, sizing, spiral
+from biarx import area, design, floor, model, passives, sizing, spiral
 from conftest import CASES
 
 CASE = CASES / "sizing"
@@ -107,6 +107,21 @@ def test_retune_at_its_bound_fails_the_trial(setup, limit, parasitics, targets):
     assert result["status"] == "trim" and "ct0 reaches its lower bound" in result["reason"]
     assert not result["feasible"] and result["figures"] is None
     assert result["objective"] >= setup["weight"] * setup["failed"]
+
+
+@pytest.mark.parametrize("step, feasible", [(0.0, True), (1.0, False)], ids=["at the limit", "just past"])
+def test_a_point_that_misses_area_alone_is_judged_infeasible(parasitics, targets, step, feasible):
+    # every other row is loose, so the committed sizing holds them and only area can miss
+    setup = sizing.configure(CASE / "feasible.toml")
+    limit, adjusted = sizing.limits(setup)
+    data = design.load()
+    size = area.estimate(data)
+    assert size < limit["area"]
+    limit, adjusted = ({**rows, "area": size - step} for rows in (limit, adjusted))
+    result = sizing.judge(data, setup, parasitics, targets, limit, adjusted)
+    assert result["status"] == "judged" and result["feasible"] is feasible
+    assert [row for row, *_ in result["violations"]] == ([] if feasible else ["area"])
+    assert result["penalty"] == pytest.approx(step / setup["scale"]["area"])
 
 
 # ----------------------------------------------------------------------------
