@@ -40,7 +40,11 @@ Av = sympy.Symbol("Av")
 omega = sympy.Symbol("omega", positive=True)
 Cs = sympy.Symbol("Cs", nonnegative=True)
 Yt = sympy.Symbol("Yt")
-a = sympy.Symbol("a")
+Ycgs = sympy.Symbol("Ycgs")
+Ycgd = sympy.Symbol("Ycgd")
+Ycgb = sympy.Symbol("Ycgb")
+Ycf1 = sympy.Symbol("Ycf1")
+Ycf2 = sympy.Symbol("Ycf2")
 
 PAPER_RS = sympy.Integer(50)
 REFERENCE_TEMPERATURE = 290.0
@@ -97,25 +101,79 @@ def reflection_db_expression(Zin=Zin, Rs=Rs):
 # Every term is the noise factor that one internal source adds: its density over
 # 4 k T, times |its referral to a voltage at the input|^2, over Rs, at T/T0. The
 # source impedance Zs holds cin, and Ysrc is everything that loads the source
-# node (1/Zs, rb and mcg's source capacitance). gt = gm + gmb + gds.
+# node with mcg's gate held at ground (1/Zs, rb, Csb and Cgs). gt = gm + gmb + gds.
+#
+# The gate node is solved out: Zgate is one over the sum of its branches (cf1
+# and Cgd to the drains, Cgs to the source, cf2, Cgb and rg to ground), and Cgs
+# then loads the source node by Ysrc' = Ysrc - Ycgs^2 Zgate, lowers the
+# transconductance to gt' = gt - gm Ycgs Zgate and couples the drains and the
+# source by c = Ycgs (Ycf1 + Ycgd) Zgate. With Ycgs = 0 every referral below is
+# that of a gate held by the divider alone.
 def source_admittance_expression(Zs=Zs, rb=rb, omega=omega, Cs=Cs):
     """Ysrc = 1/Zs + 1/rb + j omega Cs."""
     return 1 / Zs + 1 / rb + sympy.I * omega * Cs
 
 
-def channel_referral_expression(Zs=Zs, Ysrc=Ysrc, gt=gt):
-    """Input voltage per ampere of current from drain to source: Zs Ysrc / gt."""
-    return Zs * Ysrc / gt
+def loaded_source_expression(Ysrc=Ysrc, Ycgs=Ycgs, Zgate=Zgate):
+    """Ysrc' = Ysrc - Ycgs^2 Zgate, the source node with the gate solved out."""
+    return Ysrc - Ycgs ** 2 * Zgate
 
 
-def drain_referral_expression(Zs=Zs, Ysrc=Ysrc, gt=gt):
-    """Input voltage per ampere into the drains, whatever alpha and Zload: Zs (1 + Ysrc/gt)."""
-    return Zs * (1 + Ysrc / gt)
+def effective_transconductance_expression(gt=gt, gm=gm, Ycgs=Ycgs, Zgate=Zgate):
+    """gt' = gt - gm Ycgs Zgate, the device current per volt at the source."""
+    return gt - gm * Ycgs * Zgate
 
 
-def drain_gain_expression(Zs=Zs, Ysrc=Ysrc, gt=gt, a=a, Yt=Yt):
-    """Gain from the source voltage to the drains, a = alpha gm + gds and Yt the drains' own admittance."""
-    return 1 / (Zs * (Ysrc * (a + Yt) / gt + Yt))
+def coupling_expression(Ycgs=Ycgs, Ycf1=Ycf1, Ycgd=Ycgd, Zgate=Zgate):
+    """c = Ycgs (Ycf1 + Ycgd) Zgate, between the drains and the source through the gate."""
+    return Ycgs * (Ycf1 + Ycgd) * Zgate
+
+
+def _solved(Ysrc, gt, gm, Ycgs, Ycf1, Ycgd, Zgate):
+    return (loaded_source_expression(Ysrc, Ycgs, Zgate), effective_transconductance_expression(gt, gm, Ycgs, Zgate),
+            coupling_expression(Ycgs, Ycf1, Ycgd, Zgate))
+
+
+def channel_referral_expression(Zs=Zs, Ysrc=Ysrc, gt=gt, gm=gm, Ycgs=Ycgs, Ycf1=Ycf1, Ycgd=Ycgd, Zgate=Zgate):
+    """Input voltage per ampere of current from drain to source: Zs (Ysrc' - c) / (gt' + c)."""
+    loaded, effective, coupling = _solved(Ysrc, gt, gm, Ycgs, Ycf1, Ycgd, Zgate)
+    return Zs * (loaded - coupling) / (effective + coupling)
+
+
+def drain_referral_expression(Zs=Zs, Ysrc=Ysrc, gt=gt, gm=gm, Ycgs=Ycgs, Ycf1=Ycf1, Ycgd=Ycgd, Zgate=Zgate):
+    """Input voltage per ampere into the drains, whatever the load: Zs (Ysrc' + gt') / (gt' + c)."""
+    loaded, effective, coupling = _solved(Ysrc, gt, gm, Ycgs, Ycf1, Ycgd, Zgate)
+    return Zs * (loaded + effective) / (effective + coupling)
+
+
+def gate_referral_expression(Zs=Zs, Ysrc=Ysrc, gt=gt, gm=gm, Ycgs=Ycgs, Ycf1=Ycf1, Ycgd=Ycgd, Zgate=Zgate):
+    """Input voltage per ampere into the gate node: Zgate ((gm + Ycgs) Zs + (Ycf1 + Ycgd - gm) Rd)."""
+    drain = drain_referral_expression(Zs, Ysrc, gt, gm, Ycgs, Ycf1, Ycgd, Zgate)
+    return Zgate * ((gm + Ycgs) * Zs + (Ycf1 + Ycgd - gm) * drain)
+
+
+def gate_series_referral_expression(Zs=Zs, Ysrc=Ysrc, gt=gt, gm=gm, Ycgs=Ycgs, Ycgd=Ycgd, Ycgb=Ycgb, Ycf1=Ycf1,
+                                    Zgate=Zgate):
+    """Input voltage per volt in series with mcg's gate, between the divider and Cgs, Cgd and Cgb.
+
+    The voltage drives currents through gm and mcg's capacitances out of the
+    gate node and into the drains and the source. mcg's gate resistance is
+    taken as no impedance.
+    """
+    drain = drain_referral_expression(Zs, Ysrc, gt, gm, Ycgs, Ycf1, Ycgd, Zgate)
+    gate = gate_referral_expression(Zs, Ysrc, gt, gm, Ycgs, Ycf1, Ycgd, Zgate)
+    return (gm + Ycgs) * Zs + (Ycgd - gm) * drain - (Ycgs + Ycgd + Ycgb) * gate
+
+
+def drain_gain_expression(Zs=Zs, Ysrc=Ysrc, gt=gt, gm=gm, gds=gds, Ycgs=Ycgs, Ycf1=Ycf1, Ycgd=Ycgd, Zgate=Zgate,
+                          Yt=Yt):
+    """Gain from the source voltage to the drains, Yt every branch at the drains but mcg and its gate."""
+    loaded, effective, coupling = _solved(Ysrc, gt, gm, Ycgs, Ycf1, Ycgd, Zgate)
+    upper = Ycf1 + Ycgd
+    forward = gm * upper * Zgate + gds
+    drains = Yt + upper * (1 - upper * Zgate)
+    return (effective + coupling) / (Zs * ((drains + forward) * (loaded + effective)
+                                           - (effective + coupling) * (coupling + forward)))
 
 
 def series_input_term_expression(Rs=Rs, Rseries=Rseries, T=T, T0=T0):
@@ -128,35 +186,63 @@ def rb_term_expression(Rs=Rs, Zs=Zs, rb=rb, T=T, T0=T0):
     return T / T0 * sympy.Abs(Zs) ** 2 / (rb * Rs)
 
 
-def channel_term_expression(Rs=Rs, Zs=Zs, Ysrc=Ysrc, gm=gm, gt=gt, gamma=gamma, T=T, T0=T0):
-    """mcg's channel noise 4 k T gamma gm: (T/T0) gamma gm |Zs Ysrc / gt|^2 / Rs."""
-    return T / T0 * gamma * gm * sympy.Abs(channel_referral_expression(Zs, Ysrc, gt)) ** 2 / Rs
+def channel_term_expression(Rs=Rs, Zs=Zs, Ysrc=Ysrc, gm=gm, gt=gt, gamma=gamma, Ycgs=Ycgs, Ycf1=Ycf1, Ycgd=Ycgd,
+                            Zgate=Zgate, T=T, T0=T0):
+    """mcg's channel noise 4 k T gamma gm: (T/T0) gamma gm |Zs (Ysrc' - c) / (gt' + c)|^2 / Rs."""
+    referral = channel_referral_expression(Zs, Ysrc, gt, gm, Ycgs, Ycf1, Ycgd, Zgate)
+    return T / T0 * gamma * gm * sympy.Abs(referral) ** 2 / Rs
 
 
-def gate_resistance_term_expression(Rs=Rs, Zs=Zs, Ysrc=Ysrc, gm=gm, gt=gt, rgate=rgate, T=T, T0=T0):
-    """mcg's gate resistance, a voltage that gm turns into channel current."""
-    return T / T0 * rgate * gm ** 2 * sympy.Abs(channel_referral_expression(Zs, Ysrc, gt)) ** 2 / Rs
+def gate_resistance_term_expression(Rs=Rs, Zs=Zs, Ysrc=Ysrc, gm=gm, gt=gt, rgate=rgate, Ycgs=Ycgs, Ycgd=Ycgd,
+                                    Ycgb=Ycgb, Ycf1=Ycf1, Zgate=Zgate, T=T, T0=T0):
+    """mcg's gate resistance with the gate path, a voltage in series with the gate."""
+    referral = gate_series_referral_expression(Zs, Ysrc, gt, gm, Ycgs, Ycgd, Ycgb, Ycf1, Zgate)
+    return T / T0 * rgate * sympy.Abs(referral) ** 2 / Rs
 
 
-def bias_term_expression(Rs=Rs, Zs=Zs, Ysrc=Ysrc, gm=gm, gt=gt, rbias=rbias, Zgate=Zgate, T=T, T0=T0):
-    """rg's current into the gate node, whose impedance Zgate the feedback divider sets."""
-    return T / T0 * sympy.Abs(gm * Zgate * channel_referral_expression(Zs, Ysrc, gt)) ** 2 / (rbias * Rs)
+def bias_term_expression(Rs=Rs, Zs=Zs, Ysrc=Ysrc, gm=gm, gt=gt, rbias=rbias, Ycf2=Ycf2, Ycgs=Ycgs, Ycf1=Ycf1,
+                         Ycgd=Ycgd, Zgate=Zgate, T=T, T0=T0):
+    """The divider's own noise: rg and cf2's series resistance into the gate node, cf1's between gate and drains.
+
+    A branch's thermal noise is a current of 4 k T Re(Y) across it.
+    """
+    gate = gate_referral_expression(Zs, Ysrc, gt, gm, Ycgs, Ycf1, Ycgd, Zgate)
+    drain = drain_referral_expression(Zs, Ysrc, gt, gm, Ycgs, Ycf1, Ycgd, Zgate)
+    to_ground = (1 / rbias + sympy.re(Ycf2)) * sympy.Abs(gate) ** 2
+    to_drains = sympy.re(Ycf1) * sympy.Abs(drain - gate) ** 2
+    return T / T0 * (to_ground + to_drains) / Rs
 
 
-def tank_term_expression(Rs=Rs, Zs=Zs, Ysrc=Ysrc, gt=gt, Rp=Rp, T=T, T0=T0):
-    """The loss at the drains, Rp = 1/Re(Ytank): (T/T0) |Zs (1 + Ysrc/gt)|^2 / (Rp Rs)."""
-    return T / T0 * sympy.Abs(drain_referral_expression(Zs, Ysrc, gt)) ** 2 / (Rp * Rs)
+def tank_term_expression(Rs=Rs, Zs=Zs, Ysrc=Ysrc, gm=gm, gt=gt, Rp=Rp, Ycgs=Ycgs, Ycf1=Ycf1, Ycgd=Ycgd, Zgate=Zgate,
+                         T=T, T0=T0):
+    """The loss at the drains, Rp = 1 / the sum of its conductances: (T/T0) |Rd|^2 / (Rp Rs)."""
+    drain = drain_referral_expression(Zs, Ysrc, gt, gm, Ycgs, Ycf1, Ycgd, Zgate)
+    return T / T0 * sympy.Abs(drain) ** 2 / (Rp * Rs)
 
 
-def out_term_expression(Rs=Rs, Zs=Zs, Ysrc=Ysrc, gt=gt, Rn=Rn, Zhg=Zhg, Zo=Zo, Av=Av, T=T, T0=T0):
+def out_term_expression(Rs=Rs, Zs=Zs, Ysrc=Ysrc, gm=gm, gt=gt, Rn=Rn, Zhg=Zhg, Zo=Zo, Av=Av, Ycgs=Ycgs, Ycf1=Ycf1,
+                        Ycgd=Ycgd, Zgate=Zgate, T=T, T0=T0):
     """A series source between the drains and out, of noise resistance Rn.
 
     It reaches out through Zo/(Zhg + Zo), referred through the gain Av from the
     source to out, and drives a current through out's load that returns
     through the drains.
     """
-    referral = Zo / ((Zhg + Zo) * Av) - drain_referral_expression(Zs, Ysrc, gt) / (Zhg + Zo)
+    drain = drain_referral_expression(Zs, Ysrc, gt, gm, Ycgs, Ycf1, Ycgd, Zgate)
+    referral = Zo / ((Zhg + Zo) * Av) - drain / (Zhg + Zo)
     return T / T0 * Rn * sympy.Abs(referral) ** 2 / Rs
+
+
+def load_conductance_expression(Zs=Zs, Ysrc=Ysrc, gm=gm, gt=gt, Zhg=Zhg, Zo=Zo, Av=Av, Ycgs=Ycgs, Ycf1=Ycf1,
+                                Ycgd=Ycgd, Zgate=Zgate):
+    """Out's load as a loss at the drains: Re(Zo) |1 + Zhg / (Av Rd)|^2 / |Zhg + Zo|^2.
+
+    Its noise drives a current through Zhg into the drains and also reaches
+    out directly through Zhg/(Zhg + Zo); both are taken into the one
+    conductance that the tank term counts.
+    """
+    drain = drain_referral_expression(Zs, Ysrc, gt, gm, Ycgs, Ycf1, Ycgd, Zgate)
+    return sympy.re(Zo) * sympy.Abs(1 + Zhg / (Av * drain)) ** 2 / sympy.Abs(Zhg + Zo) ** 2
 
 
 # ----------------------------------------------------------------------------
@@ -183,6 +269,14 @@ def _finite(name, value, complex_allowed=False):
     array = _array(name, value, complex_allowed)
     if not numpy.isfinite(array).all():
         raise ValueError(f"{name} must be finite")
+    return array
+
+
+def _passive(name, value):
+    """A finite impedance or admittance of a passive branch: no negative real part."""
+    array = _finite(name, value, complex_allowed=True)
+    if (numpy.real(array) < 0).any():
+        raise ValueError(f"{name} must have no negative real part, got {value!r}")
     return array
 
 
@@ -228,15 +322,19 @@ _EXTENDED_NOISE = sympy.lambdify((Rs, rb, gm, gmb, gds, gamma, T, T0, extra),
                                  extended_noise_factor_expression(), "numpy")
 _REFLECTION = sympy.lambdify((Zin, Rs), reflection_expression(), "numpy")
 _SOURCE_ADMITTANCE = sympy.lambdify((Zs, rb, omega, Cs), source_admittance_expression(), "numpy")
-_DRAIN_GAIN = sympy.lambdify((Zs, Ysrc, gt, a, Yt), drain_gain_expression(), "numpy")
+_GAIN = (Zs, Ysrc, gt, gm, gds, Ycgs, Ycf1, Ycgd, Zgate, Yt)
+_DRAIN_GAIN = sympy.lambdify(_GAIN, drain_gain_expression(), "numpy")
+_REFERRAL = (Zs, Ysrc, gt, gm, Ycgs, Ycf1, Ycgd, Zgate)
+_LOAD = _REFERRAL + (Zhg, Zo, Av)
+_LOAD_CONDUCTANCE = sympy.lambdify(_LOAD, load_conductance_expression(), "numpy")
 _CLOSED_TERMS = {
     "series":  (series_input_term_expression(), (Rs, Rseries, T, T0)),
     "rb":      (rb_term_expression(), (Rs, Zs, rb, T, T0)),
-    "channel": (channel_term_expression(), (Rs, Zs, Ysrc, gm, gt, gamma, T, T0)),
-    "gate":    (gate_resistance_term_expression(), (Rs, Zs, Ysrc, gm, gt, rgate, T, T0)),
-    "bias":    (bias_term_expression(), (Rs, Zs, Ysrc, gm, gt, rbias, Zgate, T, T0)),
-    "tank":    (tank_term_expression(), (Rs, Zs, Ysrc, gt, Rp, T, T0)),
-    "out":     (out_term_expression(), (Rs, Zs, Ysrc, gt, Rn, Zhg, Zo, Av, T, T0)),
+    "channel": (channel_term_expression(), _REFERRAL + (Rs, gamma, T, T0)),
+    "gate":    (gate_resistance_term_expression(), _REFERRAL + (Rs, Ycgb, rgate, T, T0)),
+    "bias":    (bias_term_expression(), _REFERRAL + (Rs, rbias, Ycf2, T, T0)),
+    "tank":    (tank_term_expression(), _REFERRAL + (Rs, Rp, T, T0)),
+    "out":     (out_term_expression(), _REFERRAL + (Rs, Rn, Zhg, Zo, Av, T, T0)),
 }
 _CLOSED_FUNCTIONS = {name: (sympy.lambdify(symbols, expression, "numpy"), [str(symbol) for symbol in symbols])
                      for name, (expression, symbols) in _CLOSED_TERMS.items()}
@@ -289,18 +387,39 @@ def source_admittance(Zs, rb, omega, Cs):
                      _not_negative("Cs", Cs))
 
 
-def drain_gain(Zs, Ysrc, gt, a, Yt):
-    """Gain from the source voltage to the drains; a = alpha gm + gds and Yt the drains' admittance, in S."""
-    Zs = _finite("Zs", Zs, complex_allowed=True)
-    if (Zs == 0).any():
-        raise ValueError("Zs must not be 0")
-    values = (_finite("Ysrc", Ysrc, complex_allowed=True), _positive("gt", gt), _finite("a", a, complex_allowed=True),
-              _finite("Yt", Yt, complex_allowed=True))
+def _checked(given):
+    values = {name: _CLOSED_INPUTS[name](value) for name, value in given.items()}
+    for name in ("Zs", "Av"):
+        if name in values and (values[name] == 0).any():
+            raise ValueError(f"{name} must not be 0")
+    if "Zhg" in values and (values["Zhg"] + values["Zo"] == 0).any():
+        raise ValueError("Zhg + Zo must not be 0")
+    return values
+
+
+def _referred(function, name, values, symbols):
     with numpy.errstate(divide="ignore", invalid="ignore"):
-        gain = _evaluate(_DRAIN_GAIN, Zs, *values)
-    if not numpy.isfinite(gain).all():
-        raise ValueError("the drains see no load, so the gain is not finite")
-    return gain
+        found = _evaluate(function, *(values[str(symbol)] for symbol in symbols))
+    if not numpy.isfinite(found).all():
+        raise ValueError(f"the {name} is not finite")
+    return found
+
+
+def drain_gain(Zs, Ysrc, gt, gm, gds, Ycgs, Ycf1, Ycgd, Zgate, Yt):
+    """Gain from the source voltage to the drains; admittances in S, Yt every branch at the drains but mcg's."""
+    values = _checked(dict(Zs=Zs, Ysrc=Ysrc, gt=gt, gm=gm, Ycgs=Ycgs, Ycf1=Ycf1, Ycgd=Ycgd, Zgate=Zgate))
+    values.update(gds=_not_negative("gds", gds), Yt=_finite("Yt", Yt, complex_allowed=True))
+    try:
+        return _referred(_DRAIN_GAIN, "gain", values, _GAIN)
+    except ValueError:
+        raise ValueError("the drains see no load, so the gain is not finite") from None
+
+
+def load_conductance(Zs, Ysrc, gt, gm, Ycgs, Ycf1, Ycgd, Zgate, Zhg, Zo, Av):
+    """Out's load as a loss (S) at the drains, with its direct path to out."""
+    values = _checked(dict(Zs=Zs, Ysrc=Ysrc, gt=gt, gm=gm, Ycgs=Ycgs, Ycf1=Ycf1, Ycgd=Ycgd, Zgate=Zgate, Zhg=Zhg,
+                           Zo=Zo, Av=Av))
+    return numpy.real(_referred(_LOAD_CONDUCTANCE, "load conductance", values, _LOAD))
 
 
 def drain_resistance(conductances):
@@ -326,35 +445,39 @@ _CLOSED_INPUTS = {
     "Zgate": lambda value: _finite("Zgate", value, complex_allowed=True),
     "Rp": lambda value: _positive("Rp", value, infinite=True),
     "Rn": lambda value: _not_negative("Rn", value),
-    "Zhg": lambda value: _finite("Zhg", value, complex_allowed=True),
-    "Zo": lambda value: _finite("Zo", value, complex_allowed=True),
+    "Zhg": lambda value: _passive("Zhg", value),
+    "Zo": lambda value: _passive("Zo", value),
     "Av": lambda value: _finite("Av", value, complex_allowed=True),
     "Rseries": lambda value: _not_negative("Rseries", value),
+    "Ycgs": lambda value: _passive("Ycgs", value),
+    "Ycgd": lambda value: _passive("Ycgd", value),
+    "Ycgb": lambda value: _passive("Ycgb", value),
+    "Ycf1": lambda value: _passive("Ycf1", value),
+    "Ycf2": lambda value: _passive("Ycf2", value),
     "T": lambda value: _positive("T", value),
     "T0": lambda value: _positive("T0", value),
 }
 
 
-def closed_terms(Rs, Zs, Ysrc, gm, gt, gamma, rb, rgate, rbias, Zgate, Rp, Rn, Zhg, Zo, Av, Rseries, T,
-                 T0=REFERENCE_TEMPERATURE):
+def closed_terms(Rs, Zs, Ysrc, gm, gt, gamma, rb, rgate, rbias, Zgate, Rp, Rn, Zhg, Zo, Av, Rseries, Ycgs, Ycgd, Ycgb,
+                 Ycf1, Ycf2, T, T0=REFERENCE_TEMPERATURE):
     """Noise factor that each internal source adds, by name in TERMS order.
 
-    Resistances in ohm (rb, rbias and Rp may be infinite), conductances in S,
-    Rn the series source's noise resistance between the drains and out, Zhg
-    the branch that it sits in, Zo out's load, Av the gain from the source
-    to out, temperatures in K.
+    Resistances in ohm (rb, rbias and Rp may be infinite), conductances and
+    admittances in S, Rn the series source's noise resistance between the
+    drains and out, Zhg the branch that it sits in, Zo out's load, Av the
+    gain from the source to out, Ycgs, Ycgd and Ycgb mcg's capacitances, Ycf1
+    and Ycf2 the divider's branches with their series resistance, Zgate the
+    gate node with every branch, temperatures in K.
     """
     given = dict(Rs=Rs, Zs=Zs, Ysrc=Ysrc, gm=gm, gt=gt, gamma=gamma, rb=rb, rgate=rgate, rbias=rbias, Zgate=Zgate,
-                 Rp=Rp, Rn=Rn, Zhg=Zhg, Zo=Zo, Av=Av, Rseries=Rseries, T=T, T0=T0)
-    values = {name: _CLOSED_INPUTS[name](value) for name, value in given.items()}
-    for name in ("Zs", "Av"):
-        if (values[name] == 0).any():
-            raise ValueError(f"{name} must not be 0")
-    if (values["Zhg"] + values["Zo"] == 0).any():
-        raise ValueError("Zhg + Zo must not be 0")
+                 Rp=Rp, Rn=Rn, Zhg=Zhg, Zo=Zo, Av=Av, Rseries=Rseries, Ycgs=Ycgs, Ycgd=Ycgd, Ycgb=Ycgb, Ycf1=Ycf1,
+                 Ycf2=Ycf2, T=T, T0=T0)
+    values = _checked(given)
     terms = {}
     for name, (function, symbols) in _CLOSED_FUNCTIONS.items():
-        found = numpy.real(_evaluate(function, *(values[symbol] for symbol in symbols)))
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            found = numpy.real(_evaluate(function, *(values[symbol] for symbol in symbols)))
         if not numpy.isfinite(found).all():
             raise ValueError(f"the {name} term is not finite")
         terms[name] = found

@@ -115,8 +115,8 @@ def errors(equation_nf, spice_nf):
 
 # inputs of the closed form as printed, the complex ones as real and imaginary parts
 PRINTED = ("Rs", "Zs", "Rseries", "Ysrc", "gm", "gt", "gamma", "rb", "rgate", "rbias", "Zgate", "Rp", "Rn", "Zhg",
-           "Zo", "Av", "T", "T0")
-COMPLEX = ("Zs", "Ysrc", "Zgate", "Zhg", "Zo", "Av")
+           "Zo", "Av", "Ycgs", "Ycgd", "Ycgb", "Ycf1", "Ycf2", "T", "T0")
+COMPLEX = ("Zs", "Ysrc", "Zgate", "Zhg", "Zo", "Av", "Ycgs", "Ycgd", "Ycgb", "Ycf1", "Ycf2")
 
 
 def printed_inputs(found, band):

@@ -16,6 +16,18 @@ CHECKS = ROOT / "tests" / "faults" / "checks"
 
 # each planted bug of a check and the tests that must catch it
 CAUGHT_BY = {
+    "closed_bias_times_ten": [
+        f"tests/test_closed.py::test_each_source_against_the_small_network[{side} um-bias]" for side in (35, 70)
+    ],
+    "closed_load_full_branch_loss": [
+        f"tests/test_closed.py::test_each_source_against_the_small_network[{side} um-tank]" for side in (35, 70)
+    ],
+    "closed_load_lossless": [
+        f"tests/test_closed.py::test_each_source_against_the_small_network[{side} um-tank]" for side in (35, 70)
+    ],
+    "closed_rb_over_rs": [
+        f"tests/test_closed.py::test_each_source_against_the_small_network[{side} um-rb]" for side in (35, 70)
+    ],
     "ip3_lower_against_tone2": [
         "tests/test_ip3.py::test_lower_product_is_taken_against_tone1",
         "tests/test_ip3.py::test_upper_product_is_taken_against_tone2",
