@@ -339,7 +339,7 @@ TERM_NAMES = {
     "rb":      "rb",
     "channel": "mcg, channel",
     "gate":    "mcg, gate resistance",
-    "bias":    "rg through the feedback divider",
+    "bias":    "rg, and cf1 and cf2 with their plates and paths",
     "tank":    "loss at the drains (Rp)",
     "out":     "series source at out (mhg, its paths, c1's plate)",
 }
@@ -348,7 +348,7 @@ BRANCH_NAMES = {
     "ct0": "ct0 with its path",
     "ct1": "ct1 with mt1, rt1 and its path",
     "ct2": "ct2 with mt2, rt2 and its path",
-    "c1_and_mhg": "out's load through c1 and mhg",
+    "c1_and_mhg": "out's load through c1 and mhg, with its direct path to out",
 }
 
 
@@ -365,11 +365,15 @@ def budget_section(proofs, splits, worked, made_from):
         "",
         "The proof rows judge the closed form of equations (1) to (3), extended by every source that the block "
         "adds. Each internal source adds to F its noise density over 4 k T, times the square of its referral to a "
-        "voltage at the input, over Rs, at the corner's temperature over 290 K. A current at the drains refers to "
-        "the input as Zs (1 + Ysrc/gt) whatever the feedback and the load, so the loss at the drains enters as one "
-        "resistance Rp = 1/Re(Ytank). mcg's output conductance belongs to gt and not to Rp. mhg lies in series "
-        "between the drains and out, so its channel is a series source there, referred through the gain from the "
-        "source to out, and the current that it drives through out's load returns through the drains. mcg's values "
+        "voltage at the input, over Rs, at the corner's temperature over 290 K. The gate node is solved out, with "
+        "Cgs between the gate and the source, so Cgs loads the source by Ysrc - Ycgs^2 Zgate, lowers gt by "
+        "gm Ycgs Zgate and couples the drains to the source by c = Ycgs (Ycf1 + Ycgd) Zgate. A current at the "
+        "drains then refers to the input as Zs (Ysrc' + gt')/(gt' + c) whatever the load, so the loss at the "
+        "drains enters as one resistance Rp = 1/Re(Ytank), in which out's load counts with its direct path to out. "
+        "mcg's output conductance belongs to gt and not to Rp. mhg lies in series between the drains and out, so "
+        "its channel is a series source there, referred through the gain from the source to out. mcg's gate "
+        "resistance with the gate path is a voltage in series with the gate, and rg, cf1 and cf2 with their plates "
+        "and paths inject their noise at the gate node. mcg's values "
         "come from one finger simulated at the extracted circuit's bias, and the network model with the same finger "
         f"is printed beside the closed form for comparison only. The figures are those of {made_from}.",
         "",
@@ -452,6 +456,14 @@ def budget_section(proofs, splits, worked, made_from):
         "there, while the closed form holds only the path resistances committed in design/lna.toml, each in the "
         "term of the branch where it sits.",
         "",
+        "Three parts of the network stay out of the closed form. The drain path (the committed \"drain\" "
+        "resistance) adds 0.0008 to 0.0017 dB of noise in the network model over the corners and bands, and with "
+        "its impedance 0.0035 dB at tt and 0.0043 dB at ss_hot in the 1.8 GHz band. mcg's gate resistance with the gate path is taken as a "
+        "noise voltage without impedance, and mhg's source and drain capacitances sit at the drains and at out "
+        "instead of behind their paths. Against a small network built element by element with these parts as "
+        "drawn, at both ends of cf2's range, the closed form differs by at most 0.004 dB per term and 0.0015 dB "
+        "in total (tests/test_closed.py).",
+        "",
     ]
 
     # one point by hand
@@ -470,10 +482,18 @@ def budget_section(proofs, splits, worked, made_from):
               ["gt", "gm + gmb + gds", f"{values['gt'] * 1e3:.4g} mS"],
               ["gamma", "mcg's channel noise coefficient", f"{values['gamma']:.4g}"],
               ["rb", "rb with its return path", f"{values['rb']:.4g} ohm"],
-              ["rgate", "mcg's gate resistance with the gate path", f"{values['rgate']:.4g} ohm"],
+              ["rgate", "mcg's gate resistance with the gate path, in series with the gate",
+               f"{values['rgate']:.4g} ohm"],
               ["rbias", "rg", f"{values['rbias']:.5g} ohm"],
-              ["Zgate", "gate node impedance of the divider and rg", _precise(values["Zgate"]) + " ohm"],
-              ["Rp", "1/Re(Ytank) at the drains", f"{values['Rp']:.4g} ohm"],
+              ["Zgate", "gate node impedance of every branch at the gate, Cgs among them",
+               _precise(values["Zgate"]) + " ohm"],
+              ["Ycgs", "j omega Cgs of mcg", _precise(values["Ycgs"] * 1e3) + " mS"],
+              ["Ycgd", "j omega Cgd of mcg", _precise(values["Ycgd"] * 1e3) + " mS"],
+              ["Ycgb", "j omega Cgb of mcg", _precise(values["Ycgb"] * 1e3) + " mS"],
+              ["Ycf1", "cf1's branch with its plate and the feedback path", _precise(values["Ycf1"] * 1e3) + " mS"],
+              ["Ycf2", "cf2's branch with its plate and the cf2 return path", _precise(values["Ycf2"] * 1e3) + " mS"],
+              ["Rp", "1/Re(Ytank) at the drains, out's load with its direct path to out",
+               f"{values['Rp']:.4g} ohm"],
               ["Rn", "noise resistance of the series source at out", f"{values['Rn']:.4g} ohm"],
               ["Zhg", "mhg with its paths beside c1", _precise(values["Zhg"]) + " ohm"],
               ["Zo", "out's load", _precise(values["Zo"]) + " ohm"],

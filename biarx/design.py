@@ -20,6 +20,11 @@ SECTIONS = {
     "l1": ("w", "s", "d", "nr"),
 }
 COUNTS = {"ng", "count", "nr"}
+
+# the RF paths of lna_core that biarx paths measures, in its order
+PATH_NAMES = ("gate", "feedback", "source", "drain", "tank bank ct0", "tank bank ct1", "tank bank ct2",
+              "tank bank c1", "tank bank mhg", "out", "cf2 return", "rb return", "switch return mt1",
+              "switch return mt2", "switch return mlg")
 OPTIONAL = ("paths", "equation")
 CMIM_FF_PER_UM2 = 1.5
 CMIM_MAX_UM = 70.0
@@ -72,10 +77,8 @@ def load(path=DEFAULT):
         raise DesignError(f"{path}: unknown section(s) {', '.join(unknown)}")
 
     # paths and the equation point
-    # The import waits until here because paths imports this module. A path
-    # of 0 ohm, like one left out, is a path that the model gives no resistance.
-    from .paths import PATHS
-    names = {row[0] for row in PATHS}
+    # A path of 0 ohm, like one left out, is a path that the model gives no resistance.
+    names = set(PATH_NAMES)
     for section in OPTIONAL:
         entry = data.get(section, {})
         if not isinstance(entry, dict):

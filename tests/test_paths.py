@@ -259,3 +259,7 @@ def test_command_fails_on_a_committed_resistance_that_is_no_finite_positive_numb
     assert cli.main(arguments) == 1
     [line] = capsys.readouterr().err.strip().splitlines()
     assert "[paths] gate must be a finite resistance" in line and line.endswith(f"not {float(word)!r}")
+
+
+def test_the_sizing_reader_knows_every_path_in_order():
+    assert tuple(row[0] for row in paths.PATHS) == design.PATH_NAMES

@@ -34,7 +34,7 @@ Two commands are run from the project's root, and they do all of the set-up on a
 | command     | what it does |
 |-------------|--------------|
 | `make`      | makes the virtual environment .venv from $PYTHON_EXE where it is missing, with the package installed editable, then builds every netlist, the spiral model, both layouts, lna_core's extraction, lna's extracted netlist and the path report from the committed sizing, into build/ |
-| `make test` | the test command: builds as `make` does, checks the path resistances against design/lna.toml, the pins of both cells and the device tables, runs `signoff run signoff/lna.toml` whole and stops when it fails, runs the rf bench on the schematic at tt (`signoff sim signoff/lna.toml rf --corner tt --schematic --samples 0`, which ends with 1 where a row misses on the schematic, so its status is printed and its figures are judged by the next step), holds the extended model to signoff's figures on the extraction and on the schematic, and then runs pytest |
+| `make test` | the test command: builds as `make` does, checks the path resistances against design/lna.toml, the pins of both cells and the device tables, runs `signoff run signoff/lna.toml` whole and stops when it fails, runs the rf bench on the schematic at every corner (`signoff sim signoff/lna.toml rf --corner tt,ss_hot,ff_cold --schematic --samples 0`, which ends with 1 where a row misses on the schematic, so its status is printed and its figures are judged by the next step), holds the extended model to signoff's figures on the extraction and on the schematic at every corner (`biarx model --check`), and then runs pytest |
 
 `make` writes the files below and nothing else. Every one of them is hidden by .gitignore, so a fresh clone stays clean after `make` and `make test`.
 
@@ -49,7 +49,7 @@ Two commands are run from the project's root, and they do all of the set-up on a
 | build/pex/lna.spice | `biarx pex` |
 | build/report/paths.rst | `biarx paths`, the path report of this build |
 
-`make test` adds build/tables/ (the fresh sweep of the device tables and the passives), build/signoff/lna/ (signoff's report.json, scripts and logs), build/signoff/lna.sim.rf/ (the rf bench on the schematic), build/model/ and pytest's .pytest_cache/. The committed reports are rewritten only by their own targets and commands: `make paths` writes doc/paths.rst from the build and keeps the supply study below it, `make supply` (after `make test`) writes the supply study into doc/paths.rst, and `biarx noise`, `biarx model`, `biarx floor` and `biarx tables` write doc/noise_split.rst, doc/model.rst, doc/noise_floor.rst and tables/.
+`make test` adds build/tables/ (the fresh sweep of the device tables and the passives), build/signoff/lna/ (signoff's report.json, scripts and logs), build/signoff/lna.sim.rf/ (the rf bench on the schematic), build/model/ (the report of `biarx model --check` and its ngspice runs) and pytest's .pytest_cache/. The committed reports are rewritten only by their own targets and commands: `make paths` writes doc/paths.rst from the build and keeps the supply study below it, `make supply` (after `make test`) writes the supply study into doc/paths.rst, and `biarx noise`, `biarx model`, `biarx floor` and `biarx tables` write doc/noise_split.rst, doc/model.rst, doc/noise_floor.rst and tables/.
 
 `make PYTHON=/path/to/python` uses another Python, which must already hold the packages and import biarx from this tree. The project needs the tools below on the PATH, with the IHP SG13G2 kit under $PDK_ROOT.
 
@@ -79,7 +79,7 @@ After `make`, every command of biarx is run from the project's root, in either o
 | `biarx pins` | fails unless every pin of lna_core and lna is a label over a pin shape on drawn metal, 2 um wide or more, at its cell's edge; it checks build/gds/lna_core.gds and build/gds/lna.gds, or the layouts named after it |
 | `biarx supply` | `make supply`, after `make test`: the rf figures at tt with vdd, and then also vss, through 1 nH, added to doc/paths.rst |
 | `biarx tables` | writes tables/sg13_lv_nmos_rf.csv (the RF model, as mcg is drawn), tables/sg13_lv_nmos.csv and tables/sg13_lv_pmos.csv (the switches), one finger of 2, 5 and 10 um in a device of 1 finger (RF model) or of 2 and 16 fingers, with the capacitances of pre_layout=0 and 1, at every corner swept in ngspice, and tables/passives.csv, the kit's cap_cmim, rppd, rhigh and MOS capacitor from ngspice runs at every corner; with `--check` (run by `make test`) fails unless a fresh generation equals them. About 6 minutes on 2 cores |
-| `biarx model` | the network model's figures at every corner beside signoff's, its noise split and rb's loading of mcg's noise against ngspice, and the closed form's noise budget from the proof's output beside ngspice's split at each corner in the 1.8 GHz band, with one point worked by hand, into doc/model.rst; with `--check` (run by `make test` after sign-off, into build/model/) fails where gain at tt is off by more than 0.5 dB, S11 by more than 2 dB, a noise share by more than 5 points or the rb loading by more than 5 %. The same gain and S11 tolerances hold the model with the schematic's devices (pre_layout=1), no paths and no wiring against signoff's rf bench on the schematic (`--schematic`, build/signoff/lna.sim.rf/spec by default) |
+| `biarx model` | the network model's figures at every corner beside signoff's, its noise split and rb's loading of mcg's noise against ngspice, and the closed form's noise budget from the proof's output beside ngspice's split at each corner in the 1.8 GHz band, with one point worked by hand, into doc/model.rst (biarx/comparison.py). `--corners` takes any of tt, ss_hot and ff_cold, and the noise split, the point by hand and the peaks are taken at tt, or at the first corner given without tt. With `--check` (run by `make test` after sign-off) it writes only under build/ (build/model/model.rst by default) and fails where a gain is off by more than 0.5 dB or an S11 by more than 2 dB at any corner, on the extraction or on the schematic (the model with the schematic's devices, pre_layout=1, no paths and no wiring, against signoff's rf bench on the schematic, `--schematic`, build/signoff/lna.sim.rf/spec by default), where the model's gain peak on the schematic at tt lies more than 0.3 % from ngspice's (an AC sweep of the rf deck over f0 +- 6 % on a 1 MHz grid, refined by a parabola), or where a noise share is off by more than 5 points or the rb loading by more than 5 % |
 | `biarx size` | run outside CI, about 100 s on 2 cores: optuna's TPE sampler over the extended model at every corner for least area with the margins of design/sizing.toml; writes build/sizing/lna.toml and exits 3 when it writes the least-violating point. With `--check FILE` it writes nothing, exits 0 when the re-run lands on FILE's [equation] point and 1 when it does not, and prints whether the point is feasible |
 | `biarx floor` | run outside CI, about a minute on 2 cores: the lowest NF that the extended model finds for each bias variant and spiral track width with gain, S11 and IDD held at every corner, into doc/noise_floor.rst |
 | `python -m biarx.ip3` | the ip3 bench's post script: IIP3 per band from the FFT of each level's window, failing when the two levels differ by more than 1 dB; `--estimate` gives the model's IIP3 from gm3 at tt in the 2.1 GHz band |
@@ -97,7 +97,7 @@ The folders are listed below.
 
 | path | contents |
 |------|----------|
-| biarx/ | sizing file reader, netlists, spiral model, layout generators, extraction, gate resistance, noise split, path resistance, pin check, equations (1) to (3) and their closed form, device tables, kit passives, network model |
+| biarx/ | sizing file reader, netlists, spiral model, layout generators, extraction, gate resistance, noise split, path resistance, pin check, equations (1) to (3) and their closed form, device tables, kit passives, network model, the model's comparison with ngspice and its report |
 | tables/ | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos fingers and the kit's passive values, generated by `biarx tables` |
 | templates/ | netlist templates |
 | models/ | the spiral model's template |
