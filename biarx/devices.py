@@ -592,6 +592,8 @@ def load(kind, corner, folder="tables"):
 # ----------------------------------------------------------------------------
 def main(args):
     """The device tables and the kit's passive values, written or checked against a fresh generation."""
+    from . import crossings
+    crossings.main(args)
     if args.check:
         # the committed tables are read before the sweep, which takes minutes
         for kind in KINDS.values():

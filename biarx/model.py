@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import ROOT, design, devices, equations, noise, passives, read_text, spice, spiral
+from . import ROOT, crossings, design, devices, equations, noise, passives, read_text, spice, spiral
 from .noise import BANDS
 from .paths import number
 from .spice import base
@@ -461,6 +461,50 @@ def idd(data, corner, name, paths=None):
         if code:
             current += vdd / passives.resistor("rhigh", data[resistor]["w"], data[resistor]["l"], corner)
     return current
+
+
+def crossing_idd(data, crossing, name=None, paths=None, current=None, folder=None):
+    """Supply current (A) at one crossing of signoff's IDD rows in high-gain mode, in one band or the worst.
+
+    mcg's finger comes from the crossing table and rb and the pull-ups from the passives at the crossing's
+    resistor corner and temperature. A current given in A stands for a replica bias and is taken as it is.
+    A missing or garbled table raises its own error, never a ModelError, so that no trial hides it.
+    """
+    paths = dict(data.get("paths", {}) if paths is None else paths)
+    corner, celsius, vdd = crossing.corner, crossing.temperature, crossing.vdd
+
+    # mcg with its gate and drain at vdd
+    if current is None:
+        curves = crossings.load(crossing, folder)
+        entry = data["mcg"]
+        fingers = int(entry["ng"])
+        width, length = finger(entry, "mcg"), entry["l"] * 1e-6
+        rb = (passives.resistor("rppd", data["rb"]["w"], data["rb"]["l"], corner, folder, celsius)
+              + paths.get("rb return", 0.0))
+
+        def excess(vs):
+            return curves.current(width, length, vs) * fingers - vs / rb
+
+        low, high = crossings.SOURCES[0], crossings.SOURCES[-1]
+        try:
+            if excess(low) * excess(high) > 0:
+                raise ModelError(f"mcg at {crossing.name}: no bias point between {low:g} and {high:g} V at "
+                                 "the source")
+            current = brentq(excess, low, high, xtol=1e-9) / rb
+        except crossings.PointError as error:
+            raise ModelError(f"mcg at {error}") from None
+
+    # pull-ups of the switches that each band turns on
+    if name is not None and name not in BANDS:
+        raise ModelError(f"no band {name!r}; the bands are {', '.join(BANDS)}")
+    bands = list(BANDS) if name is None else [name]
+    pullups = []
+    for band_name in bands:
+        t1, t2, _ = BANDS[band_name]
+        pullups.append(sum(vdd / passives.resistor("rhigh", data[resistor]["w"], data[resistor]["l"], corner,
+                                                   folder, celsius)
+                           for resistor, code in (("rt1", t1), ("rt2", t2)) if code))
+    return current + max(pullups)
 
 
 def evaluate(data, corners, parasitics=None, view="layout"):

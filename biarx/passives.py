@@ -2,6 +2,7 @@
 # passives.py  Kit passive values at each corner, tabulated from ngspice
 # ============================================================================
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from functools import lru_cache
 from pathlib import Path
@@ -41,6 +42,8 @@ CORNERS = {
 # ----------------------------------------------------------------------------
 # Table contents
 # ----------------------------------------------------------------------------
+# a resistor row at a crossing's temperature names its corner as CORNER@TC
+CROSSING = re.compile(r"^(\w+)@(-?[0-9.]+)C$")
 COLUMNS = ("corner", "kind", "quantity", "value", "unit")
 QUANTITIES = {
     MIM:     (("area", "F/um2"), ("perimeter", "F/um"), ("plate", "ohm")),
@@ -96,11 +99,54 @@ def _rounded(value):
     return float(_number(value))
 
 
+def label(corner, temperature):
+    """The corner field of a resistor row at a crossing's temperature."""
+    return f"{corner}@{temperature:g}C"
+
+
+def crossing_temperatures():
+    """(corner, temperature) of every IDD crossing whose temperature is not its corner's own."""
+    from . import crossings
+
+    found = []
+    for crossing in crossings.read():
+        setting = _corner(crossing.corner)
+        if crossing.res != setting.res:
+            raise PassiveError(f"crossing {crossing.name} takes {crossing.res}, not {setting.res} of {crossing.corner}")
+        point = (crossing.corner, crossing.temperature)
+        if crossing.temperature != setting.temperature and point not in found:
+            found.append(point)
+    return found
+
+
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 def _label(kind, index):
     return f"{kind.replace('sg13_lv_', '')}{index}"
+
+
+def resistor_deck(corner, temperature):
+    """One deck of every resistor size at one corner's res library and another temperature, and its names."""
+    setting = CORNERS[corner]
+    models = kit.root() / "libs.tech" / "ngspice" / "models"
+    lines = [
+        f"* resistor table of ihp-sg13g2 at {corner} and {temperature:g} C",
+        f".lib {models / 'cornerRES.lib'} {setting.res}",
+        f".temp {temperature:g}",
+    ]
+    labels = []
+    for kind in RESISTORS:
+        for index, (width, length) in enumerate(RESISTOR_SIZES):
+            name = _label(kind, index)
+            lines += [f"v{name} {name} 0 dc 0 ac 1", f"x{name} {name} 0 0 {kind} w={width:g}u l={length:g}u b=0"]
+            labels.append(name)
+    lines += [".control", "set numdgt=12", f"ac lin 1 {RESISTOR_FREQUENCY:g} {RESISTOR_FREQUENCY:g}"]
+    for name in labels:
+        lines += [f"let {name}_re = real(-1 / i(v{name}))", f"let {name}_im = imag(-1 / i(v{name}))",
+                  f"print {name}_re {name}_im"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), [f"{name}_{part}" for name in labels for part in ("re", "im")]
 
 
 def deck(corner):
@@ -201,6 +247,39 @@ def _capacitance(impedance, frequency):
     return -1 / (2 * math.pi * frequency * impedance.imag)
 
 
+def _resistors(impedance, where):
+    """Sheet, width offset and heads of each resistor kind from the impedances of its sizes."""
+    table = {}
+
+    # two lengths at one width give the slope and the heads, a second width the width offset
+    for kind in RESISTORS:
+        ohms = [impedance(kind, index).real for index in range(len(RESISTOR_SIZES))]
+        (narrow, short), (_, long), (wide, _) = RESISTOR_SIZES[:3]
+        slope = (ohms[1] - ohms[0]) / (long - short)
+        head = narrow * (ohms[0] - slope * short)
+        ratio = slope / ((ohms[2] - head / wide) / long)
+        offset = (wide - ratio * narrow) / (ratio - 1)
+        values = {"sheet": _rounded(slope * (narrow + offset)), "width": _rounded(offset), "head": _rounded(head)}
+        _check(_resistor_value(values, *RESISTOR_SIZES[-1], kind), ohms[-1], RESISTOR_TOLERANCE, kind, where)
+        table[kind] = values
+    return table
+
+
+def measure_resistors(corner, temperature, folder):
+    """The resistor values of one corner's res library at another temperature, from one ngspice run in folder."""
+    _corner(corner)
+    folder = Path(folder)
+    name = f"resistors_{corner}_{temperature:g}.sp"
+    text, names = resistor_deck(corner, temperature)
+    figures = _figures(spice.run(folder, name, text, PassiveError), names, folder / name)
+
+    def impedance(kind, index):
+        found = _label(kind, index)
+        return complex(figures[f"{found}_re"], figures[f"{found}_im"])
+
+    return _resistors(impedance, label(corner, temperature))
+
+
 def measure(corner, folder):
     """The table's values of one corner by (kind, quantity), from one ngspice run in folder."""
     _corner(corner)
@@ -225,17 +304,7 @@ def measure(corner, folder):
     _check(_mim_value(values, *MIM_SIZES[-1]), capacitances[-1], MIM_TOLERANCE, MIM, corner)
     table[MIM] = values
 
-    # resistors: two lengths at one width give the slope and the heads, a second width the width offset
-    for kind in RESISTORS:
-        ohms = [impedance(kind, index).real for index in range(len(RESISTOR_SIZES))]
-        (narrow, short), (_, long), (wide, _) = RESISTOR_SIZES[:3]
-        slope = (ohms[1] - ohms[0]) / (long - short)
-        head = narrow * (ohms[0] - slope * short)
-        ratio = slope / ((ohms[2] - head / wide) / long)
-        offset = (wide - ratio * narrow) / (ratio - 1)
-        values = {"sheet": _rounded(slope * (narrow + offset)), "width": _rounded(offset), "head": _rounded(head)}
-        _check(_resistor_value(values, *RESISTOR_SIZES[-1], kind), ohms[-1], RESISTOR_TOLERANCE, kind, corner)
-        table[kind] = values
+    table.update(_resistors(impedance, corner))
 
     # MOS capacitor: area, width and finger terms from three sizes, the gate from the first
     impedances = [impedance(MOS, index) for index in range(len(MOS_SIZES))]
@@ -259,7 +328,7 @@ def _sizes(sizes):
     return ", ".join(" x ".join(f"{value:g}" for value in size) for size in sizes)
 
 
-def header():
+def header(points=()):
     corners = ", ".join(f"{name} = {setting.cap} {setting.res} {setting.process} at {setting.temperature:g} C "
                         f"and {setting.vdd:g} V" for name, setting in CORNERS.items())
     return [
@@ -276,16 +345,23 @@ def header():
         "holding the gate leakage as Re Z shows it there",
         f"# every form checked at every corner on w x l = {_sizes(MIM_SIZES[-1:])} ({MIM}), "
         f"{_sizes(RESISTOR_SIZES[-1:])} (rppd rhigh) and w x l x ng = {_sizes(MOS_SIZES[-1:])} ({MOS})",
+        *([f"# rppd rhigh also at the temperatures of the IDD crossings of signoff, each with its corner's res "
+           f"library, the corner written CORNER@TC: {', '.join(label(*point) for point in points)}"] if points else []),
         ",".join(COLUMNS),
     ]
 
 
-def render(tables):
-    lines = header()
+def render(tables, crossing_tables=None):
+    crossing_tables = crossing_tables or {}
+    lines = header(list(crossing_tables))
     for corner in CORNERS:
         for kind, quantities in QUANTITIES.items():
             for quantity, unit in quantities:
                 lines.append(",".join([corner, kind, quantity, _number(tables[corner][kind][quantity]), unit]))
+    for point, table in crossing_tables.items():
+        for kind in RESISTORS:
+            for quantity, unit in QUANTITIES[kind]:
+                lines.append(",".join([label(*point), kind, quantity, _number(table[kind][quantity]), unit]))
     return "\n".join(lines) + "\n"
 
 
@@ -294,12 +370,16 @@ def generate(out, run, jobs):
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
         raise PassiveError(f"jobs must be 1 or more, not {jobs!r}")
     out, run = Path(out), Path(run)
+    points = crossing_temperatures()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {corner: pool.submit(measure, corner, run / f"passives_{corner}") for corner in CORNERS}
+        resistors = {point: pool.submit(measure_resistors, *point, run / f"resistors_{point[0]}_{point[1]:g}")
+                     for point in points}
         tables = {corner: future.result() for corner, future in futures.items()}
+        crossing_tables = {point: future.result() for point, future in resistors.items()}
     out.mkdir(parents=True, exist_ok=True)
     path = out / TABLE
-    path.write_text(render(tables))
+    path.write_text(render(tables, crossing_tables))
     return [path]
 
 
@@ -325,8 +405,9 @@ def _read(folder):
         if len(words) != len(COLUMNS):
             raise PassiveError(f"{path}:{number}: {len(words)} fields, not {len(COLUMNS)}")
         corner, kind, quantity, text, unit = words
-        if corner not in CORNERS:
-            raise PassiveError(f"{path}:{number}: no corner {corner!r}")
+        crossing = CROSSING.match(corner)
+        if corner not in CORNERS and not (crossing and crossing.group(1) in CORNERS and kind in RESISTORS):
+            raise PassiveError(f"{path}:{number}: no corner {corner!r}" + (f" for {kind}" if crossing else ""))
         if (kind, quantity) not in units:
             raise PassiveError(f"{path}:{number}: no quantity {quantity!r} of {kind!r}")
         if unit != units[kind, quantity]:
@@ -345,13 +426,22 @@ def _read(folder):
         for kind, quantity in units:
             if (corner, kind, quantity) not in values:
                 raise PassiveError(f"{path}: no row for {corner} {kind} {quantity}")
+    for corner in {corner for corner, _, _ in values if corner not in CORNERS}:
+        for kind in RESISTORS:
+            for quantity, _ in QUANTITIES[kind]:
+                if (corner, kind, quantity) not in values:
+                    raise PassiveError(f"{path}: no row for {corner} {kind} {quantity}")
     return path, values
 
 
-def _values(folder, corner, kind):
-    """The quantities of one kind at one corner, and the table they come from."""
+def _values(folder, corner, kind, temperature=None):
+    """The quantities of one kind at one corner, or at its res library and another temperature, and the table."""
     folder = Path(folder) if folder is not None else ROOT / "tables"
     path, found = _read(str(folder.resolve()))
+    if temperature is not None and temperature != CORNERS[corner].temperature:
+        corner = label(corner, temperature)
+        if (corner, kind, QUANTITIES[kind][0][0]) not in found:
+            raise PassiveError(f"{path}: no row for {corner} {kind}; run the table generator")
     return {quantity: found[corner, kind, quantity] for quantity, _ in QUANTITIES[kind]}, path
 
 
@@ -366,13 +456,17 @@ def mim(entry, corner, folder=None):
     return count * _mim_value(values, width, length), values["plate"] / count
 
 
-def resistor(kind, w, l, corner, folder=None):
-    """Zero-bias resistance (ohm) of an rhigh or rppd of w x l um, heads included."""
+def resistor(kind, w, l, corner, folder=None, temperature=None):
+    """Zero-bias resistance (ohm) of an rhigh or rppd of w x l um, heads included; at the corner's temperature,
+    or at a crossing's temperature (C) with the corner's res library."""
     if kind not in RESISTORS:
         raise PassiveError(f"unknown resistor kind {kind!r}; the kinds are {', '.join(RESISTORS)}")
     width, length = _size(w, "w"), _size(l, "l")
     _corner(corner)
-    values, _ = _values(folder, corner, kind)
+    if temperature is not None and (isinstance(temperature, bool) or not isinstance(temperature, (int, float))
+                                    or not math.isfinite(temperature)):
+        raise PassiveError(f"temperature must be a number, not {temperature!r}")
+    values, _ = _values(folder, corner, kind, temperature)
     return _resistor_value(values, width, length, kind)
 
 

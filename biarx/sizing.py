@@ -10,7 +10,7 @@ from pathlib import Path
 
 import optuna
 
-from . import ROOT, area, design, devices, floor, model, passives, read_text, spiral
+from . import ROOT, area, crossings, design, devices, floor, model, passives, read_text, spiral
 from .model import BANDS
 
 CONFIG = ROOT / "design" / "sizing.toml"
@@ -157,10 +157,18 @@ def area_limit(path):
     return float(value)
 
 
-def limits(setup):
-    """The rows from the limits file the configuration names, each with its design margin applied."""
+def limits(setup, signoff=SIGNOFF):
+    """The rows from the limits file the configuration names, each with its design margin applied.
+
+    limit["crossings"] holds the IDD bound (A) of every crossing of the limits file's and the sign-off
+    file's IDD rows with `at`."""
     limit = floor.limits(setup["limits"])
     limit["area"] = area_limit(setup["limits"])
+    found = crossings.read(setup["limits"], signoff)
+    strays = sorted({crossing.corner for crossing in found} - set(CORNERS))
+    if strays:
+        raise SizingError(f"{setup['limits']}: IDD crossings at {', '.join(strays)}, which the model does not hold")
+    limit["crossings"] = {crossing: crossing.limit for crossing in found}
     margin = setup["margin"]
     adjusted = dict(limit)
     for name in BANDS:
@@ -168,6 +176,7 @@ def limits(setup):
         adjusted[f"s11_b{name}"] -= margin["s11"]
         adjusted[f"nf_b{name}"] -= margin["nf"]
     adjusted["idd"] -= margin["idd"] * 1e-3
+    adjusted["crossings"] = {crossing: bound - margin["idd"] * 1e-3 for crossing, bound in limit["crossings"].items()}
     return limit, adjusted
 
 
@@ -217,6 +226,22 @@ def apply(data, values, setup):
 # ----------------------------------------------------------------------------
 # Rows and penalty
 # ----------------------------------------------------------------------------
+def crossing_figure(figures, crossing):
+    """IDD (A) of a point at one crossing; a crossing without a figure fails."""
+    value = figures.get(crossing.corner, {}).get("crossings", {}).get(crossing.name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"no IDD at the crossing {crossing.name}")
+    return value
+
+
+def crossing_figures(data, found):
+    """IDD (A) of a sizing at each crossing, by corner and crossing name."""
+    figures = {corner: {} for corner in CORNERS}
+    for crossing in found:
+        figures[crossing.corner][crossing.name] = model.crossing_idd(data, crossing)
+    return figures
+
+
 def violations(figures, limit, setup, share=None, cdec=None, size=None):
     """Every row a point misses with its margin: (row, corner, figure, bound, normalised excess)."""
     margin, scale = setup["margin"], setup["scale"]
@@ -236,6 +261,11 @@ def violations(figures, limit, setup, share=None, cdec=None, size=None):
             judge(f"s11_b{name}", corner, "s11", values["s11"][name], limit[f"s11_b{name}"] - margin["s11"], False)
             judge(f"nf_b{name}", corner, "nf", values["nf"][name], limit[f"nf_b{name}"] - margin["nf"], False)
         judge("idd", corner, "idd", values["idd"] * 1e3, limit["idd"] * 1e3 - margin["idd"], False)
+    if "crossings" not in limit:
+        raise SizingError("the limits hold no IDD crossings")
+    for crossing, bound in limit["crossings"].items():
+        judge("/".join(crossing.rows), crossing.name, "idd", crossing_figure(figures, crossing) * 1e3,
+              bound * 1e3 - margin["idd"], False)
     if size is not None:
         judge("area", "-", "area", size, limit["area"], False)
     if share is not None:
@@ -251,10 +281,17 @@ def penalty(found):
 
 
 def missed(figures, adjusted):
-    """The rows a point misses with its margins: floor's filter for gain, S11 and IDD, with NF beside it."""
+    """The rows a point misses with its margins: floor's filter for gain, S11 and IDD, with NF and IDD at
+    every crossing beside it."""
     misses = floor.missed(figures, adjusted)
     misses["nf"] = [f"nf_b{name} {values['nf'][name]:.2f} dB at {corner}" for corner, values in figures.items()
                     for name in BANDS if not values["nf"][name] <= adjusted[f"nf_b{name}"]]
+    if "crossings" not in adjusted:
+        raise SizingError("the limits hold no IDD crossings")
+    for crossing, bound in adjusted["crossings"].items():
+        value = crossing_figure(figures, crossing)
+        if not value <= bound:
+            misses["idd"].append(f"idd {value * 1e3:.3f} mA at {crossing.name}")
     return misses
 
 
@@ -266,6 +303,12 @@ def worst(figures, kind, name=None):
     pick = min if kind == "gain" else max
     corner = pick(figures, key=value)
     return corner, value(corner)
+
+
+def worst_crossing(figures, found):
+    """(crossing, IDD in A) of the crossing with the highest IDD."""
+    crossing = max(found, key=lambda crossing: crossing_figure(figures, crossing))
+    return crossing, crossing_figure(figures, crossing)
 
 
 def choose(records):
@@ -313,6 +356,8 @@ def judge(sized, setup, parasitics, targets, limit, adjusted):
     try:
         biases = floor.biases(tuned, None)
         figures, shares = floor.figures(tuned, biases, parasitics)
+        for corner, found in crossing_figures(tuned, limit["crossings"]).items():
+            figures[corner]["crossings"] = found
     except model.ModelError as error:
         result.update(status="bias", reason=str(error), tuned=tuned)
         return result
@@ -542,6 +587,14 @@ def header(run, setup, started_area, seconds):
             values = figures[corner]
             lines.append(f"#   {corner:<8}{int(name) / 10:>6.1f}{values['gain'][name]:>10.2f}{values['s11'][name]:>10.2f}"
                          f"{values['nf'][name]:>10.2f}{values['idd'] * 1e3:>10.2f}")
+    found = list(run["limit"]["crossings"])
+    lines += ["#", "# Predicted IDD at the crossings of the IDD rows with at (high-gain mode, worst band):",
+              f"#   {'corner':<8}{'temp C':>8}{'vdd V':>8}{'IDD mA':>10}  rows"]
+    for crossing in found:
+        lines.append(f"#   {crossing.corner:<8}{crossing.temperature:>8g}{crossing.vdd:>8.2f}"
+                     f"{crossing_figure(figures, crossing) * 1e3:>10.2f}  {', '.join(crossing.rows)}")
+    highest, value = worst_crossing(figures, found)
+    lines += [f"# The highest is {value * 1e3:.2f} mA at {highest.name}."]
     lines += ["#", "# Fault predictions at this point (limits without margin):",
               f"#   {'fault':<21}{'row':<9}" + "".join(f"{corner + ' clean/fault':>24}" for corner in CORNERS)
               + "  verdict"]

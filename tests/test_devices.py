@@ -693,6 +693,7 @@ def test_check_command_fails_on_a_change(tmp_path, monkeypatch):
     monkeypatch.setattr(devices, "generate", lambda out, run, jobs: copied(tmp_path / "run"))
     kept = copied(tmp_path / "kept")
     shutil.copy(TABLES / passive, kept / passive)
+    shutil.copy(TABLES / "crossings.csv", kept / "crossings.csv")
     arguments = argparse.Namespace(out=str(kept), run=str(tmp_path / "run"), jobs=2, check=True)
     devices.main(arguments)
     last_digit_changed(kept / "sg13_lv_pmos.csv")

@@ -8,8 +8,8 @@ import tomllib
 import pytest
 
 from biarx import kit, spice
-from biarx.passives import (CORNERS, GENERATOR, TABLE, PassiveError, compare, generate, mim, mos_cap,
-                            resistor)
+from biarx.passives import (CORNERS, GENERATOR, TABLE, PassiveError, compare, crossing_temperatures, generate,
+                            label, mim, mos_cap, resistor)
 from conftest import ROOT, figures_of
 
 TABLES = ROOT / "tables"
@@ -130,6 +130,73 @@ def test_mos_cap_against_ngspice(simulate, corner):
     found = simulate(corner)
     assert capacitance == pytest.approx(figure(found, "mos_farad"), rel=MOS_TOLERANCE)
     assert resistance == pytest.approx(figure(found, "mos_ohm"), rel=MOS_TOLERANCE)
+
+
+# ----------------------------------------------------------------------------
+# Resistors at the IDD crossings' temperatures
+# ----------------------------------------------------------------------------
+CROSSING_POINTS = [("tt", -40.0), ("tt", 85.0), ("ss_hot", -40.0), ("ff_cold", 85.0)]
+
+
+def test_crossing_temperatures_from_the_signoff_files():
+    # idd_range takes -40 and 85 C at every corner; the corners' own temperatures need no rows
+    assert crossing_temperatures() == CROSSING_POINTS
+
+
+@pytest.mark.parametrize("corner, temperature", CROSSING_POINTS)
+def test_resistors_at_a_crossing_against_ngspice(corner, temperature, tmp_path):
+    models = kit.root() / "libs.tech" / "ngspice" / "models"
+    deck = "\n".join([
+        f"* resistors at {corner} and {temperature:g} C",
+        f".lib {models / 'cornerRES.lib'} {CORNERS[corner].res}",
+        f".temp {temperature:g}",
+        "vrppd rppd 0 dc 0.1",
+        f"xrppd rppd 0 0 rppd w={RPPD[0]}u l={RPPD[1]}u b=0",
+        "vrhigh rhigh 0 dc 0.1",
+        f"xrhigh rhigh 0 0 rhigh w={RHIGH[0]}u l={RHIGH[1]}u b=0",
+        ".control", "set numdgt=12", "op",
+        "let rppd_ohm = 0.1 / -i(vrppd)", "let rhigh_ohm = 0.1 / -i(vrhigh)",
+        "print rppd_ohm", "print rhigh_ohm",
+        ".endc", ".end", "",
+    ])
+    found = figures_of(spice.run(tmp_path, "check.sp", deck, RuntimeError))
+    assert resistor("rppd", *RPPD, corner, temperature=temperature) == pytest.approx(figure(found, "rppd_ohm"),
+                                                                                      rel=EXACT)
+    assert resistor("rhigh", *RHIGH, corner, temperature=temperature) == pytest.approx(figure(found, "rhigh_ohm"),
+                                                                                        rel=EXACT)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_resistor_at_its_corners_own_temperature_is_the_corners(corner):
+    own = CORNERS[corner].temperature
+    for kind, w, l in (("rppd", 10.0, 6.2), ("rhigh", 0.5, 20.0)):
+        assert resistor(kind, w, l, corner, temperature=own) == resistor(kind, w, l, corner)
+
+
+def test_resistor_temperature_order():
+    # rhigh falls with temperature and rppd rises, at tt
+    for kind, rising in (("rppd", True), ("rhigh", False)):
+        values = [resistor(kind, 10.0, 6.2, "tt", temperature=temperature) for temperature in (-40.0, 27.0, 85.0)]
+        assert values == sorted(values, reverse=not rising)
+
+
+def test_resistor_at_a_temperature_without_rows():
+    with pytest.raises(PassiveError, match="no row for tt@0C rppd"):
+        resistor("rppd", 10.0, 6.2, "tt", temperature=0.0)
+
+
+@pytest.mark.parametrize("temperature", ["85", True, math.nan])
+def test_resistor_at_a_garbled_temperature(temperature):
+    with pytest.raises(PassiveError, match="temperature must be a number"):
+        resistor("rppd", 10.0, 6.2, "tt", temperature=temperature)
+
+
+def test_crossing_rows_follow_the_corner_rows():
+    lines = (TABLES / TABLE).read_text().splitlines()
+    body = lines.index("corner,kind,quantity,value,unit")
+    corners = [line.split(",")[0] for line in lines[body + 1:]]
+    assert corners[:len(CORNERS) * 14] == [corner for corner in CORNERS for _ in range(14)]
+    assert corners[len(CORNERS) * 14:] == [label(*point) for point in CROSSING_POINTS for _ in range(6)]
 
 
 # ----------------------------------------------------------------------------
@@ -298,6 +365,24 @@ def test_table_with_a_bad_number(tmp_path, value, message):
     with pytest.raises(PassiveError, match=message) as error:
         mos_cap(CDEC, "tt", 1.2, folder=folder)
     assert one_line(error, folder).startswith(f"{folder / TABLE}:{number}:")
+
+
+def test_table_missing_a_crossing_quantity(tmp_path):
+    folder = faulty(tmp_path, lambda lines: [line for line in lines if not line.startswith("tt@85C,rppd,width,")])
+    with pytest.raises(PassiveError, match="no row for tt@85C rppd width") as error:
+        resistor("rppd", 10.0, 6.2, "tt", folder=folder, temperature=85.0)
+    one_line(error, folder)
+
+
+@pytest.mark.parametrize("old, new, message", [("tt@85C,rppd,", "xx@85C,rppd,", "no corner 'xx@85C' for rppd"),
+                                               ("tt@85C,rppd,", "tt@hotC,rppd,", "no corner 'tt@hotC'"),
+                                               ("tt@85C,rppd,sheet,", "tt@85C,cap_cmim,sheet,",
+                                                "no corner 'tt@85C' for cap_cmim")])
+def test_table_with_a_garbled_crossing_row(tmp_path, old, new, message):
+    folder = faulty(tmp_path, lambda lines: [line.replace(old, new) for line in lines])
+    with pytest.raises(PassiveError, match=message) as error:
+        resistor("rppd", 10.0, 6.2, "tt", folder=folder, temperature=85.0)
+    one_line(error, folder)
 
 
 def test_table_with_a_wrong_unit(tmp_path):

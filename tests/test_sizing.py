@@ -4,16 +4,18 @@
 import argparse
 import copy
 import math
+import re
 import tomllib
 
 import pytest
 
-from biarx import design, floor, model, passives, sizing, spiral
+from biarx import crossings, design, floor, model, passives, sizing, spiral
 from conftest import CASES
 
 CASE = CASES / "sizing"
 EXTRACTED = CASES / "extracted_lna_core_rc.spice"
 BANDS = tuple(model.BANDS)
+CROSSINGS = crossings.read()
 
 
 @pytest.fixture(scope="module")
@@ -43,7 +45,13 @@ def arguments(config, folder, check=None):
 
 def flat(gain=20.0, s11=-15.0, nf=2.0, idd=4e-3):
     return {corner: {"gain": {name: gain for name in BANDS}, "s11": {name: s11 for name in BANDS},
-                     "nf": {name: nf for name in BANDS}, "idd": idd} for corner in floor.CORNERS}
+                     "nf": {name: nf for name in BANDS}, "idd": idd,
+                     "crossings": {crossing.name: idd for crossing in CROSSINGS if crossing.corner == corner}}
+            for corner in floor.CORNERS}
+
+
+def crossing(name):
+    return next(found for found in CROSSINGS if found.name == name)
 
 
 def record(number, area, penalty, status="judged"):
@@ -63,6 +71,11 @@ def test_impossible_margin_writes_the_least_violating_point(tmp_path):
     for name in BANDS:
         for corner in floor.CORNERS:
             assert f"#   nf_b{name}      at {corner}" in text
+    assert "# Predicted IDD at the crossings" in text
+    for found in CROSSINGS:
+        assert re.search(rf"^#   {found.corner} +{found.temperature:g} +{found.vdd:.2f} +[0-9.]+  "
+                         rf"{', '.join(found.rows)}$", text, re.M)
+    assert re.search(r"^# The highest is [0-9.]+ mA at ff_cold 85 C 1\.26 V\.$", text, re.M)
     written = design.load(tmp_path / "lna.toml")
     assert set(written["equation"]) == set(sizing.VARIABLES) | set(sizing.BANK)
     assert written["ct0"]["w"] == written["equation"]["ct0"]
@@ -236,6 +249,113 @@ def test_tank_and_cdec_rows_take_their_floors(setup, limit):
     found = sizing.violations(flat(), limit, setup, share=share - 1e-4, cdec=cdec - 0.1e-12)
     assert [row for row, *_ in found] == ["tank share", "cdec"]
     assert sizing.violations(flat(), limit, setup, share=share, cdec=cdec) == []
+
+
+# ----------------------------------------------------------------------------
+# IDD at the crossings
+# ----------------------------------------------------------------------------
+HOT = "ff_cold 85 C 1.26 V"
+
+
+def test_limits_hold_every_crossing_with_its_margin(setup):
+    limit, adjusted = sizing.limits(setup)
+    assert list(limit["crossings"]) == list(CROSSINGS)
+    assert len(CROSSINGS) == 13
+    for found in CROSSINGS:
+        assert limit["crossings"][found] == pytest.approx(6.5e-3)
+        assert adjusted["crossings"][found] == pytest.approx(6.5e-3 - setup["margin"]["idd"] * 1e-3)
+    assert crossing(HOT).rows == ("idd_range", "idd_hot")
+
+
+def test_a_miss_at_one_crossing_alone_is_caught_by_both(setup, limit):
+    adjusted = sizing.limits(setup)[1]
+    figures = flat()
+    figures["ff_cold"]["crossings"][HOT] = 6.3e-3
+    found = sizing.violations(figures, limit, setup)
+    misses = sizing.missed(figures, adjusted)
+    assert [(row, corner) for row, corner, *_ in found] == [("idd_range/idd_hot", HOT)]
+    assert found[0][2] == pytest.approx(6.3) and found[0][3] == pytest.approx(6.5 - setup["margin"]["idd"])
+    assert misses["idd"] == [f"idd 6.300 mA at {HOT}"]
+    assert not any(misses[kind] for kind in ("gain", "s11", "nf"))
+
+
+# steps of 1 uA off the crossing's bound, outward for a miss
+@pytest.mark.parametrize("name", ["tt -40 C 1.14 V", HOT])
+@pytest.mark.parametrize("step, kept", [(1, False), (0, True), (-1, True)])
+def test_a_crossing_just_past_or_inside_its_bound(setup, limit, name, step, kept):
+    adjusted = sizing.limits(setup)[1]
+    found = crossing(name)
+    figures = flat()
+    figures[found.corner]["crossings"][name] = adjusted["crossings"][found] + step * 1e-6
+    assert len(sizing.violations(figures, limit, setup)) == (0 if kept else 1)
+    assert bool(sizing.missed(figures, adjusted)["idd"]) is not kept
+
+
+@pytest.mark.parametrize("first, second", [(5.0e-3, 5.5e-3), (5.5e-3, 5.0e-3)])
+def test_worst_crossing_is_the_highest_in_both_orders(first, second):
+    figures = flat(idd=3e-3)
+    low, high = crossing("tt 85 C 1.2 V"), crossing(HOT)
+    figures["tt"]["crossings"][low.name], figures["ff_cold"]["crossings"][high.name] = first, second
+    assert sizing.worst_crossing(figures, CROSSINGS) == ((high, 5.5e-3) if second > first else (low, 5.5e-3))
+
+
+@pytest.mark.parametrize("spoil", ["missing", "garbled"])
+def test_a_crossing_without_a_figure_fails_both(setup, limit, spoil):
+    adjusted = sizing.limits(setup)[1]
+    figures = flat()
+    if spoil == "missing":
+        del figures["ss_hot"]["crossings"]["ss_hot -40 C 1.26 V"]
+    else:
+        figures["ss_hot"]["crossings"]["ss_hot -40 C 1.26 V"] = "6.0"
+    with pytest.raises(sizing.SizingError, match="no IDD at the crossing ss_hot -40 C 1.26 V"):
+        sizing.violations(figures, limit, setup)
+    with pytest.raises(sizing.SizingError, match="no IDD at the crossing ss_hot -40 C 1.26 V"):
+        sizing.missed(figures, adjusted)
+
+
+def test_limits_without_crossings_fail(setup, limit):
+    bare = {key: value for key, value in limit.items() if key != "crossings"}
+    with pytest.raises(sizing.SizingError, match="no IDD crossings"):
+        sizing.violations(flat(), bare, setup)
+    with pytest.raises(sizing.SizingError, match="no IDD crossings"):
+        sizing.missed(flat(), bare)
+
+
+def test_a_crossing_at_a_corner_the_model_lacks_fails(setup, tmp_path):
+    text = (CASE / "loose.limits.toml").read_text()
+    path = tmp_path / "stray.limits.toml"
+    path.write_text(text + '\n[[corner]]\nname    = "fs_cold"\nprocess = "fs"\nvdd     = 1.2\ntemp    = -40\n')
+    with pytest.raises(sizing.SizingError, match="IDD crossings at fs_cold, which the model does not hold"):
+        sizing.limits({**setup, "limits": path})
+
+
+def test_judge_catches_a_miss_at_the_crossings_alone(setup, limit, parasitics, targets):
+    # the committed sizing with every crossing's bound below its IDD and the corners' bound above
+    data = design.load()
+    tight, adjusted = copy.deepcopy(limit), copy.deepcopy(sizing.limits(setup)[1])
+    hot = crossing(HOT)
+    figure = model.crossing_idd(data, hot)
+    tight["idd"] = adjusted["idd"] = 1.0
+    tight["crossings"] = {hot: figure + setup["margin"]["idd"] * 1e-3 - 1e-6}
+    adjusted["crossings"] = {hot: figure - 1e-6}
+    result = sizing.judge(data, setup, parasitics, targets, tight, adjusted)
+    assert result["status"] == "judged" and not result["feasible"]
+    assert result["figures"]["ff_cold"]["crossings"][HOT] == pytest.approx(figure)
+    assert [(row, corner) for row, corner, *_ in result["violations"] if row.startswith("idd")] == \
+        [("idd_range/idd_hot", HOT)]
+
+
+@pytest.mark.parametrize("spoil", ["missing", "garbled"])
+def test_judge_with_a_missing_or_garbled_crossing_table_fails(setup, limit, parasitics, targets, spoil, tmp_path,
+                                                               monkeypatch):
+    (tmp_path / "tables").mkdir()
+    if spoil == "garbled":
+        text = (crossings.ROOT / "tables" / crossings.TABLE).read_text()
+        (tmp_path / "tables" / crossings.TABLE).write_text(text.replace("e-03\n", "e-O3\n", 1))
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    message = "no crossing table" if spoil == "missing" else "a garbled value"
+    with pytest.raises(crossings.CrossingError, match=message):
+        sizing.judge(design.load(), setup, parasitics, targets, limit, sizing.limits(setup)[1])
 
 
 # ----------------------------------------------------------------------------

@@ -2,6 +2,28 @@
 # loose.limits.toml  Loosened limits for a feasible sizing case
 # ============================================================================
 
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.20
+temp    = 27
+
+[[corner]]
+name    = "ss_hot"
+process = "ss"
+vdd     = 1.14
+temp    = 85
+res     = "wcs"
+cap     = "wcs"
+
+[[corner]]
+name    = "ff_cold"
+process = "ff"
+vdd     = 1.26
+temp    = -40
+res     = "bcs"
+cap     = "bcs"
+
 [[spec]]
 name = "gain_b18"
 figure = "rf.gain_b18"
@@ -79,6 +101,13 @@ name = "idd"
 figure = "rf.idd_ma"
 max = 20.0
 unit = "mA"
+
+[[spec]]
+name = "idd_range"
+figure = "rf.idd_ma"
+max = 20.0
+unit = "mA"
+at = {temp = [-40, 85], vdd = [1.14, 1.26]}
 
 [[spec]]
 name = "area"
