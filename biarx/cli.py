@@ -21,7 +21,7 @@ from .supply import SupplyError
 
 
 # commands whose module has another name
-MODULES = {"tables": "devices", "size": "sizing", "model": "comparison"}
+MODULES = {"size": "sizing", "model": "comparison"}
 
 
 def parser():
