@@ -32,6 +32,11 @@ class Kind:
     def file(self):
         return f"{self.device}{'_rf' if self.rfmode else ''}.csv"
 
+    @property
+    def off_file(self):
+        """The table of the switch off, none for the RF model, which is never a switch."""
+        return None if self.rfmode else f"{self.device}_off.csv"
+
     def instance(self, name, width, length, fingers, pre_layout=0):
         return (f"{name} {self.device} w={digits(width * fingers * 1e6)}u l={digits(length * 1e6)}u ng={fingers} "
                 f"rfmode={self.rfmode} pre_layout={pre_layout}")
@@ -60,15 +65,23 @@ MODELS = Path("libs.tech", "ngspice", "models", "cornerMOSlv.lib")
 # Grid
 # ----------------------------------------------------------------------------
 WIDTHS = (2e-6, 5e-6, 10e-6)
-LENGTHS = (0.13e-6, 0.2e-6, 0.35e-6)
+LENGTHS = (0.13e-6, 0.15e-6, 0.2e-6, 0.35e-6)
 GATES = tuple(round(0.25 + 0.05 * step, 2) for step in range(21))
 DRAINS = (0.005, 0.3, 0.6, 0.9)
-BULKS = (0.0, 0.3, 0.6, 0.9)
+BULKS = (0.0, 0.45, 0.9)
 AXES = ("corner", "ng", "w", "l", "vgs", "vds", "vsb")
 CAPACITIVE = ("cgs", "cgd", "cgb", "csb", "cdb")
 # the same capacitances with the kit's pre_layout=1, as a schematic's device holds them
 SCHEMATIC = tuple(f"{name}_sch" for name in CAPACITIVE)
-COLUMNS = ("id", "gm", "gds", "gmb", *CAPACITIVE, "gm3", "rg", "rgate", "gamma", *SCHEMATIC)
+# source- and drain-node capacitance, -Im(Y_ss)/omega and -Im(Y_dd)/omega, for both values of pre_layout
+NODES = ("css", "cdd")
+NODES_SCHEMATIC = tuple(f"{name}_sch" for name in NODES)
+COLUMNS = ("id", "gm", "gds", "gmb", *CAPACITIVE, "gm3", "rg", "rgate", "gamma", *SCHEMATIC, *NODES, *NODES_SCHEMATIC)
+# interpolated as logarithms; id is cubic Hermite in vds with gds as its slope
+LOGARITHMIC = ("id", "gm", "gds")
+# a switch off: gate and bulk on its source, its drain up to the highest corner's vdd
+OFF_DRAINS = (0.0, 0.3, 0.6, 0.9, 1.14, 1.2, 1.26)
+OFF_AXES = ("corner", "ng", "w", "l", "vds")
 
 # fine sweep of vgs for the operating point and gm3, a table point every STRIDE steps
 STEP = 0.005
@@ -88,12 +101,16 @@ WIDTH_RANGE = (0.15e-6, 10e-6)
 
 # copies of each bias point: (name, terminal that the AC analysis drives, pre_layout)
 COPIES = (("g", "g", 0), ("s", "s", 0), ("d", "d", 0), ("b", "b", 0), ("t", "s", 1), ("u", "d", 1), ("v", "b", 1))
+DRIVEN = {copy: terminal for copy, terminal, _ in COPIES}
+# the off table holds every capacitance
 OPERATING = ("ids", "gm", "gds", "gmb", "rg", "sfl", "lp_ef")
 OUTPUTS = ("sweep.txt", "gate.txt", "noise.txt", "ac.txt")
 # copy, terminal read and column, with C_xy = Im(i(v_x)) / omega when y is driven
 CAPACITANCES = (("s", "g", "cgs"), ("d", "g", "cgd"), ("b", "g", "cgb"), ("b", "s", "csb"), ("b", "d", "cdb"),
+                ("s", "s", "css"), ("d", "d", "cdd"), ("t", "s", "css_sch"), ("u", "d", "cdd_sch"),
                 ("t", "g", "cgs_sch"), ("u", "g", "cgd_sch"), ("v", "g", "cgb_sch"), ("v", "s", "csb_sch"),
                 ("v", "d", "cdb_sch"))
+OFF_COLUMNS = tuple(column for *_, column in CAPACITANCES)
 
 
 def kind_of(name):
@@ -330,8 +347,10 @@ def simulate(kind, corner, plan, folder, file_name, title):
             gate_current = complex(gate_runs[step][0, 1 + 2 * line], gate_runs[step][0, 2 + 2 * line])
             values["rg"] = (-1 / gate_current).real
             values["rgate"] = columns["rg"][at]
-            for position, (_, _, name) in enumerate(CAPACITANCES):
-                values[name] = branch(position).imag / omega
+            for position, (copy, terminal, name) in enumerate(CAPACITANCES):
+                # a driven terminal's own current leaves the device, so its sign turns
+                sign = -1 if DRIVEN[copy] == terminal else 1
+                values[name] = sign * branch(position).imag / omega
 
             if not values["gm"] > 0:
                 raise DeviceError(f"{folder}: gm = {values['gm']:g} S at l = {length:g}, vgs = {gate:g}, "
@@ -380,6 +399,44 @@ def single(kind, corner, w, l, vgs, vds, vsb, folder, fingers=1):
 
 
 # ----------------------------------------------------------------------------
+# Switches off
+# ----------------------------------------------------------------------------
+def simulate_off(kind, corner, width, fingers, folder, lengths=LENGTHS, drains=OFF_DRAINS):
+    """(length, drain, capacitances by column) of one finger of a switch with its gate and bulk on its source,
+    at every length and drain voltage, from one ngspice run in folder."""
+    device = kind_of(kind)
+    corner_of(corner)
+    plan = Plan(width, fingers, tuple(lengths), tuple(drains), (0.0,), (0.0,), 0.0, 1)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ac.txt").unlink(missing_ok=True)
+    name = f"{device.device}_{corner}_off.sp"
+    text, currents = deck(device, corner, plan, name, f"off state of {device.device} at {corner}", "capacitance")
+    spice.run(folder, name, text, DeviceError)
+    runs = blocks(folder / "ac.txt", currents, True)
+    if len(runs) != 1 or runs[0].shape[0] != 1 or abs(runs[0][0, 0] - CAPACITANCE_FREQUENCY) > 1:
+        raise DeviceError(f"{folder}: the off state is not one AC run at {CAPACITANCE_FREQUENCY:g} Hz")
+    omega = 2 * math.pi * CAPACITANCE_FREQUENCY
+    found = []
+    for line, (_, length, drain, _) in enumerate(plan.lines()):
+        values = {}
+        for position, (copy, terminal, column) in enumerate(CAPACITANCES):
+            index = 1 + 2 * (line * len(CAPACITANCES) + position)
+            sign = -1 if DRIVEN[copy] == terminal else 1
+            values[column] = sign * runs[0][0, index + 1] / omega / fingers
+        if not all(math.isfinite(value) for value in values.values()):
+            raise DeviceError(f"{folder}: a value that is not finite at l = {length:g}, vds = {drain:g}")
+        found.append((length, drain, values))
+    return found
+
+
+def measure_off(kind_name, corner, fingers, width, folder):
+    """Every row of the off table of one switch kind at one corner, finger count and finger width."""
+    return [(corner, fingers, width, length, drain, *(values[column] for column in OFF_COLUMNS))
+            for length, drain, values in simulate_off(kind_name, corner, width, fingers, folder)]
+
+
+# ----------------------------------------------------------------------------
 # Table files
 # ----------------------------------------------------------------------------
 def header(kind):
@@ -402,6 +459,8 @@ def header(kind):
         f"Sid of a noise analysis at {NOISE_FREQUENCY / 1e9:g} GHz into a shorted drain, T the corner's",
         "# rg_model sfl ef are the model's own gate resistance, flicker density at 1 Hz and flicker exponent "
         "at the operating point; rgate = rg_model, the part of rg that makes thermal noise",
+        "# css cdd = -Im(Y_ss)/omega and -Im(Y_dd)/omega, the capacitance of the source and of the drain node to "
+        "every other terminal AC grounded, in the same AC analysis; css_sch cdd_sch the same with pre_layout=1",
     ]
     if kind.polarity < 0:
         lines.append("# vgs vds vsb id gm3 are magnitudes, gm3 the derivative of |id| by |vgs|")
@@ -417,34 +476,69 @@ def render(kind, rows):
     return "\n".join(lines) + "\n"
 
 
+def off_header(kind):
+    corners = ", ".join(f"{name} = {library} at {celsius:g} C" for name, (library, celsius) in CORNERS.items())
+    lines = [
+        f"{GENERATOR} from cornerMOSlv.lib of ihp-sg13g2 with ngspice",
+        f"# device {kind.device} rfmode={kind.rfmode} off: gate and bulk on the source, every value for one finger "
+        f"of width w of a device of ng fingers, ng = {' '.join(str(count) for count in kind.fingers)}, "
+        f"w = {' '.join(f'{width:g}' for width in WIDTHS)}",
+        f"# corners {corners}",
+        "# units w l m, vds V, capacitances F",
+        f"# every capacitance of the main table's header, from the same AC analysis at "
+        f"{CAPACITANCE_FREQUENCY / 1e6:g} MHz with vgs = vsb = 0",
+    ]
+    if kind.polarity < 0:
+        lines.append("# vds is a magnitude")
+    return lines
+
+
+def off_render(kind, rows):
+    lines = off_header(kind) + [",".join(OFF_AXES + OFF_COLUMNS)]
+    for corner, fingers, width, length, drain, *values in rows:
+        lines.append(",".join([corner, str(fingers), f"{width:g}", f"{length:g}", f"{drain:g}",
+                               *(f"{value:.5e}" for value in values)]))
+    return "\n".join(lines) + "\n"
+
+
+def tables():
+    """Every table file by kind: (kind name, file, render function, measure function)."""
+    found = []
+    for name, kind in KINDS.items():
+        found.append((name, kind.file, render, measure))
+        if kind.off_file:
+            found.append((name, kind.off_file, off_render, measure_off))
+    return found
+
+
 def generate(out, run, jobs):
-    """Run every device, corner and finger width, at most jobs at once, and write one table per device into out."""
+    """Run every device, corner and finger width, at most jobs at once, and write every table file into out."""
     if jobs < 1:
         raise DeviceError(f"jobs must be 1 or more, not {jobs}")
     out, run = Path(out), Path(run)
     # the RF model's runs take ten times as long, so they start first
-    work = [(name, corner, fingers, width) for name, kind in KINDS.items() for corner in CORNERS
-            for fingers in kind.fingers for width in WIDTHS]
-    work.sort(key=lambda job: -KINDS[job[0]].rfmode)
+    work = [(file, function, name, corner, fingers, width) for name, file, _, function in tables()
+            for corner in CORNERS for fingers in KINDS[name].fingers for width in WIDTHS]
+    work.sort(key=lambda job: -KINDS[job[2]].rfmode)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {job: pool.submit(measure, *job, run / f"{job[0]}_{job[1]}_{job[2]}x{job[3] * 1e6:g}u")
+        futures = {job: pool.submit(job[1], *job[2:], run / f"{Path(job[0]).stem}_{job[3]}_{job[4]}x{job[5] * 1e6:g}u")
                    for job in work}
         results = {job: future.result() for job, future in futures.items()}
     out.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, kind in KINDS.items():
-        rows = [row for corner in CORNERS for fingers in kind.fingers for width in WIDTHS
-                for row in results[(name, corner, fingers, width)]]
-        path = out / kind.file
-        path.write_text(render(kind, rows))
+    for name, file, write, function in tables():
+        rows = [row for corner in CORNERS for fingers in KINDS[name].fingers for width in WIDTHS
+                for row in results[(file, function, name, corner, fingers, width)]]
+        path = out / file
+        path.write_text(write(KINDS[name], rows))
         written.append(path)
     return written
 
 
 def compare(generated, committed):
     """Fail unless every table in generated equals the one in committed, byte for byte; lines compared per file."""
-    return {kind.file: same_file(Path(generated) / kind.file, Path(committed) / kind.file, DeviceError, "table")
-            for kind in KINDS.values()}
+    return {file: same_file(Path(generated) / file, Path(committed) / file, DeviceError, "table")
+            for _, file, _, _ in tables()}
 
 
 # ----------------------------------------------------------------------------
@@ -460,17 +554,53 @@ def bracket(axis, value, name):
     return lower, (value - axis[lower]) / (axis[lower + 1] - axis[lower])
 
 
+def _hermite(axis, values, slopes, x):
+    """Value and slope at x of the cubic Hermite through values with slopes along the last axis.
+
+    The two end slopes of the interval are scaled down together where they would take the cubic past its ends
+    (Fritsch and Carlson), as in subthreshold, where id rises within a few kT/q of vds and then stays flat.
+    """
+    axis = numpy.asarray(axis, float)
+    lower = min(max(int(numpy.searchsorted(axis, x, side="right")) - 1, 0), len(axis) - 2)
+    step = axis[lower + 1] - axis[lower]
+    start, end = values[..., lower], values[..., lower + 1]
+    secant = (end - start) / step
+    first, second = slopes[..., lower], slopes[..., lower + 1]
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        size = numpy.hypot(first, second) / numpy.abs(secant)
+    scale = numpy.where(size > 3, 3 / size, 1.0)
+    first, second = first * scale, second * scale
+    t = (x - axis[lower]) / step
+    value = ((2 * t ** 3 - 3 * t ** 2 + 1) * start + (t ** 3 - 2 * t ** 2 + t) * step * first
+             + (-2 * t ** 3 + 3 * t ** 2) * end + (t ** 3 - t ** 2) * step * second)
+    slope = ((6 * t ** 2 - 6 * t) * start / step + (3 * t ** 2 - 4 * t + 1) * first
+             + (-6 * t ** 2 + 6 * t) * end / step + (3 * t ** 2 - 2 * t) * second)
+    return value, slope
+
+
+def _pchip(axis, values, x, along):
+    """values interpolated at x by a monotone cubic along one of their axes, which is then dropped."""
+    return PchipInterpolator(numpy.asarray(axis, float), values, axis=along)(x)
+
+
 class Table:
-    """One device at one corner. Linear in 1/ng, w, l, vds and vsb; monotone cubic (PCHIP) in vgs.
+    """One device at one corner.
 
-    Each finger width has its own rows, so a finger between two widths is interpolated between fingers that
-    were simulated, and never a finger of another width scaled."""
+    Monotone cubic (PCHIP) in vgs and vsb and in log l, cubic Hermite in vds for id with gds as its slope, linear
+    in 1/ng, and between finger widths linear in w, or for the gate resistance in 1/w. id, gm and gds are
+    interpolated as logarithms, and across widths as the logarithm of their value per um in log w. Each finger
+    width has its own rows, so a finger between two widths is interpolated between fingers that were simulated,
+    and never a finger of another width scaled.
+    """
 
-    def __init__(self, kind, corner, values):
+    def __init__(self, kind, corner, values, off=None):
         self.kind = kind
         self.corner = corner
         self.values = values
+        self.off = off
+        self.logarithmic = [COLUMNS.index(name) for name in LOGARITHMIC]
         self.curves = PchipInterpolator(numpy.array(GATES), values, axis=5)
+        self.log_curves = PchipInterpolator(numpy.array(GATES), numpy.log(values[..., self.logarithmic]), axis=5)
 
     def fingers(self, ng):
         """Index and weight of a finger count on the table's axis of 1/ng."""
@@ -488,36 +618,76 @@ class Table:
         # the axis runs from the most fingers to the fewest
         return len(counts) - 2 - lower, 1 - fraction
 
+    def _across(self, slab, logs, w, count):
+        """The two finger counts and two widths around the point, combined: slab and logs hold them first."""
+        (lower, fraction), (low_width, width_fraction) = count, bracket(WIDTHS, w, "w")
+        widths = numpy.array(WIDTHS[low_width:low_width + 2])
+        counts = (lower, min(lower + 1, len(KINDS[self.kind].fingers) - 1))
+        found = numpy.zeros(len(COLUMNS))
+        for index, weight in ((counts[0], 1 - fraction), (counts[1], fraction)):
+            if not weight:
+                continue
+            pair = slab[index, low_width:low_width + 2]
+            linear = pair[0] * (1 - width_fraction) + pair[1] * width_fraction
+            # the gate resistance falls about as 1/w below 7 um, where the model's contact term rint dominates
+            inverse = (1 / widths[0] - 1 / w) / (1 / widths[0] - 1 / widths[1])
+            for name in ("rg", "rgate"):
+                column = COLUMNS.index(name)
+                linear[column] = pair[0][column] * (1 - inverse) + pair[1][column] * inverse
+            # per um in log w, so that a narrow finger's edge holds its share
+            per_um = logs[index, low_width:low_width + 2] - numpy.log(widths)[:, None]
+            share = (math.log(w) - math.log(widths[0])) / (math.log(widths[1]) - math.log(widths[0]))
+            linear[self.logarithmic] = numpy.exp(per_um[0] * (1 - share) + per_um[1] * share + math.log(w))
+            found += weight * linear
+        return found
+
     def at(self, w, l, vgs, vds, vsb, ng=None):
         """Every column for one finger of width w of a device of ng fingers at one bias point."""
         bracket(GATES, vgs, "vgs")
-        places = [self.fingers(ng), bracket(WIDTHS, w, "w"), bracket(LENGTHS, l, "l"), bracket(DRAINS, vds, "vds"),
-                  bracket(BULKS, vsb, "vsb")]
-        # The gate resistance of a finger falls about as 1/w below 7 um, where the
-        # model's contact term rint dominates, so it is interpolated in 1/w.
-        lower = places[1][0]
-        inverse = (1 / WIDTHS[lower] - 1 / w) / (1 / WIDTHS[lower] - 1 / WIDTHS[lower + 1])
-        slab = self.curves(vgs)
-        found = numpy.zeros(len(COLUMNS))
-        gate = numpy.zeros(len(COLUMNS))
-        for corner in range(32):
-            weight = 1.0
-            index = []
-            for bit, (lower, fraction) in enumerate(places):
-                upper = (corner >> bit) & 1
-                if bit != 1:
-                    weight *= fraction if upper else 1 - fraction
-                index.append(lower + upper)
-            upper = (corner >> 1) & 1
-            linear = weight * (places[1][1] if upper else 1 - places[1][1])
-            reciprocal = weight * (inverse if upper else 1 - inverse)
-            if linear or reciprocal:
-                found += linear * slab[tuple(index)]
-                gate += reciprocal * slab[tuple(index)]
-        values = dict(zip(COLUMNS, (float(value) for value in found)))
-        for name in ("rg", "rgate"):
-            values[name] = float(gate[COLUMNS.index(name)])
+        count = self.fingers(ng)
+        bracket(WIDTHS, w, "w")
+        for axis, value, name in ((LENGTHS, l, "l"), (DRAINS, vds, "vds"), (BULKS, vsb, "vsb")):
+            bracket(axis, value, name)
+        l, vds, vsb = (min(max(value, axis[0]), axis[-1]) for axis, value in
+                       ((LENGTHS, l), (DRAINS, vds), (BULKS, vsb)))
+
+        # vgs, then vsb
+        slab = _pchip(BULKS, self.curves(vgs), vsb, 4)
+        logs = _pchip(BULKS, self.log_curves(vgs), vsb, 4)
+
+        # vds: id by cubic Hermite with gds as its slope, gds its derivative
+        current, conductance = (numpy.exp(logs[..., index]) for index in (0, 2))
+        current, conductance = _hermite(DRAINS, current, conductance, vds)
+        drained = numpy.stack([current, numpy.exp(_pchip(DRAINS, logs[..., 1], vds, 3)), conductance], axis=-1)
+        if not numpy.all(drained > 0):
+            raise DeviceError(f"id, gm or gds is not above 0 between the table's points at vds = {vds:g}")
+        logs = numpy.log(drained)
+        slab = _pchip(DRAINS, slab, vds, 3)
+
+        # log l
+        slab = _pchip(numpy.log(LENGTHS), slab, math.log(l), 2)
+        logs = _pchip(numpy.log(LENGTHS), logs, math.log(l), 2)
+
+        values = dict(zip(COLUMNS, (float(value) for value in self._across(slab, logs, w, count))))
         return values
+
+    def off_at(self, w, l, vds, ng=None):
+        """The capacitances of one finger of a switch off (gate and bulk on its source) at a drain voltage vds."""
+        if self.off is None:
+            raise DeviceError(f"the {self.kind} table holds no switch off")
+        (lower, fraction), (low_width, width_fraction) = self.fingers(ng), bracket(WIDTHS, w, "w")
+        places = [(lower, fraction), (low_width, width_fraction), bracket(LENGTHS, l, "l"),
+                  bracket(OFF_DRAINS, vds, "vds")]
+        found = numpy.zeros(len(OFF_COLUMNS))
+        for corner in range(16):
+            weight, index = 1.0, []
+            for bit, (low, part) in enumerate(places):
+                upper = (corner >> bit) & 1
+                weight *= part if upper else 1 - part
+                index.append(min(low + upper, self.off.shape[bit] - 1))
+            if weight:
+                found += weight * self.off[tuple(index)]
+        return dict(zip(OFF_COLUMNS, (float(value) for value in found)))
 
     def vgs_for(self, w, l, id, vds, vsb, ng=None):
         """The vgs at which one finger of width w carries the current id."""
@@ -584,7 +754,58 @@ def load(kind, corner, folder="tables"):
         raise DeviceError(f"{path}: truncated, no row for {corner} at ng = {counts[missing[0]]}, "
                           f"w = {WIDTHS[missing[1]]:g}, l = {LENGTHS[missing[2]]:g}, vgs = {GATES[missing[5]]:g}, "
                           f"vds = {DRAINS[missing[3]]:g}, vsb = {BULKS[missing[4]]:g}")
-    return Table(kind, corner, values)
+    if not numpy.all(values[..., [COLUMNS.index(name) for name in LOGARITHMIC]] > 0):
+        raise DeviceError(f"{path}: an id, gm or gds at {corner} that is not above 0")
+    return Table(kind, corner, values, load_off(device, corner, folder))
+
+
+def load_off(device, corner, folder):
+    """The off table of a switch kind at one corner as an array (ng, w, l, vds, column); None for the RF model."""
+    if device.off_file is None:
+        return None
+    path = Path(folder) / device.off_file
+    if not path.is_file():
+        raise DeviceError(f"{path}: no table; run the table generator")
+    lines = read_text(path, DeviceError, "table").splitlines()
+    if not lines or not lines[0].startswith(GENERATOR):
+        raise DeviceError(f"{path}: the first line does not name the generator ({GENERATOR[2:]})")
+    body = next((index for index, line in enumerate(lines) if not line.startswith("#")), len(lines))
+    if body == len(lines) or lines[body] != ",".join(OFF_AXES + OFF_COLUMNS):
+        raise DeviceError(f"{path}:{body + 1}: the column line is not {','.join(OFF_AXES + OFF_COLUMNS)}")
+
+    axes = (device.fingers, WIDTHS, LENGTHS, OFF_DRAINS)
+    values = numpy.full(tuple(len(axis) for axis in axes) + (len(OFF_COLUMNS),), numpy.nan)
+    seen = numpy.zeros(values.shape[:4], dtype=bool)
+    for number, line in enumerate(lines[body + 1:], body + 2):
+        words = line.split(",")
+        if len(words) != len(OFF_AXES) + len(OFF_COLUMNS):
+            raise DeviceError(f"{path}:{number}: {len(words)} fields, not {len(OFF_AXES) + len(OFF_COLUMNS)}")
+        if words[0] not in CORNERS:
+            raise DeviceError(f"{path}:{number}: no corner {words[0]!r}")
+        if words[0] != corner:
+            continue
+        try:
+            numbers = [float(word) for word in words[1:]]
+        except ValueError:
+            raise DeviceError(f"{path}:{number}: a garbled value") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise DeviceError(f"{path}:{number}: a value that is not finite")
+        index = []
+        for axis, value, name in zip(axes, numbers[:4], OFF_AXES[1:]):
+            matches = [place for place, point in enumerate(axis) if abs(value - point) <= 1e-6 * max(axis)]
+            if not matches:
+                raise DeviceError(f"{path}:{number}: {name} = {value:g} is not on the grid")
+            index.append(matches[0])
+        if seen[tuple(index)]:
+            raise DeviceError(f"{path}:{number}: a second row for one grid point")
+        seen[tuple(index)] = True
+        values[tuple(index)] = numbers[4:]
+    if not seen.all():
+        missing = numpy.argwhere(~seen)[0]
+        raise DeviceError(f"{path}: truncated, no row for {corner} at ng = {device.fingers[missing[0]]}, "
+                          f"w = {WIDTHS[missing[1]]:g}, l = {LENGTHS[missing[2]]:g}, "
+                          f"vds = {OFF_DRAINS[missing[3]]:g}")
+    return values
 
 
 # ----------------------------------------------------------------------------
@@ -594,8 +815,8 @@ def main(args):
     """The device tables and the kit's passive values, written or checked against a fresh generation."""
     if args.check:
         # the committed tables are read before the sweep, which takes minutes
-        for kind in KINDS.values():
-            read_text(Path(args.out) / kind.file, DeviceError, "table to check")
+        for _, file, _, _ in tables():
+            read_text(Path(args.out) / file, DeviceError, "table to check")
         read_text(Path(args.out) / passives.TABLE, DeviceError, "table to check")
         try:
             passives.generate(args.run, Path(args.run) / "passives", args.jobs)

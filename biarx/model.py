@@ -80,6 +80,11 @@ class Circuit:
         if farads > 0:
             self.admittance(a, b, lambda omega, c=farads: 1j * omega * c)
 
+    def node_capacitance(self, node, farads):
+        """What a device's node holds to ground beside its two-terminal capacitors; it may be below 0, because
+        a charge model's capacitances need not be reciprocal."""
+        self.admittance(node, "0", lambda omega, c=farads: 1j * omega * c)
+
     def inductor(self, a, b, henry):
         self.admittance(a, b, lambda omega, l=henry: 1 / (1j * omega * l))
 
@@ -189,16 +194,26 @@ def at(kind, corner, name, w, l, vgs, vds, vsb, ng=None):
 
 
 def scaled(point, count, view="layout"):
-    """count fingers of one table point in parallel, each finger with its own gate resistance."""
+    """count fingers of one table point in parallel, each finger with its own gate resistance.
+
+    The device's charges are not those of two-terminal capacitors, so cgs and cgd, read at the gate, leave the
+    source and the drain with less than cgs + csb and cgd + cdb. csb and cdb here are what the source and the
+    drain node hold beside cgs and cgd, so that each node carries its own capacitance, css and cdd.
+    """
     if view not in VIEWS:
         raise ModelError(f"no view {view!r}; the views are {', '.join(VIEWS)}")
-    values = {key: point[key] * count for key in ("id", "gm", "gds", "gmb", "gm3")}
-    columns = devices.SCHEMATIC if view == "schematic" else devices.CAPACITIVE
+    values = {key: point[key] * count for key in ("id", "gm", "gds", "gmb", "gm3") if key in point}
+    schematic = view == "schematic"
+    columns = devices.SCHEMATIC if schematic else devices.CAPACITIVE
     for key, column in zip(devices.CAPACITIVE, columns):
         values[key] = point[column] * count
-    values["gamma"] = point["gamma"]
-    for key in ("rg", "rgate"):
-        values[key] = point[key] / count
+    nodes = dict(zip(devices.NODES, devices.NODES_SCHEMATIC if schematic else devices.NODES))
+    values["csb"] = (point[nodes["css"]] * count) - values["cgs"]
+    values["cdb"] = (point[nodes["cdd"]] * count) - values["cgd"]
+    if "gamma" in point:
+        values["gamma"] = point["gamma"]
+        for key in ("rg", "rgate"):
+            values[key] = point[key] / count
     return values
 
 
@@ -246,8 +261,13 @@ def bias(data, corner, paths, current=None, view="layout"):
     return values
 
 
+# drain voltage of each switch off: mt1, mt2 and mlg hold vdd through their pull-ups, mhg sits between two nodes
+# at vdd
+OFF_AT_VDD = {"mt1": True, "mt2": True, "mlg": True, "mhg": False}
+
+
 def switch(data, name, corner, on, view="layout"):
-    """Small-signal values of a switch: on, a resistance; off, its capacitances at the table's edge."""
+    """Small-signal values of a switch: on, a resistance; off, its capacitances at its own off bias."""
     entry = data[name]
     fingers = int(entry["ng"])
     width = finger(entry, name)
@@ -257,8 +277,10 @@ def switch(data, name, corner, on, view="layout"):
         point = at(SWITCHES[name], corner, name, width, length, clamped(vdd, devices.GATES), devices.DRAINS[0], 0.0,
                    fingers)
     else:
-        # off, the gate at 0 and the drain at vdd lie past the grid, so its nearest edge stands in
-        point = at(SWITCHES[name], corner, name, width, length, devices.GATES[0], devices.DRAINS[-1], 0.0, fingers)
+        try:
+            point = table(SWITCHES[name], corner).off_at(width, length, vdd if OFF_AT_VDD[name] else 0.0, fingers)
+        except devices.DeviceError as error:
+            raise ModelError(f"{name} at {corner}: {error}") from None
     return scaled(point, fingers, view)
 
 
@@ -330,7 +352,7 @@ def circuit(data, corner, band, low=False, paths=None, parasitics=None, rb_sink=
     # rg is the gate's real part at 2 GHz, which holds the channel's share; rgate alone is thermal
     net.resistor(gate, inner, device["rg"])
     net.noise("mcg", gate, inner, 4 * BOLTZMANN * kelvin * device["rgate"] / device["rg"] ** 2)
-    net.capacitor(drain, "0", device["cdb"])
+    net.node_capacitance(drain, device["cdb"])
     if not bare:
         net.vccs(drain, source, inner, source, device["gm"])
         net.vccs(drain, source, "0", source, device["gmb"])
@@ -338,7 +360,7 @@ def circuit(data, corner, band, low=False, paths=None, parasitics=None, rb_sink=
         net.capacitor(inner, source, device["cgs"])
         net.capacitor(inner, drain, device["cgd"])
         net.capacitor(inner, "0", device["cgb"])
-        net.capacitor(source, "0", device["csb"])
+        net.node_capacitance(source, device["csb"])
         net.noise("mcg", drain, source, 4 * BOLTZMANN * kelvin * device["gamma"] * device["gm"])
 
     # gate bias and feedback divider

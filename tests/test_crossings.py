@@ -124,7 +124,7 @@ def test_generation_is_repeatable(generated):
 
 
 def test_committed_table_equals_a_fresh_generation(generated):
-    lines = len(crossings.header(CROSSINGS)) + len(CROSSINGS) * 9 * len(crossings.SOURCES)
+    lines = len(crossings.header(CROSSINGS)) + len(CROSSINGS) * len(devices.WIDTHS) * len(devices.LENGTHS) * len(crossings.SOURCES)
     assert crossings.compare(generated[0], TABLES) == {TABLE: lines}
 
 

@@ -13,12 +13,12 @@ from biarx import devices, kit, spice
 from conftest import CASES, ROOT
 
 TABLES = ROOT / "tables"
-# Each case holds the first 17 lines of the committed sg13_lv_nmos_rf.csv, its header, column line and
-# seven tt rows. garbled has the first decimal of gds on line 14 replaced by the letter l, truncated is
+# Each case holds the first 18 lines of the committed sg13_lv_nmos_rf.csv, its header, column line and
+# seven tt rows. garbled has the decimal point of gds on line 16 replaced by the letter l, truncated is
 # left as cut, and unnamed has "# sg13_lv_nmos_rf table" for its first line.
 DEVICE_CASES = CASES / "devices"
 # points (w, l, vgs, vds, vsb), the 10 um finger that the RF tables were first made for
-REFERENCE = (10e-6, 0.13e-6, 0.6, 0.6, 0.6)
+REFERENCE = (10e-6, 0.13e-6, 0.6, 0.6, 0.45)
 # the corner of the grid where flicker is largest, short and far in strong inversion
 STRONG = (10e-6, 0.13e-6, 1.25, 0.9, 0.0)
 # finger width and count of each kind in the tests; 5 um is the grid's pmos finger nearest mhg's 4 um
@@ -75,7 +75,7 @@ def single(kind_name, corner, point, folder, fingers=1, pre_layout=0, quiet=Fals
                  "cjs", "cjd", "cgg"):
         lines += [f"let op_{name} = {device}[{name}]", f"print op_{name}"]
     omega = f"(2*pi*{devices.CAPACITANCE_FREQUENCY:g})"
-    for driven, reads in (("s", "g"), ("d", "g"), ("b", "gsd"), ("g", "g")):
+    for driven, reads in (("s", "gs"), ("d", "gd"), ("b", "gsd"), ("g", "g")):
         lines += [f"alter v{driven} acmag = 1", f"ac lin 1 {devices.CAPACITANCE_FREQUENCY:g} "
                                                    f"{devices.CAPACITANCE_FREQUENCY:g}"]
         lines += [item for read in reads for item in (f"let c_{read}{driven} = imag(i(v{read}))/{omega}",
@@ -197,7 +197,7 @@ def test_finger_between_widths_is_not_a_scaled_wide_finger(tmp_path):
         print(f"{name} of a 3.29 um finger: table {found[name]:.5g} ({share(found[name], value):+.2f} %), "
               f"fresh {value:.5g}, 10 um finger x 0.329 {wide[name] * 0.329:.5g} "
               f"({share(wide[name] * 0.329, value):+.2f} %)")
-        # the table is linear in w between 2 and 5 um, and the run shows 3.9 % in id and 3.0 % in gm
+        # linear in w between 2 and 5 um the table read 3.9 % high in id and 3.0 % in gm
         assert found[name] == pytest.approx(value, rel=0.05), name
         assert abs(wide[name] * 0.329 / value - 1) > 0.10, name
 
@@ -213,6 +213,52 @@ def test_switch_of_eight_fingers_against_a_fresh_run(gate, drain, tmp_path):
             print(f"8 fingers, vgs = {gate:g} V, {column}: table {table[column]:.5g} F, fresh {fresh:.5g} F "
                   f"({share(table[column], fresh):+.2f} %)")
             assert table[column] == pytest.approx(fresh, rel=0.02), column
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_node_capacitances_of_the_rf_finger_against_a_fresh_run(corner, tmp_path):
+    table = committed("nmos_rf", corner).at(*REFERENCE)
+    for pre_layout, suffix in ((0, ""), (1, "_sch")):
+        figures = single("nmos_rf", corner, REFERENCE, tmp_path / f"pre_layout{pre_layout}", 1, pre_layout)
+        for name, fresh in (("css", -figures["c_ss"]), ("cdd", -figures["c_dd"])):
+            column = name + suffix
+            print(f"{corner} {column}: table {table[column]:.5g} F, fresh {fresh:.5g} F, beside "
+                  f"{table['cgs' + suffix] + table['csb' + suffix] if name == 'css' else table['cgd' + suffix] + table['cdb' + suffix]:.5g} F")
+            assert table[column] == pytest.approx(fresh, rel=0.02), column
+    # the source node holds less than cgs + csb, because the gate's charge is not the source's
+    assert table["css"] < 0.9 * (table["cgs"] + table["csb"])
+
+
+@pytest.mark.parametrize("kind, drain", [("nmos", 1.2), ("nmos", 1.14), ("pmos", 0.0), ("pmos", 1.26)])
+def test_switch_off_against_a_fresh_run(kind, drain, tmp_path):
+    point = (5e-6, 0.13e-6, 0.0, drain, 0.0)
+    table = committed(kind, "tt").off_at(5e-6, 0.13e-6, drain, 8)
+    figures = single(kind, "tt", point, tmp_path, 8)
+    fresh = {"cgs": figures["c_gs"], "cgd": figures["c_gd"], "cgb": figures["c_gb"], "csb": figures["c_sb"],
+             "cdb": figures["c_db"], "css": -figures["c_ss"], "cdd": -figures["c_dd"]}
+    for name, value in fresh.items():
+        print(f"{kind} off at vds = {drain:g} V, {name}: table {table[name]:.5g} F, fresh {value:.5g} F")
+        assert table[name] == pytest.approx(value, rel=0.02), name
+
+
+def test_switch_off_differs_from_the_main_tables_edge():
+    on_edge = committed("nmos", "tt").at(5e-6, 0.13e-6, 0.25, 0.9, 0.0, 8)
+    off = committed("nmos", "tt").off_at(5e-6, 0.13e-6, 1.2, 8)
+    print(f"cdb + cgd at the edge {on_edge['cdb'] + on_edge['cgd']:.5g} F, off at 1.2 V {off['cdb'] + off['cgd']:.5g} F")
+    assert off["cdb"] + off["cgd"] < on_edge["cdb"] + on_edge["cgd"]
+
+
+@pytest.mark.parametrize("place, value", [("w", 1.9e-6), ("l", 0.36e-6), ("vds", 1.27), ("vds", -0.01)])
+def test_switch_off_outside_the_grid(place, value):
+    point = dict(w=5e-6, l=0.13e-6, vds=1.2)
+    point[place] = value
+    with pytest.raises(devices.DeviceError, match=f"{place} = "):
+        committed("nmos", "tt").off_at(point["w"], point["l"], point["vds"], 8)
+
+
+def test_the_rf_model_has_no_switch_off():
+    with pytest.raises(devices.DeviceError, match="holds no switch off"):
+        committed("nmos_rf", "tt").off_at(10e-6, 0.13e-6, 1.2)
 
 
 def test_schematic_adds_overlap_and_fringe():
@@ -298,7 +344,7 @@ def test_gamma_in_strong_inversion_and_its_trend_with_length():
 # One bias point anywhere
 # ----------------------------------------------------------------------------
 # between grid points in vgs only, and in l, vgs, vds and vsb
-OFF_GATE = ((10e-6, 0.13e-6, 0.675, 0.6, 0.6), (10e-6, 0.2e-6, 0.6123, 0.3, 0.3))
+OFF_GATE = ((10e-6, 0.13e-6, 0.675, 0.6, 0.45), (10e-6, 0.2e-6, 0.6123, 0.3, 0.45))
 OFF_GRID = (10e-6, 0.165e-6, 0.675, 0.45, 0.15)
 
 
@@ -332,23 +378,23 @@ def test_point_between_gates_holds_the_interpolation(kind, point, tmp_path):
         assert found[name] == pytest.approx(table[name], rel=0.03), name
 
 
-def between(kind, figures):
+# id, gm and gds hold within 2 % of a fresh run between every axis, and between the finger widths
+BETWEEN = {"every axis": (0.165e-6, 0.675, 0.45, 0.15), "widths": (0.13e-6, 0.6, 0.6, 0.45)}
+
+
+@pytest.mark.parametrize("kind", devices.KINDS)
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+@pytest.mark.parametrize("where", BETWEEN)
+def test_point_between_every_axis_holds_the_interpolation(kind, corner, where, tmp_path):
     width, fingers = FINGERS[kind]
-    return pytest.param(kind, marks=pytest.mark.xfail(strict=True, reason=(
-        f"a fresh {kind} point ({fingers} x {width * 1e6:g} um) at tt, l = 0.165 um, vgs = 0.675 V, "
-        f"vds = 0.45 V, vsb = 0.15 V differs from the table, linear in l, vds and vsb, by {figures}")))
-
-
-@pytest.mark.parametrize("kind", [between("nmos_rf", "id +5.33 %, gm +5.30 %"),
-                                  between("nmos", "id +5.33 %, gm +5.30 %"),
-                                  between("pmos", "id -7.91 %, gm -7.02 %")])
-def test_point_between_every_axis_holds_the_interpolation(kind, tmp_path):
-    point, fingers = sized(kind, OFF_GRID)
-    table = committed(kind, "tt").at(*point, fingers)
-    found = devices.single(kind, "tt", *point, tmp_path, fingers)
-    print(kind, point, f"id {share(found['id'], table['id']):+.2f}%, gm {share(found['gm'], table['gm']):+.2f}%")
-    for name in ("id", "gm"):
-        assert found[name] == pytest.approx(table[name], rel=0.03), name
+    if where == "widths":
+        width = 3.3e-6
+    point = (width, *BETWEEN[where])
+    table = committed(kind, corner).at(*point, fingers)
+    found = devices.single(kind, corner, *point, tmp_path, fingers)
+    print(kind, corner, point, " ".join(f"{name} {share(table[name], found[name]):+.2f}%" for name in ("id", "gm", "gds")))
+    for name in ("id", "gm", "gds"):
+        assert table[name] == pytest.approx(found[name], rel=0.02), name
 
 
 @pytest.mark.parametrize("kind", devices.KINDS)
@@ -522,7 +568,7 @@ def test_table_without_one_finger_width(tmp_path):
 
 
 def test_garbled_value():
-    with pytest.raises(devices.DeviceError, match="sg13_lv_nmos_rf.csv:14: a garbled value"):
+    with pytest.raises(devices.DeviceError, match="sg13_lv_nmos_rf.csv:16: a garbled value"):
         devices.load("nmos_rf", "tt", DEVICE_CASES / "garbled")
 
 
@@ -574,10 +620,10 @@ def test_corners_of_the_grid_are_inside():
 
 @pytest.mark.parametrize("kind", devices.KINDS)
 def test_grid_point_returns_the_stored_value(kind):
-    (width, l, vgs, vds, vsb), fingers = sized(kind, (None, 0.2e-6, 0.7, 0.3, 0.3))
+    (width, l, vgs, vds, vsb), fingers = sized(kind, (None, 0.2e-6, 0.7, 0.3, 0.45))
     table = committed(kind)
     line = (TABLES / devices.KINDS[kind].file).read_text().splitlines()
-    row = next(text for text in line if text.startswith(f"tt,{fingers},{width:g},2e-07,0.7,0.3,0.3,"))
+    row = next(text for text in line if text.startswith(f"tt,{fingers},{width:g},2e-07,0.7,0.3,0.45,"))
     stored = dict(zip(devices.COLUMNS, (float(word) for word in row.split(",")[7:])))
     found = table.at(width, l, vgs, vds, vsb, fingers)
     for name in devices.COLUMNS:
@@ -591,8 +637,9 @@ def test_between_points_lies_between_the_neighbours(kind):
     fingers = 8 if len(counts) > 1 else counts[0]
     found = table.at(7e-6, 0.165e-6, 0.675, 0.45, 0.15, fingers)
     neighbours = [table.at(w, l, vgs, vds, vsb, count) for count in counts for w in (5e-6, 10e-6)
-                  for l in (0.13e-6, 0.2e-6) for vgs in (0.65, 0.7) for vds in (0.3, 0.6) for vsb in (0.0, 0.3)]
-    for name in devices.COLUMNS:
+                  for l in (0.15e-6, 0.2e-6) for vgs in (0.65, 0.7) for vds in (0.3, 0.6) for vsb in (0.0, 0.45)]
+    # gds is the slope of the Hermite cubic of id in vds, which need not lie between its end values
+    for name in (name for name in devices.COLUMNS if name != "gds"):
         values = [point[name] for point in neighbours]
         assert min(values) <= found[name] <= max(values), name
 
@@ -648,19 +695,20 @@ def test_jobs_below_one(tmp_path):
 # ----------------------------------------------------------------------------
 def copied(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    for kind in devices.KINDS.values():
-        shutil.copy(TABLES / kind.file, folder / kind.file)
+    for _, file, _, _ in devices.tables():
+        shutil.copy(TABLES / file, folder / file)
     return folder
 
 
 def last_digit_changed(path):
     lines = path.read_text().splitlines(keepends=True)
     number = next(index for index, line in enumerate(lines)
-                  if line.startswith("ss_hot,") and line.split(",")[3:7] == ["2e-07", "0.9", "0.6", "0.3"])
+                  if line.startswith("ss_hot,") and (line.split(",")[3:7] == ["2e-07", "0.9", "0.6", "0.45"]
+                                                     or line.split(",")[3:5] == ["2e-07", "0.6"]))
     words = lines[number].rstrip("\n").split(",")
-    mantissa, exponent = words[12].split("e")
+    mantissa, exponent = words[-3].split("e")
     digit = (int(mantissa[-1]) + 1) % 10
-    words[12] = f"{mantissa[:-1]}{digit}e{exponent}"
+    words[-3] = f"{mantissa[:-1]}{digit}e{exponent}"
     lines[number] = ",".join(words) + "\n"
     path.write_text("".join(lines))
     return number + 1
@@ -668,16 +716,16 @@ def last_digit_changed(path):
 
 def test_check_passes_on_equal_tables_and_reads_every_line(tmp_path):
     compared = devices.compare(copied(tmp_path / "fresh"), TABLES)
-    assert compared == {kind.file: len((TABLES / kind.file).read_text().splitlines())
-                        for kind in devices.KINDS.values()}
+    assert compared == {file: len((TABLES / file).read_text().splitlines()) for _, file, _, _ in devices.tables()}
+    assert {"sg13_lv_nmos_off.csv", "sg13_lv_pmos_off.csv"} < set(compared)
     assert all(count > 1 for count in compared.values())
 
 
-@pytest.mark.parametrize("kind", devices.KINDS)
-def test_check_fails_on_a_change_in_the_last_digit(kind, tmp_path):
+@pytest.mark.parametrize("file", [file for _, file, _, _ in devices.tables()])
+def test_check_fails_on_a_change_in_the_last_digit(file, tmp_path):
     kept = copied(tmp_path / "kept")
-    number = last_digit_changed(kept / devices.KINDS[kind].file)
-    with pytest.raises(devices.DeviceError, match=f"{devices.KINDS[kind].file}:{number}: differs"):
+    number = last_digit_changed(kept / file)
+    with pytest.raises(devices.DeviceError, match=f"{file}:{number}: differs"):
         devices.compare(TABLES, kept)
 
 
@@ -720,3 +768,28 @@ def test_rgate_is_the_models_own_gate_resistance():
     point = committed().at(*REFERENCE)
     assert point["rgate"] == pytest.approx(70.40, abs=0.05)
     assert point["rg"] > point["rgate"]
+
+
+# ----------------------------------------------------------------------------
+# Off tables
+# ----------------------------------------------------------------------------
+def test_a_switch_without_its_off_table_fails(tmp_path):
+    kept = copied(tmp_path / "kept")
+    (kept / "sg13_lv_nmos_off.csv").unlink()
+    with pytest.raises(devices.DeviceError, match="sg13_lv_nmos_off.csv: no table"):
+        devices.load("nmos", "tt", kept)
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda lines: lines[:-1], "truncated, no row for ff_cold"),
+    (lambda lines: lines[:-1] + [lines[-1].replace("e-", "x-", 1)], "a garbled value"),
+    (lambda lines: lines + [lines[-1]], "a second row"),
+    (lambda lines: ["# an off table"] + lines[1:], "does not name the generator"),
+    (lambda lines: lines[:-1] + [lines[-1].replace(",1.26,", ",1.3,", 1)], "vds = 1.3 is not on the grid")])
+def test_a_spoilt_off_table_fails_with_one_line(tmp_path, spoil, message):
+    kept = copied(tmp_path / "kept")
+    path = kept / "sg13_lv_pmos_off.csv"
+    path.write_text("\n".join(spoil(path.read_text().splitlines())) + "\n")
+    with pytest.raises(devices.DeviceError, match=message) as raised:
+        devices.load("pmos", "ff_cold", kept)
+    assert len(str(raised.value).splitlines()) == 1

@@ -185,3 +185,26 @@ def test_peak_of_a_parallel_tank_by_hand(monkeypatch):
     monkeypatch.setattr(model, "circuit", lambda *args, **kwargs: (net, {}))
     frequency, _ = model.peak(design.load(), "tt", "18", step=0.5e6)
     assert frequency == pytest.approx(1 / (2 * math.pi * math.sqrt(7.5e-21)), abs=1e6)
+
+
+@pytest.mark.parametrize("name, drain", [("mt1", "vdd"), ("mlg", "vdd"), ("mhg", 0.0)])
+def test_a_switch_off_takes_its_own_bias(name, drain):
+    data = design.load()
+    entry = data[name]
+    vdd = model.passives.CORNERS["ss_hot"].vdd
+    point = model.table(model.SWITCHES[name], "ss_hot").off_at(
+        entry["w"] / entry["ng"] * 1e-6, entry["l"] * 1e-6, vdd if drain == "vdd" else drain, int(entry["ng"]))
+    values = model.switch(data, name, "ss_hot", False)
+    assert values["cdb"] + values["cgd"] == pytest.approx(point["cdd"] * entry["ng"], rel=1e-12)
+    assert values["csb"] + values["cgs"] == pytest.approx(point["css"] * entry["ng"], rel=1e-12)
+
+
+@pytest.mark.parametrize("view, suffix", [("layout", ""), ("schematic", "_sch")])
+def test_mcg_nodes_hold_the_tables_node_capacitances(view, suffix):
+    data = design.load()
+    device = model.bias(data, "tt", {}, view=view)
+    entry = data["mcg"]
+    point = model.table("nmos_rf", "tt").at(entry["w"] / entry["ng"] * 1e-6, entry["l"] * 1e-6, device["vgs"],
+                                           1.2 - device["vs"], device["vs"])
+    assert device["csb"] + device["cgs"] == pytest.approx(point["css" + suffix] * entry["ng"], rel=1e-9)
+    assert device["cdb"] + device["cgd"] == pytest.approx(point["cdd" + suffix] * entry["ng"], rel=1e-9)

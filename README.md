@@ -78,7 +78,7 @@ After `make`, every command of biarx is run from the project's root, in either o
 | `biarx paths` | the wire resistance of each RF path of lna_core from signoff's extraction, into the report named by `--out` (doc/paths.rst by default, build/report/paths.rst from `make`); with `--check FILE` it writes nothing and fails where a path strays from FILE's [paths] or a committed resistance is not a finite number above 0 ohm |
 | `biarx pins` | fails unless every pin of lna_core and lna is a label over a pin shape on drawn metal, 2 um wide or more, at its cell's edge; it checks build/gds/lna_core.gds and build/gds/lna.gds, or the layouts named after it |
 | `biarx supply` | `make supply`, after `make test`: the rf figures at tt with vdd, and then also vss, through 1 nH, added to doc/paths.rst |
-| `biarx tables` | writes tables/sg13_lv_nmos_rf.csv (the RF model, as mcg is drawn), tables/sg13_lv_nmos.csv and tables/sg13_lv_pmos.csv (the switches), one finger of 2, 5 and 10 um in a device of 1 finger (RF model) or of 2 and 16 fingers, with the capacitances of pre_layout=0 and 1, at every corner swept in ngspice, and tables/passives.csv, the kit's cap_cmim, rppd, rhigh and MOS capacitor from ngspice runs at every corner; with `--check` (run by `make test`) fails unless a fresh generation equals them. About 6 minutes on 2 cores |
+| `biarx tables` | writes tables/sg13_lv_nmos_rf.csv (the RF model, as mcg is drawn), tables/sg13_lv_nmos.csv and tables/sg13_lv_pmos.csv (the switches), one finger of 2, 5 and 10 um in a device of 1 finger (RF model) or of 2 and 64 fingers, over L 0.13, 0.15, 0.2 and 0.35 um, vds 0.005, 0.3, 0.6 and 0.9 V and vsb 0, 0.45 and 0.9 V, with the capacitances of pre_layout=0 and 1 and the source- and drain-node capacitances of the Y matrix, at every corner swept in ngspice; tables/sg13_lv_nmos_off.csv and tables/sg13_lv_pmos_off.csv, the switches off (gate and bulk on the source) with the drain from 0 to 1.26 V; tables/crossings.csv, mcg's finger current at the supply and temperature crossings of idd_range and idd_hot; and tables/passives.csv, the kit's cap_cmim, rppd, rhigh and MOS capacitor from ngspice runs at every corner, with the resistors also at the crossings' temperatures. A table is read monotone cubic in vgs, vsb and log L, cubic Hermite in vds for id with gds as its slope, with id, gm and gds as logarithms and across widths per um in log w. With `--check` (run by `make test`) it fails unless a fresh generation equals them. About 6 minutes on 2 cores |
 | `biarx model` | the network model's figures at every corner beside signoff's, its noise split and rb's loading of mcg's noise against ngspice, and the closed form's noise budget from the proof's output beside ngspice's split at each corner in the 1.8 GHz band, with one point worked by hand, into doc/model.rst (biarx/comparison.py). `--corners` takes any of tt, ss_hot and ff_cold, and the noise split, the point by hand and the peaks are taken at tt, or at the first corner given without tt. With `--check` (run by `make test` after sign-off) it writes only under build/ (build/model/model.rst by default) and fails where a gain is off by more than 0.5 dB or an S11 by more than 2 dB at any corner, on the extraction or on the schematic (the model with the schematic's devices, pre_layout=1, no paths and no wiring, against signoff's rf bench on the schematic, `--schematic`, build/signoff/lna.sim.rf/spec by default), where the model's gain peak on the schematic at tt lies more than 0.3 % from ngspice's (an AC sweep of the rf deck over f0 +- 6 % on a 1 MHz grid, refined by a parabola), or where a noise share is off by more than 5 points or the rb loading by more than 5 % |
 | `biarx size` | run outside CI, about 100 s on 2 cores: optuna's TPE sampler over the extended model at every corner for least area with the margins of design/sizing.toml; writes build/sizing/lna.toml and exits 3 when it writes the least-violating point. With `--check FILE` it writes nothing, exits 0 when the re-run lands on FILE's [equation] point and 1 when it does not, and prints whether the point is feasible |
 | `biarx floor` | run outside CI, about a minute on 2 cores: the lowest NF that the extended model finds for each bias variant and spiral track width with gain, S11 and IDD held at every corner, into doc/noise_floor.rst |
