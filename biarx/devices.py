@@ -701,33 +701,26 @@ class Table:
         return brentq(error, GATES[0], GATES[-1], xtol=1e-12, rtol=1e-14)
 
 
-def load(kind, corner, folder="tables"):
-    """The table of one device kind (nmos_rf, nmos or pmos) at one corner."""
-    device = kind_of(kind)
-    corner_of(corner)
-    path = Path(folder) / device.file
+def _grid(path, corner, axes, names, columns):
+    """The rows of one corner of a table file as an array over its axes in the file's order, every point once."""
+    path = Path(path)
     if not path.is_file():
         raise DeviceError(f"{path}: no table; run the table generator")
     lines = read_text(path, DeviceError, "table").splitlines()
     if not lines or not lines[0].startswith(GENERATOR):
         raise DeviceError(f"{path}: the first line does not name the generator ({GENERATOR[2:]})")
+    heading = ",".join(("corner", *names, *columns))
+    body = next((index for index, line in enumerate(lines) if not line.startswith("#")), len(lines))
+    if body == len(lines) or lines[body] != heading:
+        raise DeviceError(f"{path}:{body + 1}: the column line is not {heading}")
 
-    body = 0
-    for body, line in enumerate(lines):
-        if not line.startswith("#"):
-            break
-    if lines[body] != ",".join(AXES + COLUMNS):
-        raise DeviceError(f"{path}:{body + 1}: the column line is not {','.join(AXES + COLUMNS)}")
-
-    counts = device.fingers
-    shape = (len(counts), len(WIDTHS), len(LENGTHS), len(DRAINS), len(BULKS), len(GATES), len(COLUMNS))
-    values = numpy.full(shape, numpy.nan)
-    seen = numpy.zeros(shape[:6], dtype=bool)
-    axes = (counts, WIDTHS, LENGTHS, GATES, DRAINS, BULKS)
+    values = numpy.full(tuple(len(axis) for axis in axes) + (len(columns),), numpy.nan)
+    seen = numpy.zeros(values.shape[:-1], dtype=bool)
+    fields = 1 + len(names) + len(columns)
     for number, line in enumerate(lines[body + 1:], body + 2):
         words = line.split(",")
-        if len(words) != len(AXES) + len(COLUMNS):
-            raise DeviceError(f"{path}:{number}: {len(words)} fields, not {len(AXES) + len(COLUMNS)}")
+        if len(words) != fields:
+            raise DeviceError(f"{path}:{number}: {len(words)} fields, not {fields}")
         if words[0] not in CORNERS:
             raise DeviceError(f"{path}:{number}: no corner {words[0]!r}")
         if words[0] != corner:
@@ -739,21 +732,30 @@ def load(kind, corner, folder="tables"):
         if not all(math.isfinite(value) for value in numbers):
             raise DeviceError(f"{path}:{number}: a value that is not finite")
         index = []
-        for axis, value, name in zip(axes, numbers[:6], AXES[1:]):
+        for axis, value, name in zip(axes, numbers, names):
             matches = [place for place, point in enumerate(axis) if abs(value - point) <= 1e-6 * max(axis)]
             if not matches:
                 raise DeviceError(f"{path}:{number}: {name} = {value:g} is not on the grid")
             index.append(matches[0])
-        count, width, length, gate, drain, bulk = index
-        if seen[count, width, length, drain, bulk, gate]:
+        if seen[tuple(index)]:
             raise DeviceError(f"{path}:{number}: a second row for one grid point")
-        seen[count, width, length, drain, bulk, gate] = True
-        values[count, width, length, drain, bulk, gate] = numbers[6:]
+        seen[tuple(index)] = True
+        values[tuple(index)] = numbers[len(names):]
     if not seen.all():
         missing = numpy.argwhere(~seen)[0]
-        raise DeviceError(f"{path}: truncated, no row for {corner} at ng = {counts[missing[0]]}, "
-                          f"w = {WIDTHS[missing[1]]:g}, l = {LENGTHS[missing[2]]:g}, vgs = {GATES[missing[5]]:g}, "
-                          f"vds = {DRAINS[missing[3]]:g}, vsb = {BULKS[missing[4]]:g}")
+        where = ", ".join(f"{name} = {axis[place]:g}" for name, axis, place in zip(names, axes, missing))
+        raise DeviceError(f"{path}: truncated, no row for {corner} at {where}")
+    return values
+
+
+def load(kind, corner, folder="tables"):
+    """The table of one device kind (nmos_rf, nmos or pmos) at one corner."""
+    device = kind_of(kind)
+    corner_of(corner)
+    path = Path(folder) / device.file
+    found = _grid(path, corner, (device.fingers, WIDTHS, LENGTHS, GATES, DRAINS, BULKS), AXES[1:], COLUMNS)
+    # held as (ng, w, l, vds, vsb, vgs), the gate last for its cubic
+    values = numpy.moveaxis(found, 3, 5)
     if not numpy.all(values[..., [COLUMNS.index(name) for name in LOGARITHMIC]] > 0):
         raise DeviceError(f"{path}: an id, gm or gds at {corner} that is not above 0")
     return Table(kind, corner, values, load_off(device, corner, folder))
@@ -763,49 +765,8 @@ def load_off(device, corner, folder):
     """The off table of a switch kind at one corner as an array (ng, w, l, vds, column); None for the RF model."""
     if device.off_file is None:
         return None
-    path = Path(folder) / device.off_file
-    if not path.is_file():
-        raise DeviceError(f"{path}: no table; run the table generator")
-    lines = read_text(path, DeviceError, "table").splitlines()
-    if not lines or not lines[0].startswith(GENERATOR):
-        raise DeviceError(f"{path}: the first line does not name the generator ({GENERATOR[2:]})")
-    body = next((index for index, line in enumerate(lines) if not line.startswith("#")), len(lines))
-    if body == len(lines) or lines[body] != ",".join(OFF_AXES + OFF_COLUMNS):
-        raise DeviceError(f"{path}:{body + 1}: the column line is not {','.join(OFF_AXES + OFF_COLUMNS)}")
-
-    axes = (device.fingers, WIDTHS, LENGTHS, OFF_DRAINS)
-    values = numpy.full(tuple(len(axis) for axis in axes) + (len(OFF_COLUMNS),), numpy.nan)
-    seen = numpy.zeros(values.shape[:4], dtype=bool)
-    for number, line in enumerate(lines[body + 1:], body + 2):
-        words = line.split(",")
-        if len(words) != len(OFF_AXES) + len(OFF_COLUMNS):
-            raise DeviceError(f"{path}:{number}: {len(words)} fields, not {len(OFF_AXES) + len(OFF_COLUMNS)}")
-        if words[0] not in CORNERS:
-            raise DeviceError(f"{path}:{number}: no corner {words[0]!r}")
-        if words[0] != corner:
-            continue
-        try:
-            numbers = [float(word) for word in words[1:]]
-        except ValueError:
-            raise DeviceError(f"{path}:{number}: a garbled value") from None
-        if not all(math.isfinite(value) for value in numbers):
-            raise DeviceError(f"{path}:{number}: a value that is not finite")
-        index = []
-        for axis, value, name in zip(axes, numbers[:4], OFF_AXES[1:]):
-            matches = [place for place, point in enumerate(axis) if abs(value - point) <= 1e-6 * max(axis)]
-            if not matches:
-                raise DeviceError(f"{path}:{number}: {name} = {value:g} is not on the grid")
-            index.append(matches[0])
-        if seen[tuple(index)]:
-            raise DeviceError(f"{path}:{number}: a second row for one grid point")
-        seen[tuple(index)] = True
-        values[tuple(index)] = numbers[4:]
-    if not seen.all():
-        missing = numpy.argwhere(~seen)[0]
-        raise DeviceError(f"{path}: truncated, no row for {corner} at ng = {device.fingers[missing[0]]}, "
-                          f"w = {WIDTHS[missing[1]]:g}, l = {LENGTHS[missing[2]]:g}, "
-                          f"vds = {OFF_DRAINS[missing[3]]:g}")
-    return values
+    return _grid(Path(folder) / device.off_file, corner, (device.fingers, WIDTHS, LENGTHS, OFF_DRAINS),
+                 OFF_AXES[1:], OFF_COLUMNS)
 
 
 # ----------------------------------------------------------------------------
