@@ -80,7 +80,7 @@ After `make`, every command of biarx is run from the project's root, in either o
 | `biarx supply` | `make supply`, after `make test`: the rf figures at tt with vdd, and then also vss, through 1 nH, added to doc/paths.rst |
 | `biarx tables` | writes tables/sg13_lv_nmos_rf.csv (the RF model, as mcg is drawn), tables/sg13_lv_nmos.csv and tables/sg13_lv_pmos.csv (the switches), one finger of 2, 5 and 10 um in a device of 1 finger (RF model) or of 2 and 64 fingers, over L 0.13, 0.15, 0.2 and 0.35 um, vds 0.005, 0.3, 0.6 and 0.9 V and vsb 0, 0.45 and 0.9 V, with the capacitances of pre_layout=0 and 1 and the source- and drain-node capacitances of the Y matrix, at every corner swept in ngspice; tables/sg13_lv_nmos_off.csv and tables/sg13_lv_pmos_off.csv, the switches off (gate and bulk on the source) with the drain from 0 to 1.26 V; tables/crossings.csv, mcg's finger current at the supply and temperature crossings of idd_range and idd_hot; and tables/passives.csv, the kit's cap_cmim, rppd, rhigh and MOS capacitor from ngspice runs at every corner, with the resistors also at the crossings' temperatures. A table is read monotone cubic in vgs, vsb and log L, cubic Hermite in vds for id with gds as its slope, with id, gm and gds as logarithms and across widths per um in log w. With `--check` (run by `make test`) it fails unless a fresh generation equals them. About 6 minutes on 2 cores |
 | `biarx model` | the network model's figures at every corner beside signoff's, its noise split and rb's loading of mcg's noise against ngspice, and the closed form's noise budget from the proof's output beside ngspice's split at each corner in the 1.8 GHz band, with one point worked by hand, into doc/model.rst (biarx/comparison.py). `--corners` takes any of tt, ss_hot and ff_cold, and the noise split, the point by hand and the peaks are taken at tt, or at the first corner given without tt. With `--check` (run by `make test` after sign-off) it writes only under build/ (build/model/model.rst by default) and fails where a gain is off by more than 0.5 dB or an S11 by more than 2 dB at any corner, on the extraction or on the schematic (the model with the schematic's devices, pre_layout=1, no paths and no wiring, against signoff's rf bench on the schematic, `--schematic`, build/signoff/lna.sim.rf/spec by default), where the model's gain peak on the schematic at tt lies more than 0.3 % from ngspice's (an AC sweep of the rf deck over f0 +- 6 % on a 1 MHz grid, refined by a parabola), or where a noise share is off by more than 5 points or the rb loading by more than 5 % |
-| `biarx size` | run outside CI, about 100 s on 2 cores: optuna's TPE sampler over the extended model at every corner for least area with the margins of design/sizing.toml; writes build/sizing/lna.toml and exits 3 when it writes the least-violating point. With `--check FILE` it writes nothing, exits 0 when the re-run lands on FILE's [equation] point and 1 when it does not, and prints whether the point is feasible |
+| `biarx size` | run outside CI, about 100 s on 2 cores: optuna's TPE sampler over the extended model at every corner, with IDD also at every supply and temperature crossing of idd_range and idd_hot, for least area with the margins of design/sizing.toml; writes build/sizing/lna.toml and exits 3 when it writes the least-violating point. With `--check FILE` it writes nothing, exits 0 when the re-run lands on FILE's [equation] point and 1 when it does not, and prints whether the point is feasible |
 | `biarx floor` | run outside CI, about a minute on 2 cores: the lowest NF that the extended model finds for each bias variant and spiral track width with gain, S11 and IDD held at every corner, into doc/noise_floor.rst |
 | `python -m biarx.ip3` | the ip3 bench's post script: IIP3 per band from the FFT of each level's window, failing when the two levels differ by more than 1 dB; `--estimate` gives the model's IIP3 from gm3 at tt in the 2.1 GHz band |
 | `biarx proof` | signoff's proof bench, run by `signoff run` at each corner: reads mcg's bias from the extracted lna_core, simulates one finger there, and prints nf_error_b18, nf_error_b21 and nf_error_b24, the closed form's NF against .noise, with the network model's NF beside it (nf_network_bXX, which judges nothing) and the closed form's inputs and terms at each band's f0 |
