@@ -214,3 +214,7 @@ The first cut was measured again with wire resistance, the RF device model and a
      - Without the extraction's wiring the network model read the hand cut's gain 0.6 to 0.84 dB above ngspice on the schematic, with its peaks 3 to 4 % high, and it scaled a finger's gate resistance by the width ratio, so a narrower finger read less of it.
      - The missing element is the overlap and fringe capacitance that the kit's model adds with pre_layout=1, the default of a schematic's device: 1.7 fF more between mcg's gate and drain per 10 um finger, 55 fF between the tank and the gate in all, which raises the feedback through cf1 and loads the tank. The extraction gives its devices pre_layout=0 and the wiring in its place, so the tables hold both sets of capacitances. They also hold the finger width (2, 5 and 10 um) and, for the switches, the finger count (2 and 64), because a multi-finger switch shares its diffusions and the kit divides its fringe by ng, both linear in 1/ng. A scaled device keeps each finger's own gate resistance, interpolated in 1/w. On the schematic the model reads gain +0.07, +0.12 and +0.17 dB and S11 +0.15, +0.25 and +0.19 dB off ngspice in the 1.8, 2.1 and 2.4 GHz bands, and on the extraction gain +0.20, +0.19 and +0.22 dB and S11 +0.05, -0.35 and -1.27 dB (MODEL_E).
      - `biarx model --check` at schematic level and on the extraction in `make test`. tests/test_model.py, the schematic agreement just inside and just past each tolerance in both signs, a width and a finger count outside the tables. tests/test_devices.py, rg of 3 and 10 um fingers against the kit's RF model within 10 %, a 3.29 um finger against a fresh run and against a scaled 10 um finger, an 8-finger switch and its schematic capacitances against fresh runs, and a table missing a width.
+   * - DR23
+     - The high-gain figures hold only with lg at RF ground, because mhg's gate capacitance hangs on the tank.
+     - The README names the drive of the control pins.
+     - None. The benches drive every control pin from an ideal source.

@@ -6,6 +6,8 @@ biarx is an equation-first sizing tool and the low-noise amplifier that it signs
 
 The block is a hand first cut. It is drawn, clean in DRC and LVS, and simulated after extraction with wire resistance (`parasitics = "rc"`), with mcg in the kit's RF model and with a spiral model whose series resistor makes thermal noise. Measured that way it does not yet meet its specification. The rows that fail are listed, each with its figure and the run that made it, in signoff/pending, which CI prints. doc/noise_split.rst gives the split of the output noise by device, doc/paths.rst the wire resistance of each RF path, doc/model.rst the network model's figures and the closed form's noise budget beside ngspice's, and doc/noise_floor.rst the NF floor that the model finds over bias variants.
 
+The pins tune1 and tune2 select the band, with tune2 tune1 = 00 for 2.4 GHz, 01 for 2.1 GHz and 11 for 1.8 GHz, and lg selects low gain. All three take static full-swing CMOS levels. Every figure of the block is measured with each control pin held at RF ground, as the benches' ideal sources hold it. The lg pin must be held at RF ground right at the pin, for example by a decoupling capacitor to vss, because the gate capacitance of mhg hangs on the tank through its channel. A small logic buffer alone on lg fails the gain row of the 2.4 GHz band at ss_hot, and a high-impedance drive on lg fails S11 of the 2.1 GHz band at ff_cold.
+
 The parts of the flow are listed below.
 
 | part | state |
