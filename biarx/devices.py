@@ -1,6 +1,7 @@
 # ============================================================================
 # devices.py  gm/ID tables of one sg13_lv finger
 # ============================================================================
+import functools
 import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -578,9 +579,47 @@ def _hermite(axis, values, slopes, x):
     return value, slope
 
 
+def _slope(h, m, index):
+    """The monotone cubic's slope at point index of an axis of steps h and secants m, as scipy's PCHIP sets it."""
+    last = len(h)
+    if last == 1:
+        return m[0]
+    if index in (0, last):
+        # the ends take the three-point form, held to the secant's sign and to three times its size
+        first, second = (0, 1) if index == 0 else (last - 1, last - 2)
+        slope = ((2 * h[first] + h[second]) * m[first] - h[first] * m[second]) / (h[first] + h[second])
+        slope = numpy.where(numpy.sign(slope) != numpy.sign(m[first]), 0.0, slope)
+        large = (numpy.sign(m[first]) != numpy.sign(m[second])) & (numpy.abs(slope) > 3 * numpy.abs(m[first]))
+        return numpy.where(large, 3 * m[first], slope)
+    before, after = m[index - 1], m[index]
+    weight_before, weight_after = 2 * h[index] + h[index - 1], h[index] + 2 * h[index - 1]
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        slope = (weight_before + weight_after) / (weight_before / before + weight_after / after)
+    flat = (numpy.sign(before) != numpy.sign(after)) | (before == 0) | (after == 0)
+    return numpy.where(flat, 0.0, slope)
+
+
 def _pchip(axis, values, x, along):
-    """values interpolated at x by a monotone cubic along one of their axes, which is then dropped."""
-    return PchipInterpolator(numpy.asarray(axis, float), values, axis=along)(x)
+    """values interpolated at x by a monotone cubic (PCHIP) along one of their axes, which is then dropped."""
+    # scipy's slopes on the bracketing interval only: building its interpolator at each point costs three times more
+    axis = numpy.asarray(axis, float)
+    values = numpy.moveaxis(values, along, 0)
+    h = numpy.diff(axis)
+    m = numpy.diff(values, axis=0) / h.reshape((-1,) + (1,) * (values.ndim - 1))
+    lower = min(max(int(numpy.searchsorted(axis, x, side="right")) - 1, 0), len(axis) - 2)
+    t = (x - axis[lower]) / h[lower]
+    start, end = values[lower], values[lower + 1]
+    first, second = _slope(h, m, lower), _slope(h, m, lower + 1)
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * start + (t ** 3 - 2 * t ** 2 + t) * h[lower] * first
+            + (-2 * t ** 3 + 3 * t ** 2) * end + (t ** 3 - t ** 2) * h[lower] * second)
+
+
+def _gate(curve, vgs, near):
+    """A PCHIP in vgs at one vgs, on the finger counts and widths of near only, from its own coefficients."""
+    interval = min(max(int(numpy.searchsorted(curve.x, vgs, side="right")) - 1, 0), len(curve.x) - 2)
+    step = vgs - curve.x[interval]
+    coefficients = curve.c[:, interval][:, near[0]][:, :, near[1]]
+    return ((coefficients[0] * step + coefficients[1]) * step + coefficients[2]) * step + coefficients[3]
 
 
 class Table:
@@ -601,6 +640,8 @@ class Table:
         self.logarithmic = [COLUMNS.index(name) for name in LOGARITHMIC]
         self.curves = PchipInterpolator(numpy.array(GATES), values, axis=5)
         self.log_curves = PchipInterpolator(numpy.array(GATES), numpy.log(values[..., self.logarithmic]), axis=5)
+        # a sizing asks for the same switch at the same bias many times over
+        self._point = functools.lru_cache(maxsize=65536)(self._evaluate)
 
     def fingers(self, ng):
         """Index and weight of a finger count on the table's axis of 1/ng."""
@@ -618,42 +659,45 @@ class Table:
         # the axis runs from the most fingers to the fewest
         return len(counts) - 2 - lower, 1 - fraction
 
-    def _across(self, slab, logs, w, count):
-        """The two finger counts and two widths around the point, combined: slab and logs hold them first."""
-        (lower, fraction), (low_width, width_fraction) = count, bracket(WIDTHS, w, "w")
+    def _across(self, slab, logs, w, fraction, low_width, width_fraction):
+        """The two finger counts and two widths around the point, which slab and logs hold first, combined."""
         widths = numpy.array(WIDTHS[low_width:low_width + 2])
-        counts = (lower, min(lower + 1, len(KINDS[self.kind].fingers) - 1))
+        inverse = (1 / widths[0] - 1 / w) / (1 / widths[0] - 1 / widths[1])
+        share = (math.log(w) - math.log(widths[0])) / (math.log(widths[1]) - math.log(widths[0]))
         found = numpy.zeros(len(COLUMNS))
-        for index, weight in ((counts[0], 1 - fraction), (counts[1], fraction)):
+        for index, weight in ((0, 1 - fraction), (1, fraction)):
             if not weight:
                 continue
-            pair = slab[index, low_width:low_width + 2]
+            pair = slab[index]
             linear = pair[0] * (1 - width_fraction) + pair[1] * width_fraction
             # the gate resistance falls about as 1/w below 7 um, where the model's contact term rint dominates
-            inverse = (1 / widths[0] - 1 / w) / (1 / widths[0] - 1 / widths[1])
             for name in ("rg", "rgate"):
                 column = COLUMNS.index(name)
                 linear[column] = pair[0][column] * (1 - inverse) + pair[1][column] * inverse
             # per um in log w, so that a narrow finger's edge holds its share
-            per_um = logs[index, low_width:low_width + 2] - numpy.log(widths)[:, None]
-            share = (math.log(w) - math.log(widths[0])) / (math.log(widths[1]) - math.log(widths[0]))
+            per_um = logs[index] - numpy.log(widths)[:, None]
             linear[self.logarithmic] = numpy.exp(per_um[0] * (1 - share) + per_um[1] * share + math.log(w))
             found += weight * linear
         return found
 
     def at(self, w, l, vgs, vds, vsb, ng=None):
         """Every column for one finger of width w of a device of ng fingers at one bias point."""
+        return dict(self._point(w, l, vgs, vds, vsb, ng))
+
+    def _evaluate(self, w, l, vgs, vds, vsb, ng):
         bracket(GATES, vgs, "vgs")
-        count = self.fingers(ng)
-        bracket(WIDTHS, w, "w")
+        lower, fraction = self.fingers(ng)
+        low_width, width_fraction = bracket(WIDTHS, w, "w")
         for axis, value, name in ((LENGTHS, l, "l"), (DRAINS, vds, "vds"), (BULKS, vsb, "vsb")):
             bracket(axis, value, name)
         l, vds, vsb = (min(max(value, axis[0]), axis[-1]) for axis, value in
                        ((LENGTHS, l), (DRAINS, vds), (BULKS, vsb)))
 
-        # vgs, then vsb
-        slab = _pchip(BULKS, self.curves(vgs), vsb, 4)
-        logs = _pchip(BULKS, self.log_curves(vgs), vsb, 4)
+        # vgs, then vsb, on the two finger counts and two widths around the point
+        counts = [lower, min(lower + 1, len(KINDS[self.kind].fingers) - 1)]
+        near = (counts, slice(low_width, low_width + 2))
+        slab = _pchip(BULKS, _gate(self.curves, vgs, near), vsb, 4)
+        logs = _pchip(BULKS, _gate(self.log_curves, vgs, near), vsb, 4)
 
         # vds: id by cubic Hermite with gds as its slope, gds its derivative
         current, conductance = (numpy.exp(logs[..., index]) for index in (0, 2))
@@ -668,8 +712,8 @@ class Table:
         slab = _pchip(numpy.log(LENGTHS), slab, math.log(l), 2)
         logs = _pchip(numpy.log(LENGTHS), logs, math.log(l), 2)
 
-        values = dict(zip(COLUMNS, (float(value) for value in self._across(slab, logs, w, count))))
-        return values
+        found = self._across(slab, logs, w, fraction, low_width, width_fraction)
+        return tuple(zip(COLUMNS, (float(value) for value in found)))
 
     def off_at(self, w, l, vds, ng=None):
         """The capacitances of one finger of a switch off (gate and bulk on its source) at a drain voltage vds."""

@@ -644,6 +644,21 @@ def test_between_points_lies_between_the_neighbours(kind):
         assert min(values) <= found[name] <= max(values), name
 
 
+# unequal steps with a peak, a flat step, a left end held at zero by its sign and a right end held to three secants
+PCHIP_AXIS = (0.0, 0.4, 0.5, 1.0, 1.3, 2.0)
+PCHIP_VALUES = ((1.0, 1.1, 5.0, 3.0, 3.0, -1.0), (0.0, -1.0, -1.5, -4.0, -7.0, -6.3))
+
+
+@pytest.mark.parametrize("x", (0.0, 0.1, 0.45, 0.7, 1.0, 1.15, 1.9, 2.0))
+def test_pchip_equals_scipys(x):
+    from scipy.interpolate import PchipInterpolator
+    values = numpy.array(PCHIP_VALUES)
+    expected = PchipInterpolator(numpy.array(PCHIP_AXIS), values, axis=1)(x)
+    assert devices._pchip(PCHIP_AXIS, values, x, 1) == pytest.approx(expected, rel=1e-12, abs=1e-12)
+    two = PchipInterpolator(numpy.array(PCHIP_AXIS[:2]), values[:, :2], axis=1)(min(x, 0.4))
+    assert devices._pchip(PCHIP_AXIS[:2], values[:, :2], min(x, 0.4), 1) == pytest.approx(two, rel=1e-12)
+
+
 @pytest.mark.parametrize("kind", devices.KINDS)
 def test_vgs_for_inverts_at(kind):
     table = committed(kind)
