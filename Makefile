@@ -80,6 +80,7 @@ paths: build/extracted/lna_core.spice build/netlist/lna_core.spice | python
 test: all
 	$(BIARX) paths --check $(DESIGN) > /dev/null
 	$(BIARX) pins $(LAYOUTS)
+	$(BIARX) ties $(LAYOUTS)
 	@start=$$(date +%s); $(BIARX) tables --check --run build/tables; status=$$?; \
 	echo "stage tables: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(SIGNOFF) run signoff/lna.toml; status=$$?; \

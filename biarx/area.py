@@ -5,7 +5,7 @@ import math
 
 from .design import DesignError
 from .layout import core
-from .layout.devices import BAND_GAP, FRAME_GAP, MIM_PITCH_GAP, WIDE, WIDE_SPACE
+from .layout.devices import BAND_GAP, FRAME_GAP, MIM_PITCH_GAP, TIE_ROW, WIDE, WIDE_SPACE
 from .layout.draw import snap
 
 # footprints of the SG13_dev PCells as the macros of biarx/layout/devices.py draw them, um
@@ -65,14 +65,17 @@ def _mos(data, name):
     return fingers, _value(data, name, "w") / fingers, _value(data, name, "l")
 
 
-def framed(data, name):
-    """An nmos with its gates contacted at both ends (mcg, cdec)."""
+def framed(data, name, rows=1):
+    """An nmos with its gates contacted at both ends (mcg, cdec), its fingers in rows with a ptap strip between two."""
     fingers, finger, length = _mos(data, name)
+    if fingers % rows:
+        raise AreaError(f"[{name}] ng = {fingers:g} does not split into {rows} rows")
     split = snap(finger / 2 - BAND_GAP / 2)
     band = split - (WIDE_SPACE - 0.26 if split > WIDE else 0.0)
     gap = WIDE_SPACE if band > WIDE else FRAME_GAP
     side = FRAMED_SIDE + 2 * (gap - FRAME_GAP)
-    return side + fingers * (length + GATE_PITCH), finger + FRAMED_HEIGHT
+    return (side + fingers / rows * (length + GATE_PITCH),
+            finger + (rows - 1) * snap(finger + TIE_ROW) + FRAMED_HEIGHT)
 
 
 def tied(data, name):
@@ -94,7 +97,7 @@ def apart(data, name):
 def cdec_overflow(data):
     """How far (um) cdec reaches past the cf2 bank it sits under, the larger of width and height; 0 if it fits."""
     width, height = mim(data, "cf2")
-    cdec = framed(data, "cdec")
+    cdec = framed(data, "cdec", core.CDEC_ROWS)
     return max(0.0, cdec[0] - width, cdec[1] - height)
 
 

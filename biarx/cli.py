@@ -18,6 +18,7 @@ from .proof import ProofError
 from .pex import ExtractionError
 from .spiral import SpiralError
 from .supply import SupplyError
+from .ties import TieError
 
 
 # commands whose module has another name
@@ -106,6 +107,10 @@ def parser():
     pins.add_argument("gds", nargs="*", default=["build/gds/lna_core.gds", "build/gds/lna.gds"],
                       help="layouts to check (default: build/gds/lna_core.gds build/gds/lna.gds)")
 
+    ties = commands.add_parser("ties", help="check that every part of N+Activ lies within 20 um of a substrate tie")
+    ties.add_argument("gds", nargs="*", default=["build/gds/lna_core.gds", "build/gds/lna.gds"],
+                      help="layouts to check (default: build/gds/lna_core.gds build/gds/lna.gds)")
+
     supply = commands.add_parser("supply", help="rf figures with vdd and vss through 1 nH, into the path report")
     supply.add_argument("--design", default=design.DEFAULT)
     supply.add_argument("--signoff", default="build/signoff/lna/spec/rf/tt")
@@ -134,7 +139,8 @@ def main(argv=None):
         kit.root()
         status = run(args)
     except (kit.KitError, design.DesignError, DeviceError, ExtractionError, FloorError, GateError, ModelError,
-            NoiseError, PassiveError, PathError, PinError, ProofError, SpiralError, SupplyError, OSError) as error:
+            NoiseError, PassiveError, PathError, PinError, ProofError, SpiralError, SupplyError, TieError,
+            OSError) as error:
         print(f"biarx: {error}", file=sys.stderr)
         return 1
     return status or 0

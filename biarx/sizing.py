@@ -11,6 +11,8 @@ from pathlib import Path
 import optuna
 
 from . import ROOT, area, crossings, design, devices, floor, model, passives, read_text, spiral
+from .layout import core
+from .layout.devices import TIE_ROW
 from .model import BANDS
 
 CONFIG = ROOT / "design" / "sizing.toml"
@@ -196,9 +198,10 @@ def suggest(trial, setup):
 
 
 def cdec_finger(data):
-    """The widest finger (um, on a 0.1 um grid) whose framed cdec fits under the height of cf2's bank."""
+    """The widest finger (um, on a 0.1 um grid) whose framed cdec, in its rows, fits under the height of cf2's bank."""
     _, height = area.mim(data, "cf2")
-    return math.floor((height - area.FRAMED_HEIGHT) * 10 + 1e-6) / 10
+    rows = core.CDEC_ROWS
+    return math.floor((height - area.FRAMED_HEIGHT - (rows - 1) * TIE_ROW) / rows * 10 + 1e-6) / 10
 
 
 def apply(data, values, setup):
@@ -218,7 +221,8 @@ def apply(data, values, setup):
     finger = cdec_finger(sized)
     if not finger > 0:
         raise area.AreaError("cf2 is too low to hold cdec")
-    fingers = int(values["cdec_fingers"])
+    # cdec_fingers counts the fingers of one row
+    fingers = int(values["cdec_fingers"]) * core.CDEC_ROWS
     sized["cdec"].update(ng=fingers, w=round(finger * fingers, 6))
     return sized
 

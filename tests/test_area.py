@@ -63,6 +63,22 @@ def test_cdec_too_large_for_cf2_fails_like_the_layout(tmp_path):
         area.estimate(data)
 
 
+def test_cdec_in_two_rows_by_hand():
+    # 26 pitches of 4 + 0.38 um beside the frame, and two rows of 25 um fingers with the
+    # 2.2 um tie row between them under the frame's 9.72 um; the layout draws 122.64 by 61.92 um
+    width, height = area.framed(design.load(), "cdec", 2)
+    assert width == pytest.approx(area.FRAMED_SIDE + 0.6 * 2 - 0.3 * 2 + 26 * 4.38)
+    assert height == pytest.approx(2 * 25.0 + 2.2 + 9.72)
+    assert (width, height) == pytest.approx((122.64, 61.92))
+
+
+def test_cdec_fingers_that_do_not_split_into_its_rows_fail():
+    data = copy.deepcopy(design.load())
+    data["cdec"].update(ng=51)
+    with pytest.raises(area.AreaError, match="does not split into 2 rows"):
+        area.estimate(data)
+
+
 def test_missing_sizing_fails():
     with pytest.raises(design.DesignError, match="no sizing file"):
         design.load(CASE / "missing.toml")

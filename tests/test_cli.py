@@ -34,6 +34,7 @@ def commands(out):
         "paths":   ["paths", "--extracted", MISSING, "--schematic", str(CASES / "paths" / "schematic.spice"),
                     "--out", f"{out}/paths.rst"],
         "pins":    ["pins", MISSING],
+        "ties":    ["ties", MISSING],
         "supply":  ["supply", "--signoff", MISSING, "--run", f"{out}/supply", "--out", f"{out}.paths.rst"],
         "tables":  ["tables", "--check", "--out", MISSING, "--run", f"{out}/tables"],
         "model":   ["model", "--design", MISSING, "--run", f"{out}/model", "--out", f"{out}/model.rst"],

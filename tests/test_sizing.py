@@ -10,6 +10,7 @@ import tomllib
 import pytest
 
 from biarx import area, crossings, design, floor, model, passives, sizing, spiral
+from biarx.layout import core
 from conftest import CASES
 
 CASE = CASES / "sizing"
@@ -427,8 +428,23 @@ def test_tank_share_by_hand(targets):
 
 def test_cdec_takes_the_height_of_cf2():
     data = design.load()
-    # 61.25 um units with 0.6 um borders hold a framed finger of 62.45 - 9.72 um
-    assert sizing.cdec_finger(data) == pytest.approx(52.7)
+    # 61.25 um units with 0.6 um borders hold two framed rows and the 2.2 um tie row between them
+    # in 62.45 - 9.72 um: (62.45 - 9.72 - 2.2) / 2 = 25.265, on the 0.1 um grid 25.2
+    assert sizing.cdec_finger(data) == pytest.approx(25.2)
+
+
+def test_a_trial_puts_its_cdec_fingers_in_each_row(setup):
+    data = design.load()
+    values = {name: (table["choices"][0] if "choices" in table else table["low"])
+              for name, table in setup["variables"].items()}
+    values["cdec_fingers"] = 20
+    sized = sizing.apply(data, values, setup)
+    finger = sizing.cdec_finger(sized)
+    assert sized["cdec"]["ng"] == 20 * core.CDEC_ROWS
+    assert sized["cdec"]["w"] == pytest.approx(finger * 20 * core.CDEC_ROWS)
+    # both rows fill the height of cf2 to within the 0.1 um grid of each
+    height, plate = area.framed(sized, "cdec", core.CDEC_ROWS)[1], area.mim(sized, "cf2")[1]
+    assert plate - 0.1 * core.CDEC_ROWS <= height <= plate
 
 
 def test_cdec_capacitance_by_hand():

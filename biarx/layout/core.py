@@ -33,6 +33,9 @@ PIN = 4.0                       # side of a pin shape at the cell's edge
 CONTROL = 2.0                   # Metal5 width of a control line at the cell's edge
 CONTROL_SPACE = 0.6             # between two control lines
 CONTROL_BASE = 0.25             # switch ring's top side to the lowest control line, as the lg wire
+# cdec's fingers fill the height of cf2, so they are drawn in two rows with a ptap strip between
+# them: every part of their active area then lies within 20 um of a substrate tie (LU.b)
+CDEC_ROWS = 2
 
 
 def mim_units(layout, name, entry, columns=None):
@@ -40,8 +43,11 @@ def mim_units(layout, name, entry, columns=None):
     return mim_bank(layout, name, entry["w"], entry["l"], count, columns or count)
 
 
-def transistor(layout, name, kind, entry, lower, tie=None, apart=False, frame=False):
-    return mos(layout, name, kind, entry["w"], entry["l"], int(entry["ng"]), lower, tie, apart, frame)
+def transistor(layout, name, kind, entry, lower, tie=None, apart=False, frame=False, rows=1):
+    ng = int(entry["ng"])
+    if ng % rows:
+        raise DesignError(f"{name}: {ng} fingers do not split into {rows} rows")
+    return mos(layout, name, kind, entry["w"], entry["l"], ng, lower, tie, apart, frame, rows)
 
 
 class Core:
@@ -80,7 +86,7 @@ class Core:
         self.cin = cin.place(self.canvas, 0, self.cf2.extent().top + PLATE_GAP)
 
         # cdec under the cf2 bank, centred on it
-        cdec = transistor(layout, "lna_core_cdec", "nmos", data["cdec"], "s", frame=True)
+        cdec = transistor(layout, "lna_core_cdec", "nmos", data["cdec"], "s", frame=True, rows=CDEC_ROWS)
         plate, size = self.cf2.extent(), cdec.extent()
         if size.width > plate.width or size.height > plate.height:
             raise DesignError(f"cdec ({size.width:g} x {size.height:g} um) does not fit under cf2")
@@ -262,7 +268,7 @@ class Core:
         cdec = self.cdec
         # one 1 um row of cuts along each band is enough for a decoupling return, and keeps
         # the cut count, and with it the extraction time, down
-        for band in ("s", "d"):
+        for band in (name + (str(row) if row else "") for row in range(CDEC_ROWS) for name in ("s", "d")):
             box = cdec.box(band)
             self.stack("Metal2", "Metal5", Box(box.left, box.center[1] - 0.5, box.right, box.center[1] + 0.5))
         self.stack("Metal1", "Metal5", cdec.box("ring_bottom"))

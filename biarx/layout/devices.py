@@ -17,6 +17,8 @@ WIDE_SPACE = 0.6                # space to a wide line
 FRAME_SIDE = 1.5                # width of the frame's sides
 FRAME_TOP = 2.0                 # height of the frame's bar over the top strap
 FRAME_BOTTOM = 3.0              # height of the bar under the bottom strap
+TIE_GAP = 0.6                   # active area of a row to the ptap strip between two rows
+TIE_ROW = 2 * TIE_GAP + TAP_WIDTH   # active area of one row to that of the next
 
 
 def microns(value):
@@ -109,7 +111,7 @@ def ptap_ring(canvas, outer, width=TAP_WIDTH, gap=None):
 # ----------------------------------------------------------------------------
 # MOS
 # ----------------------------------------------------------------------------
-def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False, frame=False):
+def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False, frame=False, rows=1):
     """Multi-finger MOS, gate strap on top, two Metal2 bands over the fingers.
 
     The band away from the gate strap collects the strips named by lower
@@ -123,27 +125,42 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False, frame=Fa
     frame contacts every finger at both ends, with a second strap under the
     active area, and joins the two straps by a frame of Metal2 and Metal3
     around the bands (terminals g, g_bottom, g_left and g_right).
+    rows (a framed nmos only) stacks the ng fingers in that many rows of
+    ng / rows, one device each, with a ptap strip across the ring between two
+    rows. The frame's straps contact the bottom row's fingers at their lower
+    ends and the top row's at their upper ends. The lowest row's bands are the
+    terminals lower and the other; row k's are the same names followed by k.
     """
     if apart and frame:
         raise ValueError(f"{name}: a MOS drawn apart has no room for a bottom gate strap")
+    if rows != 1 and not (frame and kind == "nmos"):
+        raise ValueError(f"{name}: only a framed nmos is drawn in rows")
+    if rows < 1 or ng % rows:
+        raise ValueError(f"{name}: {ng} fingers do not split into {rows} rows")
     macro = Macro(layout, name)
     canvas = macro.canvas
-    device = canvas.device(kind, {"model": f"sg13_lv_{kind}", "w": microns(w), "l": microns(l), "ng": str(ng)})
+    params = {"model": f"sg13_lv_{kind}", "w": microns(w / rows), "l": microns(l), "ng": str(ng // rows)}
+    device = canvas.device(kind, params)
     active = device.extent("Activ")
     finger = active.height
-    strips = [box for box in device.boxes("Metal1") if box.bottom < finger]
+    step = snap(finger + TIE_ROW)
+    devices = [device] + [canvas.device(kind, params, 0, index * step) for index in range(1, rows)]
+    top = (rows - 1) * step + finger
     fingers = device.boxes("GatPoly")
-    if len(strips) != ng + 1 or len(fingers) != ng:
-        raise RuntimeError(f"{name}: the {kind} PCell drew {len(fingers)} fingers for ng = {ng}")
+    row_strips = [[box for box in placed.boxes("Metal1") if box.bottom < index * step + finger]
+                  for index, placed in enumerate(devices)]
+    strips = row_strips[0]
+    if len(strips) != ng // rows + 1 or len(fingers) != ng // rows:
+        raise RuntimeError(f"{name}: the {kind} PCell drew {len(fingers)} fingers for ng = {ng // rows}")
 
     if apart:
         halve_strips(canvas, strips, finger, lower)
 
     # gate strap
     left, right = fingers[0].left, fingers[-1].right
-    poly = canvas.rect("GatPoly", Box(left, finger + 0.18, right, finger + 0.66))
-    canvas.contacts(Box(left, finger + 0.34, right, finger + 0.50).grown(-0.07, 0))
-    gate = Box(left - 0.05, finger + 0.26, right + 0.05, finger + 0.58)
+    poly = canvas.rect("GatPoly", Box(left, top + 0.18, right, top + 0.66))
+    canvas.contacts(Box(left, top + 0.34, right, top + 0.50).grown(-0.07, 0))
+    gate = Box(left - 0.05, top + 0.26, right + 0.05, top + 0.58)
     canvas.via("Metal1", "Metal2", gate)
     macro.terminal("g", "Metal2", gate)
     if frame:
@@ -158,36 +175,41 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False, frame=Fa
     # the bands overhang the outer strips, so the vias there keep their endcap
     outer_left = (strips[0].left + strips[0].right) / 2 - 0.18
     outer_right = (strips[-1].left + strips[-1].right) / 2 + 0.18
-    if apart:
-        height = snap(min(APART_BAND, finger / 2))
-        bands = {"lower": Box(outer_left, -APART_GAP - height, outer_right, -APART_GAP),
-                 "upper": Box(outer_left, finger - height, outer_right, finger)}
-    else:
-        split = snap(finger / 2 - BAND_GAP / 2)
-        # bands over 5 um wide keep 0.6 um from the gate frame (M2.f, M3.f)
-        inset = WIDE_SPACE - 0.26 if frame and split > WIDE else 0.0
-        bands = {"lower": Box(outer_left, inset, outer_right, split),
-                 "upper": Box(outer_left, split + BAND_GAP, outer_right, finger - inset)}
-    for index, strip in enumerate(strips):
-        centre = (strip.left + strip.right) / 2
-        band = bands["lower"] if (index % 2 == 0) == (lower == "s") else bands["upper"]
-        if apart:
-            # widened only over its own band, the PCell's narrow strip elsewhere
-            wide = Box(centre - 0.13, band.bottom, centre + 0.13, max(band.top, 0.0))
-        else:
-            wide = Box(centre - 0.13, 0, centre + 0.13, finger)
-        canvas.rect("Metal1", wide)
-        canvas.cuts("Via1", 0.19, 0.22, Box(wide.left, band.bottom + 0.05, wide.right, band.top - 0.05))
-    for band in bands.values():
-        canvas.rect("Metal2", band)
     other = "d" if lower == "s" else "s"
-    macro.terminal(lower, "Metal2", bands["lower"])
-    macro.terminal(other, "Metal2", bands["upper"])
+    for index, row in enumerate(row_strips):
+        base = index * step
+        if apart:
+            height = snap(min(APART_BAND, finger / 2))
+            bands = {"lower": Box(outer_left, -APART_GAP - height, outer_right, -APART_GAP),
+                     "upper": Box(outer_left, finger - height, outer_right, finger)}
+        else:
+            split = snap(finger / 2 - BAND_GAP / 2)
+            # bands over 5 um wide keep 0.6 um from the gate frame (M2.f, M3.f)
+            inset = WIDE_SPACE - 0.26 if frame and split > WIDE else 0.0
+            bands = {"lower": Box(outer_left, base + inset, outer_right, base + split),
+                     "upper": Box(outer_left, base + split + BAND_GAP, outer_right, base + finger - inset)}
+        for number, strip in enumerate(row):
+            centre = (strip.left + strip.right) / 2
+            band = bands["lower"] if (number % 2 == 0) == (lower == "s") else bands["upper"]
+            if apart:
+                # widened only over its own band, the PCell's narrow strip elsewhere
+                wide = Box(centre - 0.13, band.bottom, centre + 0.13, max(band.top, 0.0))
+            else:
+                wide = Box(centre - 0.13, base, centre + 0.13, base + finger)
+            canvas.rect("Metal1", wide)
+            canvas.cuts("Via1", 0.19, 0.22, Box(wide.left, band.bottom + 0.05, wide.right, band.top - 0.05))
+        for band in bands.values():
+            canvas.rect("Metal2", band)
+        suffix = str(index) if index else ""
+        macro.terminal(lower + suffix, "Metal2", bands["lower"])
+        macro.terminal(other + suffix, "Metal2", bands["upper"])
+        if index == 0:
+            lowest = bands["lower"]
 
     # bulk
-    core = active.joined(poly).joined(gate).joined(bands["lower"])
+    core = active.joined(poly).joined(gate).joined(lowest)
     if frame:
-        gap = WIDE_SPACE if bands["lower"].height > WIDE else FRAME_GAP
+        gap = WIDE_SPACE if lowest.height > WIDE else FRAME_GAP
         core = core.joined(gate_frame(macro, gate, gate_bottom, outer_left, outer_right, gap))
     if kind == "nmos":
         outer = core.grown(1.0 + TAP_WIDTH)
@@ -197,6 +219,8 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False, frame=Fa
         macro.terminal("ring_top", "Metal1", sides[1])
         macro.terminal("ring_left", "Metal1", sides[2])
         macro.terminal("ring_right", "Metal1", sides[3])
+        for index in range(1, rows):
+            tie_across(canvas, outer, index * step - TIE_ROW + TIE_GAP)
         if tie:
             side = sides[2] if tie == "left" else sides[3]
             band = macro.terminals["s"][1]
@@ -216,6 +240,18 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False, frame=Fa
         macro.terminal("tap_left", "Metal1", taps[0])
         macro.terminal("tap_right", "Metal1", taps[1])
     return macro
+
+
+def tie_across(canvas, outer, bottom):
+    """ptap strip from side to side of the ring whose outer edge is outer, its lower edge at bottom.
+
+    Its Activ, pSD and Metal1 join the ring's sides; its contacts keep clear of the sides' own.
+    """
+    strip = Box(outer.left + TAP_WIDTH, bottom, outer.right - TAP_WIDTH, bottom + TAP_WIDTH)
+    canvas.rect("Activ", strip)
+    canvas.rect("pSD", strip.grown(0, 0.1))
+    canvas.rect("Metal1", strip)
+    canvas.contacts(strip.grown(-0.3, -0.07))
 
 
 def gate_frame(macro, top, bottom, left, right, gap=FRAME_GAP):

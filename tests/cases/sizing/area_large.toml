@@ -100,7 +100,7 @@ nr = 5
 [cdec]                    # decoupling, sg13_lv_nmos, gate on vdd, under cf2, about 65 pF
 w  = 1300.0
 l  = 4.0
-ng = 26
+ng = 52
 
 [paths]                   # ohm, biarx paths on the layout of this sizing; CI holds the build to
                           # the larger of 25 % and 0.3 ohm of each

@@ -100,7 +100,7 @@ nr = 5
 [cdec]                    # decoupling, sg13_lv_nmos, gate on vdd, under cf2
 w  = 390.0
 l  = 2.0
-ng = 13
+ng = 26
 
 [paths]                   # ohm, biarx paths on the layout of this sizing; CI holds the build to
                           # the larger of 25 % and 0.3 ohm of each

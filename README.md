@@ -25,6 +25,7 @@ The parts of the flow are listed below.
 | RF path report (`biarx paths`) and the low-resistance redraw of the RF paths | built |
 | cdec under cf2, the supply study (`biarx supply`), committed path resistances checked by `make test` | built; cdec holds the peak gain but not the peak frequency within 1 % |
 | every pin of lna_core and lna at its cell's edge on metal 2 um wide or more, with a pin shape (`biarx pins`, run by `make test`) | built |
+| every part of N+Activ of lna_core and lna within 20 um of a substrate tie, the kit's rule LU.b as its text reads (`biarx ties`, run by `make test`) | built |
 | own spiral and guard-ring check | not built |
 | LEF, Verilog-A model, datasheet | not built |
 | corner crossings and the 200-sample mismatch score | not built |
@@ -36,7 +37,7 @@ Two commands are run from the project's root, and they do all of the set-up on a
 | command     | what it does |
 |-------------|--------------|
 | `make`      | makes the virtual environment .venv from $PYTHON_EXE where it is missing, with the package installed editable, then builds every netlist, the spiral model, both layouts, lna_core's extraction, lna's extracted netlist and the path report from the committed sizing, into build/ |
-| `make test` | the test command: builds as `make` does, checks the path resistances against design/lna.toml, the pins of both cells and the device tables, runs `signoff run signoff/lna.toml` whole and stops when it fails, runs the rf bench on the schematic at every corner (`signoff sim signoff/lna.toml rf --corner tt,ss_hot,ff_cold --schematic --samples 0`, which ends with 1 where a row misses on the schematic, so its status is printed and its figures are judged by the next step), holds the extended model to signoff's figures on the extraction and on the schematic at every corner (`biarx model --check`), and then runs pytest |
+| `make test` | the test command: builds as `make` does, checks the path resistances against design/lna.toml, the pins of both cells, the reach of their substrate ties and the device tables, runs `signoff run signoff/lna.toml` whole and stops when it fails, runs the rf bench on the schematic at every corner (`signoff sim signoff/lna.toml rf --corner tt,ss_hot,ff_cold --schematic --samples 0`, which ends with 1 where a row misses on the schematic, so its status is printed and its figures are judged by the next step), holds the extended model to signoff's figures on the extraction and on the schematic at every corner (`biarx model --check`), and then runs pytest |
 
 `make` writes the files below and nothing else. Every one of them is hidden by .gitignore, so a fresh clone stays clean after `make` and `make test`.
 
@@ -79,6 +80,7 @@ After `make`, every command of biarx is run from the project's root, in either o
 | `biarx pex` | composes build/pex/lna.spice from signoff's extraction of lna_core and the spiral |
 | `biarx paths` | the wire resistance of each RF path of lna_core from signoff's extraction, into the report named by `--out` (doc/paths.rst by default, build/report/paths.rst from `make`); with `--check FILE` it writes nothing and fails where a path strays from FILE's [paths] or a committed resistance is not a finite number above 0 ohm |
 | `biarx pins` | fails unless every pin of lna_core and lna is a label over a pin shape on drawn metal, 2 um wide or more, at its cell's edge; it checks build/gds/lna_core.gds and build/gds/lna.gds, or the layouts named after it |
+| `biarx ties` | fails unless every part of N+Activ outside NWell in lna_core and lna lies within 20 um of a substrate tie (LU.b), and prints each cell's farthest distance. The kit's deck, which signoff's drc runs, flags an N+Activ shape only when no part of it comes within 20 um of a tie, so it passes a large device whose middle is out of reach. The check grows each tie by a 256-corner polygon inside the 20 um circle, which falls short of the circle by up to 3 nm, so it never passes a part out of reach. It checks build/gds/lna_core.gds and build/gds/lna.gds, or the layouts named after it |
 | `biarx supply` | `make supply`, after `make test`: the rf figures at tt with vdd, and then also vss, through 1 nH, added to doc/paths.rst |
 | `biarx tables` | writes tables/sg13_lv_nmos_rf.csv (the RF model, as mcg is drawn), tables/sg13_lv_nmos.csv and tables/sg13_lv_pmos.csv (the switches), one finger of 2, 5 and 10 um in a device of 1 finger (RF model) or of 2 and 64 fingers, over L 0.13, 0.15, 0.2 and 0.35 um, vds 0.005, 0.3, 0.6 and 0.9 V and vsb 0, 0.45 and 0.9 V, with the capacitances of pre_layout=0 and 1 and the source- and drain-node capacitances of the Y matrix, at every corner swept in ngspice; tables/sg13_lv_nmos_off.csv and tables/sg13_lv_pmos_off.csv, the switches off (gate and bulk on the source) with the drain from 0 to 1.26 V; tables/crossings.csv, mcg's finger current at the supply and temperature crossings of idd_range and idd_hot; and tables/passives.csv, the kit's cap_cmim, rppd, rhigh and MOS capacitor from ngspice runs at every corner, with the resistors also at the crossings' temperatures. A table is read monotone cubic in vgs, vsb and log L, cubic Hermite in vds for id with gds as its slope, with id, gm and gds as logarithms and across widths per um in log w. With `--check` (run by `make test`) it fails unless a fresh generation equals them. About 6 minutes on 2 cores |
 | `biarx model` | the network model's figures at every corner beside signoff's, its noise split and rb's loading of mcg's noise against ngspice, and the closed form's noise budget from the proof's output beside ngspice's split at each corner in the 1.8 GHz band, with one point worked by hand, into doc/model.rst (biarx/comparison.py). `--corners` takes any of tt, ss_hot and ff_cold, and the noise split, the point by hand and the peaks are taken at tt, or at the first corner given without tt. With `--check` (run by `make test` after sign-off) it writes only under build/ (build/model/model.rst by default) and fails where a gain is off by more than 0.5 dB or an S11 by more than 2 dB at any corner, on the extraction or on the schematic (the model with the schematic's devices, pre_layout=1, no paths and no wiring, against signoff's rf bench on the schematic, `--schematic`, build/signoff/lna.sim.rf/spec by default), where the model's gain peak on the schematic at tt lies more than 0.3 % from ngspice's (an AC sweep of the rf deck over f0 +- 6 % on a 1 MHz grid, refined by a parabola), or where a noise share is off by more than 5 points or the rb loading by more than 5 % |
@@ -99,7 +101,7 @@ The folders are listed below.
 
 | path | contents |
 |------|----------|
-| biarx/ | sizing file reader, netlists, spiral model, layout generators, extraction, gate resistance, noise split, path resistance, pin check, equations (1) to (3) and their closed form, device tables, kit passives, network model, the model's comparison with ngspice and its report |
+| biarx/ | sizing file reader, netlists, spiral model, layout generators, extraction, gate resistance, noise split, path resistance, pin check, substrate-tie reach check, equations (1) to (3) and their closed form, device tables, kit passives, network model, the model's comparison with ngspice and its report |
 | tables/ | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos fingers and the kit's passive values, generated by `biarx tables` |
 | templates/ | netlist templates |
 | models/ | the spiral model's template |
