@@ -28,8 +28,6 @@ Every figure below names one of the runs in this table. A figure without a run n
      - `.ci/run` on a clean clone of 69f449b, the low-resistance redraw of the RF paths, with rb at 6.2 um and the tank trimmed again, otherwise run as RUN_A.
    * - NOISE_B
      - `biarx noise` on the rf runs of RUN_B, written to doc/noise_split.rst.
-   * - SUPPLY_C
-     - `biarx supply` on signoff's rf run at tt in the clean-clone CI run of 2f4c19d, the change that added cdec, written to doc/paths.rst.
    * - RUN_D
      - `.ci/run` on a clean clone of 40e2a04, whose proof bench judges the closed form, run as RUN_B. It took 2148 s under taskset -c 0,1.
    * - MODEL_D
@@ -38,6 +36,10 @@ Every figure below names one of the runs in this table. A figure without a run n
      - `.ci/run` on a clean clone of 56c00ac, whose model holds at schematic level, run as RUN_B, with the rf bench also run on the schematic at tt (`signoff sim signoff/lna.toml rf --corner tt --schematic --samples 0`). Its tables stage took 253 s and its signoff run 2245 s under taskset -c 0,1.
    * - MODEL_E
      - `biarx model` on the signoff run and the schematic run of RUN_E, written to doc/model.rst.
+   * - RUN_F
+     - `.ci/run` on a clean clone of dbd4524, with cdec in two rows, run as RUN_E with the rf bench on the schematic at every corner.
+   * - SUPPLY_F
+     - `biarx supply` on signoff's rf run at tt of RUN_F, written to doc/paths.rst.
    * - PATHS_B
      - `biarx paths` on the extraction of RUN_B, written to doc/paths.rst, and on the extraction of 1e41e58, the first cut's layout.
 
@@ -188,7 +190,7 @@ The first cut was measured again with wire resistance, the RF device model and a
      - Each issue's CI duration on 2 cores.
    * - DR15
      - A decoupling rule of 0.2 dB with bond wires cannot be met.
-     - cdec is a 26-finger sg13_lv_nmos of 1300 by 4 um, about 65 pF, drawn under the cf2 bank so it costs no area, with its gate reached from the vdd pad by TopMetal2. With vdd through 1 nH the peak gain stays within 0.48 dB of the ideal supply, but the peaks move up by 1.35 to 2.02 %, against 1 % (SUPPLY_C). About twice the capacitance would be needed, and it does not fit under cf2. With the input's return also through 1 nH the peaks move down by up to 1.4 % and the gain falls by up to 1.7 dB (SUPPLY_C), which the package must hold.
+     - cdec is an sg13_lv_nmos of 1300 by 4 um in 52 fingers, about 65 pF, drawn in two rows under the cf2 bank so it costs no area (DR24), with its gate reached from the vdd pad by TopMetal2. With vdd through 1 nH the peak gain stays within 0.47 dB of the ideal supply, but the peaks move up by 1.34 to 2.01 %, against 1 % (SUPPLY_F). About twice the capacitance would be needed, and it does not fit under cf2. With the input's return also through 1 nH the peaks move down by up to 1.5 % and the gain falls by up to 1.7 dB (SUPPLY_F), which the package must hold.
      - tests/test_supply.py, a transconductor into an LC tank whose peak moves with the bond by hand calculation, each limit of the judgement just inside and just past, and a missing run, a missing supply line, an unknown case and a missing or repeated figure that must fail.
    * - DR16
      - The paths report and the sizing form a loop with no fixed point.
@@ -218,3 +220,7 @@ The first cut was measured again with wire resistance, the RF device model and a
      - The high-gain figures hold only with lg at RF ground, because mhg's gate capacitance hangs on the tank.
      - The README names the drive of the control pins.
      - None. The benches drive every control pin from an ideal source.
+   * - DR24
+     - The kit's deck judges LU.b per N+Activ shape, so signoff's drc passes a device of which any part lies within 20 um of a tie. cdec's fingers fill the height of cf2.
+     - cdec is drawn in two rows of 26 fingers of 25 um, with a ptap strip across its ring between the rows, and `biarx ties` judges every part of N+Activ as the rule's text reads. The farthest N+Activ of lna_core and of lna lies 14.93 um from a tie (RUN_F).
+     - `biarx ties` in `make test`. tests/test_ties.py, a part at 20 um that passes and one 5 nm past it that fails, the reach round a corner, a ring's middle by hand, the farthest part and the parts out of reach in either order, the layers of the kit's deck, and a cell without a tie and a missing, garbled, empty or cell-less GDS that must fail. cdec in one row of 26 fingers of 50 um must fail.
