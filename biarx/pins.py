@@ -1,11 +1,9 @@
 # ============================================================================
 # pins.py  Pins of lna_core and lna at their cell's edge
 # ============================================================================
-from pathlib import Path
-
 import klayout.db as db
 
-from .layout.draw import LAYERS, METALS, PIN, TEXT
+from .layout.draw import LAYERS, METALS, PIN, TEXT, read_gds
 
 WIDTH = 2.0                     # um, least metal width of a pin
 EDGE = 0.001                    # um, a pin shape this close to the cell's edge is on it
@@ -20,15 +18,7 @@ class PinError(Exception):
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PinError(f"{path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PinError(f"{path} can't be read: {error}") from None
-    return layout
+    return read_gds(path, PinError)
 
 
 def labels(layout, cell):

@@ -16,20 +16,16 @@ a part that lies less than 3 nm inside 20 um of a tie can fail. The check never 
 of reach.
 """
 import math
-from pathlib import Path
 
 import klayout.db as db
+
+from .layout.draw import LAYERS, read_gds
 
 REACH = 20.0                    # um, LU.b
 DISC_VERTICES = 256
 RESOLUTION = 0.005              # um, the farthest distance is found to within this
-LAYERS = {
-    "Activ": (1, 0),
-    "pSD": (14, 0),
-    "nSD:block": (7, 21),
-    "NWell": (31, 0),
-    "PWell:block": (46, 21),
-}
+# the drawn layers of biarx/layout/draw.py, and two blocking layers that the project does not draw
+BLOCKS = {"nSD:block": (LAYERS["nSD"][0], 21), "PWell:block": (46, 21)}
 
 
 class TieError(Exception):
@@ -37,14 +33,7 @@ class TieError(Exception):
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TieError(f"{path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TieError(f"{path} can't be read: {error}") from None
+    layout = read_gds(path, TieError)
     if not layout.top_cells():
         raise TieError(f"{path} holds no cell")
     return layout
@@ -53,7 +42,7 @@ def read(path):
 def regions(layout, cell):
     """N+Activ and the substrate ties of the cell, flattened, as the kit's deck derives them."""
     def layer(name):
-        index = layout.find_layer(*LAYERS[name])
+        index = layout.find_layer(*(BLOCKS[name] if name in BLOCKS else LAYERS[name]))
         return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
 
     activ = layer("Activ")

@@ -83,22 +83,24 @@ def test_the_middle_of_a_device_inside_a_ring_is_judged(tmp_path):
 # ----------------------------------------------------------------------------
 # The farthest part, in both orders
 # ----------------------------------------------------------------------------
+def parts_beside_a_tie(path, spaces):
+    """A tie 100 um high, and N+ 1 um wide whose far edge lies each of spaces to its right, in that order."""
+    shapes = tie(box(0, 0, 1, 100))
+    for index, space in enumerate(spaces):
+        shapes += nplus(box(space, 40 * index, 1 + space, 40 * index + 2))
+    return write(path, shapes)
+
+
 @pytest.mark.parametrize("order", [(12.0, 18.0), (18.0, 12.0)])
 def test_the_farthest_part_is_found_in_either_order(tmp_path, order):
-    shapes = tie(box(0, 0, 1, 100))
-    for index, space in enumerate(order):
-        shapes += nplus(box(1 + space - 1, 40 * index, 1 + space, 40 * index + 2))
-    far, parts = judged(write(tmp_path / "a.gds", shapes))
+    far, parts = judged(parts_beside_a_tie(tmp_path / "a.gds", order))
     assert far == pytest.approx(18.0, abs=ties.RESOLUTION)
     assert parts == []
 
 
 @pytest.mark.parametrize("order", [(25.0, 30.0), (30.0, 25.0)])
 def test_every_part_out_of_reach_is_listed_in_either_order(tmp_path, order):
-    shapes = tie(box(0, 0, 1, 100))
-    for index, space in enumerate(order):
-        shapes += nplus(box(1 + space - 1, 40 * index, 1 + space, 40 * index + 2))
-    path = write(tmp_path / "a.gds", shapes)
+    path = parts_beside_a_tie(tmp_path / "a.gds", order)
     far, parts = judged(path)
     assert far == pytest.approx(30.0, abs=ties.RESOLUTION)
     assert len(parts) == 2

@@ -2,7 +2,7 @@
 # core.py  Layout generator of lna_core
 # ============================================================================
 from ..design import DesignError
-from .devices import mim_bank, mos, ptap_ring, resistor
+from .devices import mim_bank, mos, ptap_ring, resistor, row_terminal
 from .draw import CUTS, Box, Canvas
 
 # gaps, um
@@ -268,7 +268,7 @@ class Core:
         cdec = self.cdec
         # one 1 um row of cuts along each band is enough for a decoupling return, and keeps
         # the cut count, and with it the extraction time, down
-        for band in (name + (str(row) if row else "") for row in range(CDEC_ROWS) for name in ("s", "d")):
+        for band in (row_terminal(name, row) for row in range(CDEC_ROWS) for name in ("s", "d")):
             box = cdec.box(band)
             self.stack("Metal2", "Metal5", Box(box.left, box.center[1] - 0.5, box.right, box.center[1] + 0.5))
         self.stack("Metal1", "Metal5", cdec.box("ring_bottom"))

@@ -200,9 +200,8 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False, frame=Fa
             canvas.cuts("Via1", 0.19, 0.22, Box(wide.left, band.bottom + 0.05, wide.right, band.top - 0.05))
         for band in bands.values():
             canvas.rect("Metal2", band)
-        suffix = str(index) if index else ""
-        macro.terminal(lower + suffix, "Metal2", bands["lower"])
-        macro.terminal(other + suffix, "Metal2", bands["upper"])
+        macro.terminal(row_terminal(lower, index), "Metal2", bands["lower"])
+        macro.terminal(row_terminal(other, index), "Metal2", bands["upper"])
         if index == 0:
             lowest = bands["lower"]
 
@@ -240,6 +239,11 @@ def mos(layout, name, kind, w, l, ng, lower="s", tie=None, apart=False, frame=Fa
         macro.terminal("tap_left", "Metal1", taps[0])
         macro.terminal("tap_right", "Metal1", taps[1])
     return macro
+
+
+def row_terminal(name, row):
+    """The name of a band terminal of a MOS drawn in rows: the lowest row's bare, row k's followed by k."""
+    return f"{name}{row}" if row else name
 
 
 def tie_across(canvas, outer, bottom):

@@ -2,6 +2,7 @@
 # draw.py  Layers, grid and drawing primitives for SG13G2
 # ============================================================================
 import math
+from pathlib import Path
 
 import klayout.db as db
 
@@ -132,6 +133,19 @@ class Box:
 # ----------------------------------------------------------------------------
 # Canvas
 # ----------------------------------------------------------------------------
+def read_gds(path, error):
+    """A built layout read back; error with one line where the file is missing or can't be read."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as failure:
+        raise error(f"{path} can't be read: {failure}") from None
+    return layout
+
+
 def new_layout():
     layout = db.Layout()
     layout.dbu = DBU
